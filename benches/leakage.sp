@@ -1,0 +1,30 @@
+Bectil code-0 leakage
+.include circuits/dac6.spice
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd ibias 1u
+Rref vdd ibias 1G
+
+* code 0 through 1 kOhm
+Vlo dlo 0 0
+Rd0 dlo d0 1k
+Rd1 dlo d1 1k
+Rd2 dlo d2 1k
+Rd3 dlo d3 1k
+Rd4 dlo d4 1k
+Rd5 dlo d5 1k
+
+XDUT vdd 0 ibias d0 d1 d2 d3 d4 d5 iout dac6
+
+* sensor load
+Vsense iout load 0
+Rload load 0 100k
+Cload load 0 5p
+
+.control
+op
+let leak = i(vsense) / 50n
+echo "i_code0_lsb = $&leak"
+.endc
+.end

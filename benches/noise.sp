@@ -1,0 +1,43 @@
+Bectil full-scale output noise
+.include circuits/dac6.spice
+
+* supply and reference, the reference also serving as the noise input
+Vdd vdd 0 {vdd}
+Iref vdd ibias dc 1u ac 1
+Rref vdd ibias 1G
+
+* code 63 through 1 kOhm
+Vhi dhi 0 {vdd}
+Rd0 dhi d0 1k
+Rd1 dhi d1 1k
+Rd2 dhi d2 1k
+Rd3 dhi d3 1k
+Rd4 dhi d4 1k
+Rd5 dhi d5 1k
+
+XDUT vdd 0 ibias d0 d1 d2 d3 d4 d5 iout dac6
+
+* sensor load, noiseless
+Vsense iout load 0
+Rload load 0 100k noisy=0
+Cload load 0 5p
+
+.control
+* estimate the output current noise from .noise
+* The load resistor is noiseless, so the output voltage noise over the
+* load impedance is the DAC's own current noise.
+noise v(load) iref dec 10 100 10k
+setplot noise1
+
+* pick the point at 1 kHz
+let points = length(frequency)
+let index = vector(points)
+let distance = abs(frequency - 1k)
+let at = vecmax((distance eq vecmin(distance)) * index)
+let hertz = real(frequency[at])
+let impedance = 100k / sqrt(1 + (2 * pi * hertz * 100k * 5p)^2)
+let density = real(onoise_spectrum[at]) / impedance * 1e12
+echo "noise evaluated at $&hertz Hz"
+echo "in_1k_pa = $&density"
+.endc
+.end

@@ -1,0 +1,80 @@
+Error budgets and sizing
+========================
+
+Every device size comes from ``make sizing`` (``bectil/sizing.py``), which
+reads the gm/ID tables swept from the PDK's models and prints the tables
+below. The figures on this page are from that run on tables of 2 um a finger.
+Where a figure here differs from the plan, this page holds the corrected
+number and its reason.
+
+Device sizes
+------------
+
+=================== ====== ====== ======== ======= ===== ========================================
+Device              W (um) L (um) Segments I (nA)  gm/ID Reason
+=================== ====== ====== ======== ======= ===== ========================================
+unit source         2      10     1        50      18.8  sigma_u at or below 1.0 %
+unit cascode        1.5    1      1        50      28.3  weak inversion, VDSsat 0.11 V
+unit switch         1      0.5    1        50      28.3  same density in every pair
+input mirror leg    2      10     4        1000    5.8   pair sigma 0.46 % of full scale
+VPC stack bottom    15     1      1        500     28.3  cascode density, length and body
+VPC stack top       1      4      1        500     8.2   triode drop of VDSsat plus margin
+=================== ====== ====== ======== ======= ===== ========================================
+
+The input mirror legs are four devices in series, since the models end at
+L = 10 um. A stack of n equal devices is looked up as one segment of width W/n.
+
+Unit matching
+-------------
+
+The unit sigma is
+sigma_u^2 = (gm/ID sigma_VT)^2 + sigma_beta^2 + (sigma_W/W)^2 + (sigma_L/L)^2,
+with the PDK's mismatch model (sg13_lv_pmos 2.2 mV um and 0.33 % um,
+sg13_lv_nmos 3.9 mV um and 0.5 % um, 4 nm in W and 2 nm in L). At gm/ID 18.8
+it gives sigma_u = 0.95 %. Over 63 codes and 30 seeds the worst DNL then has
+a median of 0.18 LSB and a 90 % point of 0.24 LSB, and the worst endpoint INL
+a median of 0.11 LSB and a 99 % point of 0.17 LSB.
+
+Full scale within 4 %
+---------------------
+
+The plan had no line for mismatch of the NMOS input mirror. That mirror
+carries the whole reference into the replica, and the NMOS VT coefficient is
+almost twice the PMOS one, so it now has its own line at three sigma. The
+lambda line is smaller than planned because each leg is 40 um long.
+
+============================================== =======
+Contribution                                   Budget
+============================================== =======
+NMOS mirror mismatch, 3 sigma                  1.39 %
+NMOS mirror ratio, lambda times VDS spread     0.68 %
+PMOS replica to array ratio, 3 sigma           0.73 %
+gate tunnelling on VPB, ff and 70 C            0.25 %
+1 GOhm shunt of the reference                  0.07 %
+margin                                         0.89 %
+============================================== =======
+
+Headroom at ss, 0 C and 1.08 V
+------------------------------
+
+============================================== =======
+Stack, output at 0.6 V                         Voltage
+============================================== =======
+source VSD, VDSsat 0.116 V and 50 mV margin    0.166 V
+cascode VSD, VDSsat 0.097 V and 30 mV margin   0.127 V
+switch VSD, triode                             0.050 V
+output                                         0.600 V
+spare                                          0.137 V
+============================================== =======
+
+The VPC stack sets the source VSD a little higher than this stack asks, at
+0.18 V at ss and 0 C, which leaves the cascode more than 0.25 V at 0.6 V
+output (operating points of the bias blocks with one unit cell, outside
+sign-off).
+
+Power
+-----
+
+Full-scale supply current is 3.15 uA in the array, 1 uA of reference, 1 uA in
+the replica and 0.5 uA in the VPC stack, so 6.8 uW at 1.2 V against the
+specification's 14 uW.

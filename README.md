@@ -1,0 +1,97 @@
+# Bectil
+
+Bectil is a 6-bit micropower current-steering DAC on IHP SG13G2 (sg13_lv MOS).
+It sources 0 to 3.15 uA in 50 nA steps into a grounded resistive or photodiode
+sensor, from a 1.08 to 1.32 V supply over 0 to 70 C. A 1 uA reference enters
+the bias pin, the code arrives on six static pins, and there is no clock. Each
+of the 63 unit sources is a PMOS cascode, and a high-swing cascode bias holds
+every source device just inside saturation, so the output can rise to 0.6 V at
+1.08 V. An 8-bit segmented version with a serial load register will follow.
+
+## Block diagram
+
+```
+ IBIAS --> input_mirror --VPB, VPC--> cascode_bias
+                |
+                +--VPB, VPC--> source_array --A0..A5--> steering --> IOUT
+                                                          ^   |
+ D0..D5 --------------------------------------------------+   +--DUMP--> dump --> VSS
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground and substrate |
+| IBIAS | input | 1 uA into the pin, which sits one NMOS VGS above VSS |
+| D0 to D5 | input | code, static CMOS levels, D5 is the MSB |
+| IOUT | output | code times 50 nA, into 0 to 0.6 V |
+
+Each block is one hand-written SPICE subcircuit in `circuits/`, except the
+63-unit array, which `circuits/gen_source_array.py` types out. The top level
+is `circuits/dac6.spice`, which also carries the estimated wire loads.
+
+## Results
+
+All figures are from `signoff run signoff/bectil.toml` (signoff 1.6c) on the
+schematic netlists of the five blocks, with the estimated wire loads of
+`circuits/dac6.spice`. None comes from an extracted layout or from the model
+yet. The worst value over the row's corners or seeds is shown.
+
+| Row | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| DNL, 30 mismatch seeds | at most 0.5 LSB | 0.172 LSB | tt, seed 6 | linearity |
+| DNL stretch, same run | at most 0.3 LSB | 0.172 LSB | tt, seed 6 | linearity |
+| endpoint INL, same run | at most 0.75 LSB | 0.096 LSB | tt, seed 30 | linearity |
+| full-scale current | 3.024 to 3.276 uA | 3.160 to 3.203 uA | ss_cold, ff_hot | fullscale |
+| full-scale current, 30 mismatch seeds | 3.024 to 3.276 uA | 3.160 to 3.227 uA | tt, seed 24 | linearity |
+| full-scale shift, output 0 to 0.6 V | at most 0.5 LSB | 0.0021 LSB | ss_cold | compliance |
+| unit output resistance | at least 1.5 GOhm | 43.6 GOhm | ff_hot | compliance |
+| code-0 leakage | at most 0.25 LSB | 0.012 LSB | ff_hot | leakage |
+| 31 to 32 settling | at most 5 us | 0.372 us | ff_hot | step |
+| full-scale power | at most 14 uW | 6.83 uW | tt | power |
+| noise at 1 kHz, from .noise (stretch) | at most 20 pA/rtHz | 4.12 pA/rtHz | ss_cold | noise |
+| code ramp, worst step error | at most 0.5 LSB | 0.00025 LSB | ff_hot (tt 0.000076) | ramp |
+| model against transistors | at most 0.15 LSB | not built | | model |
+| serial load register rows | | not built | | logic, flow |
+
+The compliance bench also prints the headroom of the MSB's devices at code 63
+with IOUT at 0.6 V. At ss_cold the source is 69 mV and the cascode 196 mV
+above saturation, while the switch is in triode, as designed. The fullscale
+bench prints the VPB balance, whose gate current is 0.2 nA at ss_cold and
+0.96 nA at ff_hot, 0.1 % of the replica's current at most.
+
+Items that are not built or not met are listed in `signoff/pending`, and the
+run ends with SIGNOFF OPEN until they are done.
+
+## Running it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Python 3 with numpy,
+and `signoff`, the project's sign-off command. `signoff run` ends with one
+verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the list in `signoff/pending`.
+
+On a fresh machine, install the Python packages and run the main job, the
+typical-corner figures of the whole DAC:
+
+```
+python3 -m pip install gdstk matplotlib pytest numpy
+make results
+```
+
+Run the tests (gm/ID tables, sizing, INL/DNL extraction and the lookup):
+
+```
+make check
+```
+
+`make signoff` runs the whole sign-off at every corner, and `.ci/run` does all
+of the above as continuous integration does.
+
+| Path | Contents |
+|---|---|
+| `circuits/` | the five blocks and the top level |
+| `benches/` | ngspice decks, one for each group of figures |
+| `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, budgets, run times and design notes |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
