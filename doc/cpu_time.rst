@@ -34,5 +34,6 @@ stepping. The deck skips the plain start (``option noopiter``), which saved
 about a third. The linearity run is the longest chain in CI, at 47 s for its
 slowest seed.
 
-The whole ``.ci/run`` on a clean clone took CI_TOTAL, against the 30-minute
+The whole ``.ci/run`` on a clean clone with an empty HOME took 3 min 7 s of
+wall time (21 min 40 s of CPU time), against the 30-minute
 aim.
