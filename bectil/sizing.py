@@ -127,7 +127,7 @@ def report(tables):
                Device("VPC stack bottom", "pmos", cascode.w * 10, cascode.l, VPC_BRANCH, fingers=10,
                       reason="cascode density, length and body"),
                Device("VPC stack top", "pmos", 1e-6, 4e-6, VPC_BRANCH, vds=0.2,
-                      reason="triode drop of VDSsat plus margin")]
+                      reason="triode drop, set from bias operating points")]
 
     lines.append("Device sizes (tt, 27 C)")
     lines.append(f"{'device':<18} {'W um':>6} {'L um':>6} {'seg':>3} {'I nA':>7} {'gm/ID':>6} {'VGS V':>6} {'VDSsat V':>8}  reason")
@@ -140,17 +140,18 @@ def report(tables):
 
     # Unit sigma and linearity
     sigma_u = sigma_current("pmos", points["unit source"].gmid, source.w, source.l)
-    lsb_sigma = lambda count: count * sigma_u
     lines += ["", "Unit matching",
               f"sigma_u = {sigma_u:.3%} (target {SIGMA_UNIT_TARGET:.1%})",
-              f"DNL worst of 30 seeds: median {lsb_sigma(DNL_MEDIAN):.3f} LSB, 90 % point {lsb_sigma(DNL_P90):.3f} LSB",
-              f"INL worst of 30 seeds: median {lsb_sigma(INL_MEDIAN):.3f} LSB, 99 % point {lsb_sigma(INL_P99):.3f} LSB"]
+              f"DNL worst of 30 seeds: median {DNL_MEDIAN * sigma_u:.3f} LSB, 90 % point {DNL_P90 * sigma_u:.3f} LSB",
+              f"INL worst of 30 seeds: median {INL_MEDIAN * sigma_u:.3f} LSB, 99 % point {INL_P99 * sigma_u:.3f} LSB"]
 
     # Full-scale budget
     ratio_sigma = sigma_u * math.sqrt(1 / REPLICA_UNITS + 1 / UNITS)
     mirror_point = points["mirror leg"]
     gds_over_id = mirror_point.gmid / mirror_point.gain
     vds_spread = abs((VDD_TYP - points["unit source"].vgs) - mirror_point.vgs)
+    # Divide by the segment count, because a stack of n segments has the output
+    # conductance of one device n times longer, about gds of a segment over n.
     lambda_error = gds_over_id * vds_spread / mirror.segments
     gate_share = GATES_ON_VPB * GATE_CURRENT_PER_UNIT / REFERENCE
     shunt_share = (VDD_TYP - mirror_point.vgs) / 1e9 / REFERENCE

@@ -10,16 +10,16 @@ number and its reason.
 Device sizes
 ------------
 
-=================== ====== ====== ======== ======= ===== ========================================
+=================== ====== ====== ======== ======= ===== ============================================
 Device              W (um) L (um) Segments I (nA)  gm/ID Reason
-=================== ====== ====== ======== ======= ===== ========================================
+=================== ====== ====== ======== ======= ===== ============================================
 unit source         2      10     1        50      18.8  sigma_u at or below 1.0 %
 unit cascode        1.5    1      1        50      28.3  weak inversion, VDSsat 0.11 V
 unit switch         1      0.5    1        50      28.3  same density in every pair
 input mirror leg    2      10     4        1000    5.8   pair sigma 0.46 % of full scale
 VPC stack bottom    15     1      1        500     28.3  cascode density, length and body
-VPC stack top       1      4      1        500     8.2   triode drop of VDSsat plus margin
-=================== ====== ====== ======== ======= ===== ========================================
+VPC stack top       1      4      1        500     8.2   triode drop, set from bias operating points
+=================== ====== ====== ======== ======= ===== ============================================
 
 The input mirror legs are four devices in series, since the models end at
 L = 10 um. A stack of n equal devices is looked up as one segment of width W/n.
@@ -67,10 +67,13 @@ output                                         0.600 V
 spare                                          0.137 V
 ============================================== =======
 
-The VPC stack sets the source VSD a little higher than this stack asks, at
-0.18 V at ss and 0 C, which leaves the cascode more than 0.25 V at 0.6 V
-output (operating points of the bias blocks with one unit cell, outside
-sign-off).
+The VPC stack sets the source VSD a little higher than this stack asks. In
+the CI run of ``signoff run signoff/bectil.toml``, the compliance bench at
+ss_cold prints the MSB's source 69 mV and its cascode 196 mV above VDSsat
+with the output at 0.6 V. The top device of the stack is not derived by the
+sizing script. It was chosen from operating points of the bias blocks with
+one unit cell at six corners and crossings, in a scratch deck that is not
+kept (see ``doc/notes/vpc-stack-starved-cascode.rst``).
 
 Power
 -----

@@ -2,8 +2,10 @@ Glitch at the MSB edge
 ======================
 
 At the 31 to 32 step the current into IOUT swings to +23 uA and -18 uA for
-about 1.5 ns (step bench at tt, current sensed in series with the whole load,
-before the bench was moved to the resistive branch). The 1 ns gate swing of
+about 1.5 ns. This was read from ``signoff sim signoff/bectil.toml step
+--corner tt`` on the first step deck, which sensed the current in series with
+the whole load. That deck is not kept, and the present one senses only the
+resistive branch, so it no longer shows the glitch. The 1 ns gate swing of
 the 32-finger output switch couples through its gate-drain overlap. The charge
 is a few tens of fC, which the 5 pF of the sensor turns into a few mV, about
 one LSB of output voltage, gone within the load's own time constant.

@@ -10,6 +10,8 @@ of 0.12 V.
 The fix is a shorter, wider top device (W = 1 um, L = 4 um). With the final
 cascode (W = 1.5 um, L = 1 um) the source VSD is 0.18 V at ss and 0 C and
 0.22 V at ss and 70 C, 70 to 80 mV above the source's VDSsat, and the cascode
-keeps 0.25 V or more at 0.6 V output. The
-numbers come from an operating point of the bias blocks with one unit cell at
-each corner and crossing, outside sign-off.
+keeps 0.25 V or more at 0.6 V output. These
+numbers come from operating points of the bias blocks with one unit cell at
+tt, ss_cold, ff_hot, ss 70 C, ff 0 C 1.08 V and ff 70 C 1.08 V, in a scratch
+deck outside sign-off that is not kept. The compliance bench now prints the
+same margins for the MSB at ss_cold in every CI run.
