@@ -2,16 +2,27 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 CONFIG := signoff/bectil.toml
-BENCHES := fullscale linearity compliance leakage step power noise ramp
+BENCHES := fullscale linearity compliance leakage step power noise ramp powerup
+PACKAGES := gdstk matplotlib pytest numpy
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all tables array sizing results check test signoff runtimes clean
+.PHONY: all deps tables array sizing layout layout-png kit-lvs kit-rules results check test \
+	signoff crossings runtimes clean
 
-all: array tables sizing
+all: array tables sizing layout
+
+# Python packages that the scripts import
+deps: build/.deps
+build/.deps:
+	$(PYTHON) -m pip install --quiet $(PACKAGES)
+	mkdir -p build && touch $@
 
 # gm/ID tables from the kit's models
 tables: build/gmid/.done
-build/gmid/.done: bectil/gmid.py
+build/gmid/.done: bectil/gmid.py | build/.deps
 	$(PYTHON) -m bectil.gmid sweep --out build/gmid
 	touch $@
 
@@ -23,8 +34,31 @@ array:
 sizing: tables
 	$(PYTHON) -m bectil.sizing --tables build/gmid
 
+# drawn core
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.py | build/.deps
+	$(PYTHON) layout/core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
+
+# the kit's own KLayout LVS deck on the core
+kit-lvs: layout
+	$(PYTHON) layout/cdl.py circuits/core.spice --top core --out build/kit_lvs/core.cdl
+	rm -rf build/kit_lvs/run
+	$(PYTHON_EXE) $(KIT_LVS) --layout=build/layout/core.gds --netlist=build/kit_lvs/core.cdl \
+		--topcell=core --run_dir=build/kit_lvs/run > build/kit_lvs/lvs.log 2>&1 \
+		|| { tail -20 build/kit_lvs/lvs.log; exit 1; }
+	@grep -E '\| (Status|Outcome) ' build/kit_lvs/lvs.log
+	@grep -Eq '\| Status +\| PASS ' build/kit_lvs/lvs.log \
+		|| { echo "kit LVS: no PASS status in build/kit_lvs/lvs.log"; exit 1; }
+
+# own measurement of LU.b and the wide-metal spacing
+kit-rules: layout
+	$(PYTHON) -m bectil.kit_rules build/layout/core.gds --cell core
+
 # typical-corner figures of the whole DAC
-results: array
+results: all
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -36,6 +70,7 @@ test: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 runtimes:
 	$(PYTHON) scripts/runtimes.py build/signoff/bectil

@@ -37,14 +37,24 @@ else
   echo "rout_unit_gohm = $&rout"
 end
 
-* check the MSB headroom at the top of the range
+* record a unit's node voltages at the top of the range
+* Only nets are read, because the extracted core renumbers its devices and
+* names only its unique nets, such as bit 0's middle node (xarray_m0_0, so
+* this deck needs the extracted core). Every unit sits at the same node
+* voltages, since every switch runs at one current density.
+* bectil.headroom turns them into margins over the tables' VDSsat.
 alter vforce dc = 0.6
 op
-let source = (@n.xdut.xarray.xs5_0.nsg13_lv_pmos[vds] - @n.xdut.xarray.xs5_0.nsg13_lv_pmos[vdss]) * 1e3
-let cascode = (@n.xdut.xarray.xc5_0.nsg13_lv_pmos[vds] - @n.xdut.xarray.xc5_0.nsg13_lv_pmos[vdss]) * 1e3
-let switch = (@n.xdut.xsteer.xso5.nsg13_lv_pmos[vds] - @n.xdut.xsteer.xso5.nsg13_lv_pmos[vdss]) * 1e3
-echo "margin_source_mv = $&source"
-echo "margin_cascode_mv = $&cascode"
-echo "margin_switch_mv = $&switch"
+let supply = v(vdd)
+let source = v(vdd) - v(xdut.xcore.xarray_m0_0)
+let cascode = v(xdut.xcore.xarray_m0_0) - v(xdut.xcore.a0)
+let switch = v(xdut.xcore.a0) - v(iout)
+let unit = i(vforce) / 63
+echo "vdd_v $&supply" > headroom.txt
+echo "source_vsd_v $&source" >> headroom.txt
+echo "cascode_vsd_v $&cascode" >> headroom.txt
+echo "switch_vsd_v $&switch" >> headroom.txt
+echo "unit_current_a $&unit" >> headroom.txt
+echo "wrote headroom.txt"
 .endc
 .end

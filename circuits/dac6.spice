@@ -1,13 +1,17 @@
 * Bectil 6-bit DAC top level
 
-* The five leaf blocks come from their own files, which the sign-off
-* tool or the bench supplies, so this file holds only the joining level.
+* A configuration that lists a block as a cell drops its include here and
+* supplies the block itself, schematic or extracted.
+.include input_mirror.spice
+.include cascode_bias.spice
+.include core.spice
+.include dump.spice
+
 .subckt dac6 VDD VSS IBIAS D0 D1 D2 D3 D4 D5 IOUT
 
 XMIRROR IBIAS VPB VPC VSS input_mirror
 XBIAS VDD VPB VPC cascode_bias
-XARRAY VDD VPB VPC A0 A1 A2 A3 A4 A5 source_array
-XSTEER VDD VSS D0 D1 D2 D3 D4 D5 A0 A1 A2 A3 A4 A5 IOUT DUMP steering
+XCORE VDD VSS VPB VPC D0 D1 D2 D3 D4 D5 IOUT DUMP core
 XDUMP DUMP VDD VSS dump
 
 * estimated wire loads
@@ -15,12 +19,6 @@ XDUMP DUMP VDD VSS dump
 * from the array to their switches, IOUT and DUMP leave the core.
 CVPB VPB VSS 40f
 CVPC VPC VSS 40f
-CA0 A0 VSS 5f
-CA1 A1 VSS 6f
-CA2 A2 VSS 8f
-CA3 A3 VSS 12f
-CA4 A4 VSS 20f
-CA5 A5 VSS 35f
 CIOUT IOUT VSS 30f
 CDUMP DUMP VSS 30f
 

@@ -1,0 +1,111 @@
+"""Flat CDL of a hand-written subcircuit, for the kit's KLayout LVS"""
+
+import argparse
+import sys
+from pathlib import Path
+
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def read_subcircuits(path, found=None):
+    """Return {name: (ports, lines)} from a SPICE file and the files it includes."""
+    found = {} if found is None else found
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: cannot read ({error})") from None
+
+    # Join continuation lines
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    current = None
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".include":
+            read_subcircuits(path.parent / fields[1].strip("'\""), found)
+        elif keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{path}:{number}: .subckt inside {current}")
+            current = fields[1]
+            found[current] = (fields[2:], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{path}:{number}: .ends without .subckt")
+            current = None
+        elif current is not None:
+            if not fields[0][0] in "xX":
+                raise NetlistError(f"{path}:{number}: only X instances are expected, found {fields[0]}")
+            found[current][1].append((f"{path}:{number}", fields))
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current} has no .ends")
+    return found
+
+
+def flatten(subcircuits, name, nets, prefix, out):
+    """Append M lines of subcircuit name, with its ports bound to nets."""
+    ports, lines = subcircuits[name]
+    binding = dict(zip(ports, nets))
+    for where, fields in lines:
+        terminals = [field for field in fields[1:] if "=" not in field]
+        parameters = [field for field in fields[1:] if "=" in field]
+        model, connections = terminals[-1], terminals[:-1]
+        local = [binding.get(net, f"{prefix}{net}") for net in connections]
+        if model in KIT_DEVICES:
+            if len(local) != 4:
+                raise NetlistError(f"{where}: {model} needs 4 terminals, found {len(local)}")
+            # Leave out a dummy with every terminal on one net, because the
+            # kit's extractor drops such a device from the layout.
+            if len(set(local)) == 1:
+                continue
+            out.append(" ".join([f"M{prefix}{fields[0][1:]}", *local, model, *parameters]))
+        elif model in subcircuits:
+            if len(local) != len(subcircuits[model][0]):
+                raise NetlistError(f"{where}: {model} has {len(subcircuits[model][0])} ports, found {len(local)}")
+            flatten(subcircuits, model, local, f"{prefix}{fields[0]}_", out)
+        else:
+            raise NetlistError(f"{where}: unknown subcircuit or device {model}")
+
+
+def cdl(path, top):
+    subcircuits = read_subcircuits(path)
+    if top not in subcircuits:
+        raise NetlistError(f"{path}: no subcircuit {top}")
+    ports = subcircuits[top][0]
+    devices = []
+    flatten(subcircuits, top, ports, "", devices)
+    return "\n".join([f"* flat CDL of {top}, written by layout/cdl.py from {path}",
+                      f".SUBCKT {top} {' '.join(ports)}", *devices, ".ENDS", ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 layout/cdl.py", description=__doc__)
+    parser.add_argument("netlist")
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        text = cdl(args.netlist, args.top)
+    except NetlistError as error:
+        print(f"cdl: error: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"wrote {args.out}, {text.count(chr(10)) - 3} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,328 @@
+# Bectil core layout
+
+import pathlib
+
+import gdstk
+
+# Bit of each cell of the unit grid, top row first (D is the inner dummy).
+# Cell (r, c) pairs with (7 - r, 7 - c), and every connection follows this table.
+GRID = """
+4 5 3 5 4 5 4 5
+5 4 5 2 5 3 5 4
+4 5 4 5 1 5 3 5
+5 3 5 0 5 2 5 4
+4 5 2 5 D 5 3 5
+5 3 5 1 5 4 5 4
+4 5 3 5 2 5 4 5
+5 4 5 4 5 3 5 4
+"""
+BITS = 6
+SIZE = 10  # grid plus the dummy ring
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0)}
+PIN_LAYER = {"m1": 8, "m2": 10, "m3": 30}
+
+PITCH_X, PITCH_Y = 3.2, 13.0
+SLOT = [0.3 + 0.52 * bit for bit in range(BITS)]  # bit line x within a column
+FINGER = 0.88  # switch finger pitch, 0.5 gate and 0.38 contacted diffusion
+TRACK = 0.22  # Metal3 line width
+
+# Strip pair and driver rows below the array
+BUS_Y = [-0.9 - 0.6 * bit for bit in range(BITS)]
+TIER_Y = [-6.0, -12.3]
+DRIVER_Y = -19.6
+
+OUTPUT = pathlib.Path("build/layout/core.gds")
+
+cell = gdstk.Cell("core")
+
+
+def box(layer, x0, y0, x1, y1):
+    layer, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer, datatype=datatype))
+
+
+def square(layer, x, y, side):
+    box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def cut(layer, x, y):
+    square(layer, x, y, 0.16 if layer == "cont" else 0.19)
+
+
+def contact_row(x0, x1, y0, pitch=0.34):
+    """Contacts along [x0, x1] of a diffusion, bottom edge at y0."""
+    count = int((x1 - x0 - 0.30) / pitch + 1e-6) + 1
+    start = round(((x0 + x1) - (count - 1) * pitch) / 2 / 0.005) * 0.005
+    for index in range(count):
+        cut("cont", start + index * pitch, y0 + 0.08)
+
+
+def pad(x, y, side=0.31):
+    square("m1", x, y, side)
+
+
+def stack(x, y):
+    """Via2 on a Metal2 pad, for a Metal3 line ending at y."""
+    box("m2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    cut("via2", x, y)
+
+
+def vline(x, y0, y1):
+    box("m3", x - TRACK / 2, min(y0, y1) - 0.145, x + TRACK / 2, max(y0, y1) + 0.145)
+
+
+def pin(layer, name, x0, y0, x1, y1):
+    number = PIN_LAYER[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=2))
+    for datatype in (2, 25):
+        cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number,
+                             texttype=datatype))
+
+
+def unit(x, y, bit):
+    """Source 2/10 above a cascode 1.5/1 on one diffusion; bit None is a dummy."""
+    box("activ", x, y, x + 1.5, y + 1.5)
+    box("activ", x, y + 1.5, x + 2.0, y + 12.18)
+    box("poly", x - 0.18, y + 0.34, x + 1.87, y + 1.34)
+    box("poly", x - 0.18, y + 1.84, x + 2.37, y + 11.84)
+    box("psd", x - 0.3, y - 0.18, x + 2.3, y + 12.36)
+
+    # Contact the middle node in every cell, so that a dummy can tie it to VDD
+    # as its schematic does.
+    contact_row(x, x + 1.5, y + 0.07)
+    box("m1", x + 0.11, y + 0.03, x + 1.39, y + 0.27)
+    contact_row(x, x + 2.0, y + 1.57)
+    box("m1", x + 0.02, y + 1.53, x + 1.98, y + 1.77)
+    contact_row(x, x + 2.0, y + 11.95)
+
+    # gate contacts
+    cut("cont", x + 1.72, y + 0.84)
+    pad(x + 1.72, y + 0.84)
+    cut("cont", x + 2.22, y + 6.84)
+    pad(x + 2.22, y + 6.84)
+
+    if bit is None:
+        box("m1", x + 0.02, y + 0.03, x + 2.375, y + 12.0)
+        return
+    cut("via1", x + 1.72, y + 0.84)
+    cut("via1", x + 2.22, y + 6.84)
+    slot = x + SLOT[bit]
+    cut("via1", x + 0.5, y + 0.15)
+    box("m2", min(x + 0.5, slot) - 0.15, y, max(x + 0.5, slot) + 0.15, y + 0.3)
+    cut("via2", slot, y + 0.15)
+
+
+def strip_pair(x0, y, fingers, db_x, dd_x, iout_x, dump_x):
+    """Output switch above, dump switch below, sharing the sources."""
+    width = FINGER * fingers + 0.34
+    for top, sign in ((y, 1), (y - 2.1, -1)):
+        bottom = top if sign > 0 else top - 1.0
+        box("activ", x0, bottom, x0 + width, bottom + 1.0)
+        box("psd", x0 - 0.18, bottom - 0.3, x0 + width + 0.18, bottom + 1.3)
+        for index in range(fingers):
+            gate = x0 + 0.34 + FINGER * index
+            box("poly", gate, bottom - 0.18 if sign > 0 else bottom - 0.25,
+                gate + 0.5, bottom + 1.25 if sign > 0 else bottom + 1.18)
+        for index in range(fingers + 1):
+            contact_x = x0 + 0.07 + FINGER * index
+            for row in range(3):
+                row_y = bottom + 0.07 + 0.34 * row
+                box("cont", contact_x, row_y, contact_x + 0.16, row_y + 0.16)
+
+    # gate bars, output on top and dump below
+    for bar_y, end_x in ((y + 1.425, db_x), (y - 3.525, dd_x)):
+        box("poly", x0 + 0.34, bar_y - 0.175, x0 + width - 0.34, bar_y + 0.175)
+        for index in range(fingers):
+            cut("cont", x0 + 0.59 + FINGER * index, bar_y)
+        box("m1", x0 + 0.46, bar_y - 0.13, end_x + 0.15, bar_y + 0.13)
+        cut("via1", end_x, bar_y)
+        stack(end_x, bar_y)
+
+    # sources to the bit line, drains to IOUT and DUMP
+    for index in range(fingers + 1):
+        column = x0 + 0.15 + FINGER * index
+        if index % 2 == 0:
+            box("m1", column - 0.11, y - 3.08, column + 0.11, y + 0.96)
+            cut("via1", column, y - 1.05)
+        else:
+            box("m1", column - 0.11, y - 0.6, column + 0.11, y + 0.96)
+            cut("via1", column, y - 0.45)
+            box("m1", column - 0.11, y - 3.08, column + 0.11, y - 1.5)
+            cut("via1", column, y - 1.65)
+    box("m2", x0, y - 1.2, x0 + width, y - 0.9)
+    box("m2", x0, y - 0.6, iout_x + 0.15, y - 0.3)
+    box("m2", dump_x - 0.15, y - 1.8, x0 + width, y - 1.5)
+    return width
+
+
+def driver(first_gate, y, bit):
+    """Two inverters, Dk to DBk to DDk, drains on Metal3 lines going up."""
+    for gate in (first_gate, first_gate + 1.1):
+        box("activ", gate - 0.405, y + 0.9, gate + 0.405, y + 1.2)
+        box("activ", gate - 0.405, y + 1.9, gate + 0.405, y + 2.5)
+        box("poly", gate - 0.065, y + 0.72, gate + 0.065, y + 2.68)
+        box("poly", gate - 0.35, y + 1.38, gate + 0.065, y + 1.68)
+        cut("cont", gate - 0.2, y + 1.53)
+        box("m1", gate - 0.355, y + 1.375, gate - 0.045, y + 1.685)
+        for contact_y in (1.05, 2.2):
+            cut("cont", gate - 0.255, y + contact_y)
+            cut("cont", gate + 0.255, y + contact_y)
+        box("m1", gate - 0.365, y, gate - 0.145, y + 1.18)
+        box("m1", gate - 0.365, y + 2.07, gate - 0.145, y + 3.0)
+        box("m1", gate + 0.145, y + 0.92, gate + 0.365, y + 2.35)
+        cut("via1", gate + 0.255, y + 2.2)
+        box("m2", gate + 0.105, y + 1.95, gate + 0.405, y + 2.45)
+        cut("via2", gate + 0.255, y + 2.2)
+
+    # first output to the second gate, input down to its pin
+    box("m1", first_gate + 0.145, y + 1.375, first_gate + 1.055, y + 1.685)
+    cut("via1", first_gate - 0.2, y + 1.53)
+    box("m2", first_gate - 0.35, y - 0.8, first_gate - 0.05, y + 1.7)
+    pin("m2", f"D{bit}", first_gate - 0.35, y - 0.8, first_gate - 0.05, y - 0.5)
+
+
+def tie_strip(x0, x1, y, contact_pitch=1.0):
+    """Tie diffusion 0.3 high with one row of contacts."""
+    box("activ", x0, y, x1, y + 0.3)
+    count = int((x1 - x0 - 0.3) / contact_pitch) + 1
+    for index in range(count):
+        cut("cont", x0 + 0.15 + index * contact_pitch, y + 0.15)
+
+
+# Read the grid
+rows = [line.split() for line in GRID.strip().splitlines()]
+bits = {}
+for r, row in enumerate(rows):
+    for c, entry in enumerate(row):
+        bits[(SIZE - 2 - r, c + 1)] = None if entry == "D" else int(entry)
+counts = [sum(1 for bit in bits.values() if bit == k) for k in range(BITS)]
+print("units per bit:", " ".join(str(count) for count in counts))
+
+# Draw the array
+for i in range(SIZE):
+    for j in range(SIZE):
+        unit(j * PITCH_X, i * PITCH_Y, bits.get((i, j)))
+
+# Draw row ties, VDD rails and bias lines
+right = SIZE * PITCH_X
+for i in range(SIZE):
+    y = i * PITCH_Y
+    tie_strip(-0.8, right + 0.8, y + 12.4)
+    box("m1", -1.0, y + 11.91, right + 1.0, y + 12.71)
+    if 1 <= i <= SIZE - 2:
+        box("m2", -2.2, y + 6.69, right + 2.2, y + 6.99)
+        box("m2", -1.6, y + 0.69, right + 1.6, y + 0.99)
+        for x in (-2.05, right + 2.05):
+            cut("via2", x, y + 6.84)
+        for x in (-1.45, right + 1.45):
+            cut("via2", x, y + 0.84)
+
+# Strap bias lines and VDD at both ends
+top = (SIZE - 2) * PITCH_Y
+for x in (-2.05, right + 2.05):
+    box("m3", x - 0.15, PITCH_Y + 6.69, x + 0.15, top + 6.99)
+for x in (-1.45, right + 1.45):
+    box("m3", x - 0.15, PITCH_Y + 0.69, x + 0.15, top + 0.99)
+box("m1", right + 0.4, 11.91, right + 1.0, SIZE * PITCH_Y - 0.29)
+pin("m3", "VPB", -2.2, 60.0, -1.9, 61.0)
+pin("m3", "VPC", -1.6, 60.0, -1.3, 61.0)
+
+# Run bit lines down each column to the buses
+bus_ends = [[] for _ in range(BITS)]
+for j in range(1, SIZE - 1):
+    for k in range(BITS):
+        rows_k = [i for i in range(SIZE) if bits.get((i, j)) == k]
+        if not rows_k:
+            continue
+        x = j * PITCH_X + SLOT[k]
+        vline(x, BUS_Y[k], max(rows_k) * PITCH_Y + 0.15)
+        cut("via2", x, BUS_Y[k])
+        bus_ends[k].append(x)
+
+# Place strip pairs, bits 0 to 4 in the upper tier and bit 5 below it
+tiers = [[0, 1, 2, 3, 4], [5]]
+slot_x = {k: [j * PITCH_X + SLOT[k] for j in range(1, SIZE - 1)] for k in range(BITS)}
+placed = {}
+for tier, tier_bits in enumerate(tiers):
+    cursor = 0.0
+    for k in tier_bits:
+        width = FINGER * 2 ** k + 0.34
+        # Drop the bus on the bit's own column slot, where no other bit line runs,
+        # and clear of the gate lines that pass up to the tier above.
+        passing = [x for other in placed.values() if other["tier"] < tier
+                   for x in (other["db"], other["dd"])]
+        candidates = [x for x in slot_x[k] if all(abs(x - line) > 0.5 for line in passing)]
+        low, high = cursor + 0.3, cursor + width - 0.3
+        middle = [x for x in candidates if low <= x <= high]
+        if middle:
+            drop = min(middle, key=lambda x: abs(x - (low + high) / 2))
+        elif high < 3.2 - 0.5 or low > (SIZE - 1) * PITCH_X + 0.5:
+            drop = low
+        else:
+            drop = min(x for x in candidates if x >= low)
+        x0 = max(cursor, drop - width + 0.3)
+        placed[k] = {"tier": tier, "x0": x0, "width": width, "drop": drop,
+                     "db": x0 + width + 0.5, "dd": x0 + width + 1.6}
+        cursor = x0 + width + 2.4
+
+iout_x = max(item["dd"] for item in placed.values()) + 0.9
+dump_x = -1.45
+for k, item in placed.items():
+    y = TIER_Y[item["tier"]]
+    strip_pair(item["x0"], y, 2 ** k, item["db"], item["dd"], iout_x, dump_x)
+    vline(item["drop"], BUS_Y[k], y - 1.05)
+    cut("via2", item["drop"], BUS_Y[k])
+    cut("via2", item["drop"], y - 1.05)
+    bus_ends[k].append(item["drop"])
+
+# Draw bit buses
+for k in range(BITS):
+    box("m2", min(bus_ends[k]) - 0.15, BUS_Y[k] - 0.15, max(bus_ends[k]) + 0.15,
+        BUS_Y[k] + 0.15)
+
+# Join the tiers' output and dump lines
+for x, line_y, name in ((iout_x, -0.45, "IOUT"), (dump_x, -1.65, "DUMP")):
+    vline(x, TIER_Y[0] + line_y, TIER_Y[1] + line_y)
+    for y in TIER_Y:
+        cut("via2", x, y + line_y)
+    middle = (TIER_Y[0] + TIER_Y[1]) / 2 + line_y
+    pin("m3", name, x - TRACK / 2, middle - 0.3, x + TRACK / 2, middle + 0.3)
+
+# Drivers below, each under its own gate lines
+edge = iout_x + 0.6
+for k, item in placed.items():
+    first_gate = item["db"] - 0.255
+    driver(first_gate, DRIVER_Y, k)
+    vline(item["db"], DRIVER_Y + 2.2, TIER_Y[item["tier"]] + 1.425)
+    vline(item["dd"], DRIVER_Y + 2.2, TIER_Y[item["tier"]] - 3.525)
+spans = sorted((item["db"] - 0.66, item["db"] + 1.76) for item in placed.values())
+assert all(a[1] + 0.5 < b[0] for a, b in zip(spans, spans[1:])), "drivers overlap"
+
+# Tie the switch and driver wells, and the driver substrate
+tie_y = TIER_Y[0] - 4.4
+tie_strip(-0.8, edge - 0.2, tie_y)
+box("m1", -1.0, tie_y - 0.05, edge, tie_y + 0.35)
+tie_strip(-0.8, edge - 0.2, DRIVER_Y + 2.9)
+box("m1", -1.0, DRIVER_Y + 2.85, edge, DRIVER_Y + 3.25)
+tie_strip(-0.8, edge - 0.2, DRIVER_Y)
+box("psd", -0.98, DRIVER_Y - 0.18, edge - 0.02, DRIVER_Y + 0.48)
+box("m1", -1.0, DRIVER_Y - 0.05, edge, DRIVER_Y + 0.35)
+box("psd", -0.98, DRIVER_Y + 1.6, edge - 0.02, DRIVER_Y + 2.8)
+box("m1", -1.0, DRIVER_Y + 2.85, -0.4, SIZE * PITCH_Y - 0.29)
+pin("m1", "VDD", -1.0, 60.0, -0.4, 61.0)
+pin("m1", "VSS", -1.0, DRIVER_Y - 0.05, -0.4, DRIVER_Y + 0.35)
+
+# Cover every PMOS with one well
+box("nwell", -2.5, DRIVER_Y + 1.55, edge + 0.5, SIZE * PITCH_Y - 0.06)
+
+# Write the GDS
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+library = gdstk.Library("bectil", unit=1e-6, precision=1e-9)
+library.add(cell)
+library.write_gds(OUTPUT)
+(x_min, y_min), (x_max, y_max) = cell.bounding_box()
+print(f"wrote {OUTPUT}: {x_max - x_min:.2f} x {y_max - y_min:.2f} um, "
+      f"{(x_max - x_min) * (y_max - y_min):.0f} um2")
