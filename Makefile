@@ -7,6 +7,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/bectil.toml
 BENCHES := fullscale linearity compliance leakage step power noise ramp powerup
 PACKAGES := gdstk matplotlib pytest numpy
+CROSSING_BENCHES := fullscale compliance leakage step powerup
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all deps tables array sizing layout layout-png kit-lvs kit-rules results check test \
@@ -40,7 +41,7 @@ build/layout/core.gds: layout/core.py | build/.deps
 	$(PYTHON) layout/core.py
 
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/render.py
 
 # the kit's own KLayout LVS deck on the core
 kit-lvs: layout
@@ -71,6 +72,15 @@ test: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
+
+# benches at the corner crossings that no CI corner holds, run outside CI
+crossings: all
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at temp=70 --out build/signoff/crossing-ss-70c-1v08 -j 3 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.08 --out build/signoff/crossing-ff-70c-1v08 -j 3 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=0 --out build/signoff/crossing-ff-0c-1v32 -j 3 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.32 --out build/signoff/crossing-ss-0c-1v32 -j 3 || status=1; \
+	exit $$status
 
 runtimes:
 	$(PYTHON) scripts/runtimes.py build/signoff/bectil

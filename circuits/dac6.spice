@@ -14,12 +14,13 @@ XBIAS VDD VPB VPC cascode_bias
 XCORE VDD VSS VPB VPC D0 D1 D2 D3 D4 D5 IOUT DUMP core
 XDUMP DUMP VDD VSS dump
 
-* estimated wire loads
-* Bias lines cross the array (about 200 um of Metal2 each), the bit lines run
-* from the array to their switches, IOUT and DUMP leave the core.
-CVPB VPB VSS 40f
-CVPC VPC VSS 40f
+* estimated wire loads outside the core
+* The extracted core carries its own wiring. VPB, VPC and DUMP run about
+* 20 um of Metal2 from the bias blocks and the dump to the core's edge, and
+* IOUT leaves for the sensor pin.
+CVPB VPB VSS 5f
+CVPC VPC VSS 5f
 CIOUT IOUT VSS 30f
-CDUMP DUMP VSS 30f
+CDUMP DUMP VSS 5f
 
 .ends dac6

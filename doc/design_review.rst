@@ -32,11 +32,13 @@ on the pending list (``signoff/pending``).
        configuration of kind models simulates a cell from its schematic
        unless the cell has a layout key.
      - major
-     - The drawn core becomes a ``[[cell]]`` with its layout and
-       ``parasitics = "c"`` in ``signoff/bectil.toml``, and the estimated
-       wire loads inside the core are removed when it lands.
-     - *open*: the core is not drawn yet. Until then the report notes that
-       every block is simulated from its SPICE netlist.
+     - The drawn core is a ``[[cell]]`` with its layout and
+       ``parasitics = "c"`` in ``signoff/bectil.toml``. The estimated loads
+       of the bit lines went with it, and those on VPB, VPC and DUMP were cut
+       to the part outside the core.
+     - ``signoff run signoff/bectil.toml``: the report has no note that core
+       is simulated from its SPICE netlist, and the ``compliance`` deck reads
+       ``xarray_m0_0``, a net that only the extracted core has.
    * - R3
      - A source of L = 8 to 16 um exceeds the models' range (L 0.13 to 10 um,
        W 0.15 to 10 um a finger).
@@ -68,9 +70,12 @@ on the pending list (``signoff/pending``).
      - The headroom stack is taken from the gm/ID tables at ss and 0 C for
        the chosen sizes (``make sizing``), and the cascode has its own 30 mV
        margin line.
-     - ``compliance`` bench at ss_cold prints VSD minus VDSsat of the MSB's
-       source, cascode and switch at code 63 with IOUT at 0.6 V
-       (``margin_source_mv``, ``margin_cascode_mv``, ``margin_switch_mv``).
+     - ``compliance`` bench at ss_cold, with the core extracted, writes a
+       unit's node voltages at code 63 with IOUT at 0.6 V, and
+       ``bectil.headroom`` prints VSD minus VDSsat of the source, cascode and
+       switch (``margin_source_mv``, ``margin_cascode_mv``,
+       ``margin_switch_mv``). Rows ``headroom_source`` (50 mV) and
+       ``headroom_cascode`` (30 mV) hold the first two.
    * - R6
      - The planted-fault runs were missing from the CPU budget. A circuit
        fault on the 30-seed model row would cost about 12 minutes of CPU.
@@ -78,10 +83,11 @@ on the pending list (``signoff/pending``).
      - The circuit fault that must move a model figure is aimed at a short
        model row without samples, at one corner. Each fault has its own line
        in the CPU table.
-     - ``scripts/runtimes.py`` prints the run time of every bench and corner
-       after ``signoff run``, and ``.ci/run`` prints its own total. The
-       figures are kept in ``doc/cpu_time.rst``. The faults are not built
-       yet and are on the pending list.
+     - ``scripts/runtimes.py`` prints the run time of every bench, corner
+       and seed after each ``signoff run`` in ``.ci/run``, which prints its
+       own total. The figures are kept in ``doc/cpu_time.rst``, with the
+       faults of both configurations. The fault on a model row is not built
+       yet and is on the pending list.
    * - R7
      - Rows with samples and no corners were read as running 30 seeds at
        every corner.
@@ -103,3 +109,53 @@ on the pending list (``signoff/pending``).
      - Row ``full_scale_mismatch`` of ``signoff/bectil.toml`` holds the
        code-63 current of every seed of the linearity run to 3.024 to
        3.276 uA.
+   * - R8
+     - The extracted core is flat with renumbered devices, so the compliance
+       bench's device probes (``@n.xdut.xarray.xs5_0...``) void the run and
+       the compliance and unit_rout rows fail.
+     - major
+     - No deck that meets the core probes a device inside it. The compliance
+       bench writes a unit's node voltages at code 63 with IOUT at 0.6 V, and
+       ``bectil.headroom`` turns them into margins over VDSsat from the gm/ID
+       tables. The linearity and power-up decks read bench currents and net
+       voltages only.
+     - ``signoff run signoff/bectil.toml``: compliance, unit_rout,
+       headroom_source and headroom_cascode are measured on the extracted
+       core. ``tests/test_headroom.py`` checks the margin arithmetic and bad
+       input.
+   * - R9
+     - The 8-bit version at a 50 nA unit cannot drive 100 kOhm at full
+       scale, and judging it against the ideal staircase counts its allowed
+       full-scale error.
+     - major
+     - 12.5 nA unit, replica kept at 1 uA, and a mixed-signal bench judged
+       against the line through its own codes 0 and 255.
+     - *open*: the 8-bit version is not built yet (``dac8`` in
+       ``signoff/pending``).
+   * - R10
+     - The unit output resistance formula left out the cascode's body
+       effect, so gm_c rds_c rds_s reads 20 to 27 % low.
+     - minor
+     - The model uses (gm_c + gmb_c) rds_c rds_s + rds_c + rds_s.
+     - *open*: the model is not built yet (``model`` in ``signoff/pending``).
+   * - R11
+     - A transient staircase or 64 separate operating points are too slow for
+       the linearity and model sweeps.
+     - minor
+     - The linearity deck is one DC sweep of a code voltage, from which each
+       bit is derived in the bench and fed through 1 kOhm.
+     - ``doc/cpu_time.rst`` records both decks on seeds 1 to 3 at tt with the
+       core extracted. They agree within 2.5e-5 LSB, but the sweep is not
+       faster (38.6 to 41.8 s a seed against 37.1 to 39.5 s), because Newton
+       fails at every code change and ngspice restarts the point with gmin
+       stepping (``doc/notes/linearity-sweep-not-faster.rst``).
+   * - C2
+     - No single slip in the cascode bias moves the compliance figure at
+       ss_cold above 0.26 LSB, since the 10 um source holds the current with
+       its cascode crushed. A fault aimed at the compliance row can't be
+       caught there (``doc/notes/compliance-blind-to-bias.rst``).
+     - minor
+     - Project rows ``headroom_source`` (50 mV) and ``headroom_cascode``
+       (30 mV) at ss_cold hold the headroom stack of the design, and the
+       planted fault ``vpc_stack_starved`` is aimed at the second.
+     - The faults check of ``signoff run signoff/bectil.toml``.

@@ -1,0 +1,27 @@
+Linearity sweep no faster than separate points
+==============================================
+
+The linearity deck was turned into one DC sweep of a code voltage, so that
+each code would start from the solution of the one before. The figures agree
+with the earlier deck of 64 separate operating points within 2.5e-5 LSB, but
+a seed takes as long (see ``doc/cpu_time.rst``).
+
+Newton from the previous code fails at 59 to 64 of the 64 points, and ngspice
+then restarts that point with dynamic gmin stepping from zero. A code change
+flips the drivers of at least one bit, so the gates of its switch pair swing
+rail to rail between two points. A single unit with its switch pair and
+drivers converged across a bit edge, and failed again once the dump strap
+carried the other bits' 3.1 uA, but the cause inside the models was not
+found. These were tried on a copy of
+one seed's run folder and on scratch decks, and none made Newton converge or
+the seed faster: a larger ``itl2`` (2000), the KLU solver, other ``gmin``,
+``pivrel`` and tolerance settings, shunt resistors on every node
+(``rshunt``), a ``gminfactor`` of 100 and 1000, source stepping in place of
+gmin stepping (``gminsteps=0``, 164 s a seed), and a transient ramp for each
+point (``optran``, 135 s a seed). Newton crossed a bit edge only when the
+driver input moved in steps of about 2.4 mV, which would take thousands of
+sweep points.
+
+The sweep is kept, because its figures are those of the earlier deck and it
+costs only 1 to 2 s more a seed. The linearity run remains the longest chain
+of CI, at about 40 s a seed.

@@ -13,9 +13,9 @@ every source device just inside saturation, so the output can rise to 0.6 V at
 ```
  IBIAS --> input_mirror --VPB, VPC--> cascode_bias
                 |
-                +--VPB, VPC--> source_array --A0..A5--> steering --> IOUT
-                                                          ^   |
- D0..D5 --------------------------------------------------+   +--DUMP--> dump --> VSS
+                +--VPB, VPC--> core: source_array --A0..A5--> steering --> IOUT
+                                                                ^   |
+ D0..D5 --------------------------------------------------------+   +--DUMP--> dump --> VSS
 ```
 
 | Port | Direction | Function |
@@ -27,8 +27,27 @@ every source device just inside saturation, so the output can rise to 0.6 V at
 | IOUT | output | code times 50 nA, into 0 to 0.6 V |
 
 Each block is one hand-written SPICE subcircuit in `circuits/`, except the
-63-unit array, which `circuits/gen_source_array.py` types out. The top level
-is `circuits/dac6.spice`, which also carries the estimated wire loads.
+63-unit array, which `circuits/gen_source_array.py` types out. The source
+array and the steering switches with their drivers form the drawn core,
+`circuits/core.spice`. The top level is `circuits/dac6.spice`, which also
+carries the estimated wire loads outside the core.
+
+## Layout
+
+`layout/core.py` draws the core with gdstk (`make layout` writes
+`build/layout/core.gds`). The 63 units and one dummy fill an 8 by 8
+common-centroid grid inside a ring of 36 dummy cells, and every bit from bit 1
+up is point-symmetric about the grid's centre. The switch pairs and drivers
+sit below the array, and VPB and VPC run along every row, strapped at both
+ends. The core is 44.7 by 150.3 um.
+
+![Core layout](doc/core_layout.png)
+
+The core is checked three ways: `signoff run signoff/core.toml` (the kit's
+KLayout DRC deck, LVS by Magic and netgen, capacitance extraction, and full
+scale with the extracted core), `make kit-lvs` (the kit's own KLayout LVS
+deck), and `make kit-rules` (the project's own measurement of LU.b and the
+spacing beside wide metal, `bectil/kit_rules.py`).
 
 ## Results
 
@@ -65,33 +84,38 @@ run ends with SIGNOFF OPEN until they are done.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Python 3 with numpy,
-and `signoff`, the project's sign-off command. `signoff run` ends with one
-verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is on the list in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Magic, netgen,
+KLayout's Python module in `$PYTHON_EXE`, Python 3 with pip, and `signoff`,
+the project's sign-off command. `signoff run` ends with one verdict line, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+is on the list in `signoff/pending`.
 
-On a fresh machine, install the Python packages and run the main job, the
-typical-corner figures of the whole DAC:
+On a fresh machine, run the main job, the typical-corner figures of the whole
+DAC with its core drawn and extracted (it installs the Python packages that
+it imports first):
 
 ```
-python3 -m pip install gdstk matplotlib pytest numpy
 make results
 ```
 
-Run the tests (gm/ID tables, sizing, INL/DNL extraction and the lookup):
+Run the tests (gm/ID tables, sizing, INL/DNL extraction, the headroom
+margins, the flat CDL and the rule measurement):
 
 ```
 make check
 ```
 
-`make signoff` runs the whole sign-off at every corner, and `.ci/run` does all
-of the above as continuous integration does.
+`make signoff` runs the whole sign-off of both configurations at every
+corner, `make crossings` runs the shortest benches at the range crossings
+that no CI corner holds (`doc/crossings.rst`), and `.ci/run` does all of the
+above but the crossings, as continuous integration does.
 
 | Path | Contents |
 |---|---|
-| `circuits/` | the five blocks and the top level |
+| `circuits/` | the five blocks, the core and the top level |
 | `benches/` | ngspice decks, one for each group of figures |
-| `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, budgets, run times and design notes |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction, headroom margins, kit rule measurement |
+| `layout/` | the core's layout script, its picture and its flat CDL |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, budgets, crossings, run times and design notes |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
