@@ -68,9 +68,11 @@ spare                                          0.137 V
 ============================================== =======
 
 The VPC stack sets the source VSD a little higher than this stack asks. In
-the CI run of ``signoff run signoff/bectil.toml``, the compliance bench at
-ss_cold prints the MSB's source 69 mV and its cascode 196 mV above VDSsat
-with the output at 0.6 V. The top device of the stack is not derived by the
+the CI run of ``signoff run signoff/bectil.toml`` with the core extracted,
+the compliance bench at ss_cold puts a unit's source 68.3 mV and its cascode
+195.9 mV above VDSsat with the output at 0.6 V, from node voltages and the
+VDSsat of the gm/ID tables. Rows ``headroom_source`` and
+``headroom_cascode`` hold them to the 50 mV and 30 mV margins above. The top device of the stack is not derived by the
 sizing script. It was chosen from operating points of the bias blocks with
 one unit cell at six corners and crossings, in a scratch deck that is not
 kept (see ``doc/notes/vpc-stack-starved-cascode.rst``).

@@ -6,12 +6,15 @@ core) reported that the netlists do not match. The schematic side kept the
 37 dummy cells, merged into one source and one cascode device, while the
 layout side had none of them.
 
-The kit's extractor drops a device whose terminals are all on one net, and
-every terminal of a dummy cell is at VDD. The dummies are drawn, and in their
-cells the kit's deck finds 338 PMOS gate regions, as many as the schematic
-has PMOS devices, so nothing is missing from the layout.
+Every terminal of a dummy cell is at VDD, and the kit's extractor does not
+report such a device: with ``--no_simplify`` its extracted netlist holds 276
+devices, the 126 units' devices, the 126 switch fingers and the 24 driver
+devices, and none of the dummies. The dummies are drawn. A count of GatPoly
+over P+ Activ in the core's GDS with KLayout's Python module finds 338 PMOS
+gate regions, as many as the schematic's PMOS devices and switch fingers.
 
 The fix is in ``layout/cdl.py``, which writes the flat CDL for that deck. It
 leaves out a device whose terminals are all on one net, as the extractor
-does. The LVS of ``signoff run`` is unchanged, since netgen drops shorted
-dummies on both sides.
+does, and the deck then reports that the netlists match. The LVS of
+``signoff run`` reads the full schematic, since netgen drops shorted dummies
+on both sides.

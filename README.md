@@ -51,33 +51,48 @@ spacing beside wide metal, `bectil/kit_rules.py`).
 
 ## Results
 
-All figures are from `signoff run signoff/bectil.toml` (signoff 1.6c) on the
-schematic netlists of the five blocks, with the estimated wire loads of
-`circuits/dac6.spice`. None comes from an extracted layout or from the model
-yet. The worst value over the row's corners or seeds is shown.
+All figures are from `signoff run signoff/bectil.toml` and
+`signoff run signoff/core.toml` (signoff 1.6c) in the `.ci/run` of a clean
+clone of the commit that added the power-up bench. In every deck the core is
+the netlist extracted from its layout (capacitance only), and the input
+mirror, cascode bias and dump are schematics with the estimated wire loads of
+`circuits/dac6.spice`. signoff's table calls these rows "met on the
+schematic", since three of the four blocks are schematics. No figure comes
+from the model yet. The worst value over the row's corners or seeds is shown.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| DNL, 30 mismatch seeds | at most 0.5 LSB | 0.172 LSB | tt, seed 6 | linearity |
-| DNL stretch, same run | at most 0.3 LSB | 0.172 LSB | tt, seed 6 | linearity |
-| endpoint INL, same run | at most 0.75 LSB | 0.096 LSB | tt, seed 30 | linearity |
+| DNL, 30 mismatch seeds | at most 0.5 LSB | 0.150 LSB | tt, seed 9 | linearity |
+| DNL stretch, same run | at most 0.3 LSB | 0.150 LSB | tt, seed 9 | linearity |
+| endpoint INL, same run | at most 0.75 LSB | 0.099 LSB | tt, seed 7 | linearity |
 | full-scale current | 3.024 to 3.276 uA | 3.160 to 3.203 uA | ss_cold, ff_hot | fullscale |
-| full-scale current, 30 mismatch seeds | 3.024 to 3.276 uA | 3.160 to 3.227 uA | tt, seed 24 | linearity |
-| full-scale shift, output 0 to 0.6 V | at most 0.5 LSB | 0.0021 LSB | ss_cold | compliance |
-| unit output resistance | at least 1.5 GOhm | 43.6 GOhm | ff_hot | compliance |
-| code-0 leakage | at most 0.25 LSB | 0.012 LSB | ff_hot | leakage |
-| 31 to 32 settling | at most 5 us | 0.372 us | ff_hot | step |
+| full-scale current, 30 mismatch seeds | 3.024 to 3.276 uA | 3.160 to 3.220 uA | tt, seed 24 | linearity |
+| full-scale current, core.toml | 3.024 to 3.276 uA | 3.160 to 3.203 uA | ss_cold, ff_hot | fullscale |
+| full-scale shift, output 0 to 0.6 V | at most 0.5 LSB | 0.0020 LSB | ss_cold | compliance |
+| unit output resistance | at least 1.5 GOhm | 49.3 GOhm | ff_hot | compliance |
+| source headroom above VDSsat, output at 0.6 V | at least 50 mV | 68.3 mV | ss_cold | compliance |
+| cascode headroom above VDSsat, output at 0.6 V | at least 30 mV | 195.9 mV | ss_cold | compliance |
+| code-0 leakage | at most 0.25 LSB | 0.0088 LSB | ff_hot | leakage |
+| 31 to 32 settling | at most 5 us | 0.390 us | ss_cold | step |
 | full-scale power | at most 14 uW | 6.83 uW | tt | power |
 | noise at 1 kHz, from .noise (stretch) | at most 20 pA/rtHz | 4.12 pA/rtHz | ss_cold | noise |
-| code ramp, worst step error | at most 0.5 LSB | 0.00025 LSB | ff_hot (tt 0.000076) | ramp |
+| code ramp, worst step error | at most 0.5 LSB | 0.00013 LSB | ff_hot (tt 0.00008) | ramp |
+| power-up settling after a 10 us ramp | at most 5 us | 2.40 us | ff_hot | powerup |
 | model against transistors | at most 0.15 LSB | not built | | model |
 | serial load register rows | | not built | | logic, flow |
 
-The compliance bench also prints the headroom of the MSB's devices at code 63
-with IOUT at 0.6 V. At ss_cold the source is 69 mV and the cascode 196 mV
-above saturation, while the switch is in triode, as designed. The fullscale
-bench prints the VPB balance, whose gate current is 0.2 nA at ss_cold and
-0.96 nA at ff_hot, 0.1 % of the replica's current at most.
+The drawn core is clean in the kit's KLayout DRC deck and matches its
+schematic in signoff's LVS (236 devices) and in the kit's own KLayout LVS
+deck (162 devices, since that deck drops the dummy cells whose terminals are
+all at VDD). The project's own rule script finds the farthest N+ point 0.9 um
+from a substrate tie (LU.b allows 20 um) and no space under the wide-metal
+bars. Both planted faults of the two configurations are caught: a starved
+cascode bias by the `headroom_cascode` row, and a unit of bit 4 wired to the
+bit line of bit 5 by LVS.
+
+The shortest benches were also run outside CI at the four range crossings
+that no CI corner holds, and every figure meets its row there
+(`doc/crossings.rst`).
 
 Items that are not built or not met are listed in `signoff/pending`, and the
 run ends with SIGNOFF OPEN until they are done.
