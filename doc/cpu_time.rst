@@ -4,7 +4,7 @@ CPU time
 The plan's CPU estimates are set beside the measured run times below. The
 measured times are from ``python3 scripts/runtimes.py`` after the whole
 ``signoff run`` of both configurations in the ``.ci/run`` of a clean clone of
-the commit that added the power-up bench, on an 8-core machine. A run's time
+the commit that recorded the core's figures (26c59f6), on an 8-core machine. A run's time
 is taken from its deck and log files, so it counts ngspice and the post
 script. The faults and the drawn-core checks are timed by signoff's own
 report (``build/signoff/*/report.json``).
@@ -12,22 +12,22 @@ report (``build/signoff/*/report.json``).
 ========================================== ============ ==================================
 Run                                        Estimate     Measured
 ========================================== ============ ==================================
-linearity, 64 codes, extracted core        5 min        26 min 38 s (44 to 60 s a seed,
+linearity, 64 codes, extracted core        5 min        25 min 54 s (46 to 56 s a seed,
                                                         30 seeds, 8 at a time)
 model, probes and sweep                    6 min        not built
-ramp transient, 3 corners                  3 min with   36.0 s, 33.9 s, 35.5 s
+ramp transient, 3 corners                  3 min with   33.2 s, 30.3 s, 30.8 s
                                            step         (tt, ss_cold, ff_hot)
-step transient, 3 corners                               10.0 s, 11.3 s, 11.0 s
-powerup transient, 3 corners               2 min for    9.9 s, 9.9 s, 9.3 s
-fullscale, 3 corners                       the other    1.2 to 1.6 s each
-compliance, 3 corners                      decks and    1.7 to 2.1 s each
-leakage, ff_hot                            core.toml    1.2 s
-power, tt                                               2.5 s
-noise, 3 corners                                        1.2 to 1.6 s each
-core.toml, fullscale at 3 corners                       1.2 to 1.5 s each
+step transient, 3 corners                               12.5 s, 12.5 s, 12.3 s
+powerup transient, 3 corners               2 min for    7.7 s, 8.0 s, 7.4 s
+fullscale, 3 corners                       the other    1.1 to 1.7 s each
+compliance, 3 corners                      decks and    1.7 to 2.0 s each
+leakage, ff_hot                            core.toml    1.0 s
+power, tt                                               2.8 s
+noise, 3 corners                                        1.4 to 1.7 s each
+core.toml, fullscale at 3 corners                       0.9 to 1.0 s each
 circuit fault on the headroom_cascode row  1 min        3 s
 circuit fault on a model row               1 min        not built
-layout fault (LVS of the core)             2 min        2 s
+layout fault (LVS of the core)             2 min        1 s
 logic fault (RTL bench)                    1 min        not built
 drawn core, DRC, LVS and extraction, kit   5 min        DRC 5 s, LVS and extraction 1 s
 KLayout LVS                                             each, kit LVS about 5 s
@@ -35,12 +35,14 @@ OpenROAD flow of the serial load register  5 min        not built
 8-bit mixed-signal load bench              6 min        not built
 ========================================== ============ ==================================
 
-The linearity run is the longest chain in CI, at 60 s for its slowest seed
+The linearity run is the longest chain in CI, at 56 s for its slowest seed
 while eight seeds share the cores. Its sweep did not become faster, as the
 section below explains, so it costs about five times its estimate.
 
-The whole ``.ci/run`` on a clean clone with an empty HOME took 4 min 16 s of
-wall time, against the 30-minute aim.
+The whole ``.ci/run`` on a clean clone with an empty HOME took 4 min 13 s of
+wall time and 29 min 11 s of CPU time, against the 30-minute aim. An
+earlier run of the same checks, one commit before, took 4 min 16 s and gave
+the same figures.
 
 Linearity as one DC sweep
 -------------------------

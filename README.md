@@ -53,7 +53,8 @@ spacing beside wide metal, `bectil/kit_rules.py`).
 
 All figures are from `signoff run signoff/bectil.toml` and
 `signoff run signoff/core.toml` (signoff 1.6c) in the `.ci/run` of a clean
-clone of the commit that added the power-up bench. In every deck the core is
+clone of commit 26c59f6, which gave the same figures as the run of the commit
+before it. In every deck the core is
 the netlist extracted from its layout (capacitance only), and the input
 mirror, cascode bias and dump are schematics with the estimated wire loads of
 `circuits/dac6.spice`. signoff's table calls these rows "met on the
