@@ -1,4 +1,4 @@
-"""MSB headroom from node voltages"""
+"""Unit headroom from node voltages"""
 
 import argparse
 import math
@@ -8,8 +8,8 @@ from pathlib import Path
 
 from bectil import gmid
 
-# MSB devices, as drawn in circuits/source_array.spice and steering.spice
-# The switch is one 1 um finger of the MSB pair, which carries one unit.
+# Unit devices, as drawn in circuits/source_array.spice and steering.spice
+# The switch is one 1 um finger of a pair, which carries one unit.
 DEVICES = {
     "source": (2e-6, 10e-6),
     "cascode": (1.5e-6, 1e-6),
@@ -52,7 +52,7 @@ def read_voltages(path):
 
 
 def margins(values, table):
-    """Return {device: (VSD, VDSsat)} in V for the MSB's source, cascode and switch.
+    """Return {device: (VSD, VDSsat)} in V for a unit's source, cascode and switch.
 
     VDSsat hardly depends on VDS, so a switch in triode below the table's
     lowest VDS is looked up at that VDS.
@@ -68,7 +68,7 @@ def margins(values, table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bectil.headroom",
-                                     description="Margins of the MSB's devices over VDSsat.")
+                                     description="Margins of a unit's devices over VDSsat.")
     parser.add_argument("file", nargs="?", help="headroom file (default: $SIGNOFF_DIR/headroom.txt)")
     parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS"))
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))

@@ -1,4 +1,4 @@
-# MSB headroom from node voltages
+# Unit headroom from node voltages
 
 from pathlib import Path
 from types import SimpleNamespace

@@ -12,10 +12,12 @@ flips the drivers of at least one bit, so the gates of its switch pair swing
 rail to rail between two points. A single unit with its switch pair and
 drivers converged across a bit edge, and failed again once the dump strap
 carried the other bits' 3.1 uA, but the cause inside the models was not
-found. These were tried on a copy of
-one seed's run folder and on scratch decks, and none made Newton converge or
-the seed faster: a larger ``itl2`` (2000), the KLU solver, other ``gmin``,
-``pivrel`` and tolerance settings, shunt resistors on every node
+found. These were tried on copies of seed 1's run folder (``ngspice -b
+run.sp``), on copies of the project
+(``signoff sim signoff/bectil.toml linearity --corner tt --samples 2``) and on
+scratch decks, and none made Newton converge or the seed faster: a larger
+``itl2`` (2000), the KLU solver, other ``gmin``, ``pivrel`` and tolerance
+settings, shunt resistors on every node
 (``rshunt``), a ``gminfactor`` of 100 and 1000, source stepping in place of
 gmin stepping (``gminsteps=0``, 164 s a seed), and a transient ramp for each
 point (``optran``, 135 s a seed). Newton crossed a bit edge only when the

@@ -39,7 +39,7 @@ carries the estimated wire loads outside the core.
 common-centroid grid inside a ring of 36 dummy cells, and every bit from bit 1
 up is point-symmetric about the grid's centre. The switch pairs and drivers
 sit below the array, and VPB and VPC run along every row, strapped at both
-ends. The core is 44.7 by 150.3 um.
+ends. The core is 44.7 by 150.3 um, as `python3 layout/core.py` prints.
 
 ![Core layout](doc/core_layout.png)
 
@@ -57,8 +57,11 @@ clone of commit 26c59f6, which gave the same figures as the run of the commit
 before it. In every deck the core is
 the netlist extracted from its layout (capacitance only), and the input
 mirror, cascode bias and dump are schematics with the estimated wire loads of
-`circuits/dac6.spice`. signoff's table calls these rows "met on the
-schematic", since three of the four blocks are schematics. No figure comes
+`circuits/dac6.spice`. signoff's table words these rows "met on the
+schematic", while the cell netlist of each of the 50 decks holds the core as
+extracted by Magic (read in `build/signoff/bectil/spec/*/*/cells.spice`),
+and the report notes only the other three blocks as simulated from their
+SPICE netlists. No figure comes
 from the model yet. The worst value over the row's corners or seeds is shown.
 
 | Row | Limit | Result | Where | Bench |
