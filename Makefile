@@ -8,10 +8,12 @@ CONFIG := signoff/bectil.toml
 BENCHES := fullscale linearity compliance leakage step power noise ramp powerup
 PACKAGES := gdstk matplotlib pytest numpy
 CROSSING_BENCHES := fullscale compliance leakage step powerup
+UNIT8_W := 2e-6
+UNIT8_L := 10e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all deps tables array sizing layout layout-png kit-lvs kit-rules results check test \
-	signoff crossings runtimes clean
+	signoff crossings runtimes model-records clean
 
 all: array tables sizing layout
 
@@ -27,10 +29,11 @@ build/gmid/.done: bectil/gmid.py | build/.deps
 	$(PYTHON) -m bectil.gmid sweep --out build/gmid
 	touch $@
 
-# regenerate the typed-out array and require it to match the committed netlist
+# regenerate the typed-out arrays and require it to match the committed netlist
 array:
 	$(PYTHON) circuits/gen_source_array.py
-	git diff --exit-code -- circuits/source_array.spice
+	$(PYTHON) circuits/gen_source_array8.py
+	git diff --exit-code -- circuits/source_array.spice circuits/source_array8.spice
 
 sizing: tables
 	$(PYTHON) -m bectil.sizing --tables build/gmid
@@ -81,6 +84,18 @@ crossings: all
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=0 --out build/signoff/crossing-ff-0c-1v32 -j 3 || status=1; \
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.32 --out build/signoff/crossing-ss-0c-1v32 -j 3 || status=1; \
 	exit $$status
+
+# DNL and INL yield over 10,000 model seeds, from the model fitted at tt, run outside CI
+MODEL_SEEDS ?= 10000
+MODEL_FIT := build/signoff/model-records/spec/model_fit/tt/parameters.txt
+model-records: all
+	$(SIGNOFF) sim $(CONFIG) model_fit --corner tt --out build/signoff/model-records
+	mkdir -p build/model
+	$(PYTHON) -m bectil.model $(MODEL_FIT) --version 6 --seeds $(MODEL_SEEDS) > build/model/yield6.txt
+	cat build/model/yield6.txt
+	$(PYTHON) -m bectil.model $(MODEL_FIT) --version 8 --seeds $(MODEL_SEEDS) --tables build/gmid \
+		--unit-w $(UNIT8_W) --unit-l $(UNIT8_L) > build/model/yield8.txt
+	cat build/model/yield8.txt
 
 runtimes:
 	$(PYTHON) scripts/runtimes.py build/signoff/bectil

@@ -27,6 +27,11 @@ let ifs = i(vforce)
 let shift = (vecmax(ifs) - vecmin(ifs)) / 50n
 echo "ifs_shift_lsb = $&shift"
 
+* keep the curve for the datasheet
+set wr_singlescale
+set numdgt = 10
+wrdata curve.txt ifs
+
 * estimate the unit output resistance from the end points
 let points = length(ifs)
 let drop = abs(ifs[0] - ifs[points - 1])

@@ -29,6 +29,10 @@ Cload load 0 5p
 noise v(load) iref dec 10 100 10k
 setplot noise1
 
+* keep the spectrum for the datasheet
+set wr_singlescale
+wrdata spectrum.txt onoise_spectrum
+
 * pick the point at 1 kHz
 let points = length(frequency)
 let index = vector(points)

@@ -33,6 +33,11 @@ Rload load 0 100k
 save i(vsense)
 tran 1n 25u 0 10n
 
+* keep the waveform for the datasheet
+set wr_singlescale
+set numdgt = 10
+wrdata step.txt i(vsense)
+
 * find the last excursion beyond 0.5 LSB after the edge
 let edge = 5u
 let band = 25n

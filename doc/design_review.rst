@@ -86,8 +86,9 @@ on the pending list (``signoff/pending``).
      - ``scripts/runtimes.py`` prints the run time of every bench, corner
        and seed after each ``signoff run`` in ``.ci/run``, which prints its
        own total. The figures are kept in ``doc/cpu_time.rst``, with the
-       faults of both configurations. The fault on a model row is not built
-       yet and is on the pending list.
+       faults of both configurations. The model's fault,
+       ``mirror_leg_three_segments``, is aimed at the ``model_full_scale``
+       row of the short ``model_fit`` bench, which has no samples.
    * - R7
      - Rows with samples and no corners were read as running 30 seeds at
        every corner.
@@ -118,10 +119,14 @@ on the pending list (``signoff/pending``).
        bench writes a unit's node voltages at code 63 with IOUT at 0.6 V, and
        ``bectil.headroom`` turns them into margins over VDSsat from the gm/ID
        tables. The linearity and power-up decks read bench currents and net
-       voltages only.
+       voltages only. The ``model`` bench takes each seed's bit currents
+       from codes 0 and 2^k of its own DC sweep and the array's output
+       resistance from forcing the output at code 63. Its unit-cell
+       parameters come from ``model_fit``, on the schematic blocks.
      - ``signoff run signoff/bectil.toml``: compliance, unit_rout,
        headroom_source and headroom_cascode are measured on the extracted
-       core. ``tests/test_headroom.py`` checks the margin arithmetic and bad
+       core, and so is ``model_agreement`` over 30 seeds.
+       ``tests/test_headroom.py`` checks the margin arithmetic and bad
        input.
    * - R9
      - The 8-bit version at a 50 nA unit cannot drive 100 kOhm at full
@@ -136,8 +141,12 @@ on the pending list (``signoff/pending``).
      - The unit output resistance formula left out the cascode's body
        effect, so gm_c rds_c rds_s reads 20 to 27 % low.
      - minor
-     - The model uses (gm_c + gmb_c) rds_c rds_s + rds_c + rds_s.
-     - *open*: the model is not built yet (``model`` in ``signoff/pending``).
+     - The model uses (gm_c + gmb_c) rds_c rds_s + rds_c + rds_s, in
+       parallel with the drain node's leakage (C3).
+     - Row ``model_rout`` holds the formula over a forced-voltage sweep of
+       the same unit cell to 0.9 to 1.1 at every corner.
+       ``tests/test_model.py`` checks the formula against hand values with
+       and without gmb.
    * - R11
      - A transient staircase or 64 separate operating points are too slow for
        the linearity and model sweeps.
@@ -159,3 +168,12 @@ on the pending list (``signoff/pending``).
        (30 mV) at ss_cold hold the headroom stack of the design, and the
        planted fault ``vpc_stack_starved`` is aimed at the second.
      - The faults check of ``signoff run signoff/bectil.toml``.
+   * - C3
+     - At ff_hot the cascode formula gives 381 GOhm against the unit sweep's
+       119 GOhm. The drain junction and gate-to-drain tunnelling leak about
+       6 pS, more than the channel's 2.6 pS
+       (``doc/notes/unit-rout-leakage-hot.rst``).
+     - minor
+     - ``model_fit`` sweeps a copy of the unit with its source off, and the
+       model puts that leakage conductance in parallel with the formula.
+     - Row ``model_rout`` at every corner.

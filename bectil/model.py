@@ -1,0 +1,282 @@
+"""Bectil error and noise model"""
+
+import argparse
+import math
+import random
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from bectil import gmid, linearity, sizing
+
+# Product figures of the two versions
+LOAD_OHM = 100e3
+REFERENCE = 1e-6
+REFERENCE_SHUNT = 1e9
+REPLICA_UNITS = 20
+
+
+@dataclass(frozen=True)
+class Version:
+    name: str
+    unit: float
+    binary_bits: int
+    segments: int
+    segment_units: int
+
+    @property
+    def units(self):
+        return 2**self.binary_bits - 1 + self.segments * self.segment_units
+
+    @property
+    def codes(self):
+        return self.units + 1
+
+
+DAC6 = Version("6-bit binary", 50e-9, 6, 0, 0)
+DAC8 = Version("8-bit segmented", 12.5e-9, 5, 7, 32)
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# Mirror ratio
+def geometry_ratio(w1, l1, w2, l2):
+    """W2 L1 / W1 L2 of a mirror from device 1 to device 2."""
+    return (w2 * l1) / (w1 * l2)
+
+
+def mirror_ratio(geometry, lam, vds1, vds2):
+    """I2/I1 = (W2 L1/W1 L2)(1 + lambda VDS2)/(1 + lambda VDS1)."""
+    return geometry * (1 + lam * vds2) / (1 + lam * vds1)
+
+
+def fit_mirror(current_in, vds_in, vds_a, current_a, vds_b, current_b):
+    """Geometry ratio and lambda of a mirror from its output current at two output voltages."""
+    lam = (current_b - current_a) / (current_a * vds_b - current_b * vds_a)
+    geometry = current_a / current_in * (1 + lam * vds_in) / (1 + lam * vds_a)
+    return geometry, lam
+
+
+# Unit output resistance
+def unit_resistance(gm_c, gmb_c, rds_c, rds_s, g_leak=0.0):
+    """R_unit = (gm_c + gmb_c) rds_c rds_s + rds_c + rds_s, in parallel with the drain node's
+    junction and gate leakage conductance, which takes over when hot."""
+    cascode = (gm_c + gmb_c) * rds_c * rds_s + rds_c + rds_s
+    return 1 / (1 / cascode + g_leak)
+
+
+# Unit matching
+def sigma_unit(gm_id, w, l, kind="pmos"):
+    """sigma_u^2 = (gm/ID sigma_VT)^2 + sigma_beta^2 + (sigma_W/W)^2 + (sigma_L/L)^2."""
+    coefficients = sizing.MISMATCH[kind]
+    area_um2 = w * l * 1e12
+    sigma_vt = coefficients["avt"] / math.sqrt(area_um2)
+    sigma_beta = coefficients["abeta"] / math.sqrt(area_um2)
+    return math.sqrt((gm_id * sigma_vt) ** 2 + sigma_beta**2
+                     + (coefficients["sigma_w"] / w) ** 2 + (coefficients["sigma_l"] / l) ** 2)
+
+
+# Code currents
+def unit_counts(version=DAC6):
+    """Units behind each binary bit and each segment, in code order."""
+    return [2**bit for bit in range(version.binary_bits)] + [version.segment_units] * version.segments
+
+
+def switch_states(code, version=DAC6):
+    """On state of every binary bit and thermometer segment for one code."""
+    binary = [(code >> bit) & 1 for bit in range(version.binary_bits)]
+    top = code >> version.binary_bits
+    return binary + [int(segment < top) for segment in range(version.segments)]
+
+
+def code_current(code, group_currents, leakage_per_unit, r_unit, r_load=LOAD_OHM, version=DAC6):
+    """Current into the load: the groups that the code turns on, the off switches' leakage,
+    less the bow of the on units' output resistance into the load."""
+    counts = unit_counts(version)
+    states = switch_states(code, version)
+    on = sum(current for current, state in zip(group_currents, states) if state)
+    units_on = sum(count for count, state in zip(counts, states) if state)
+    leakage = leakage_per_unit * (version.units - units_on)
+    return (on + leakage) / (1 + r_load * units_on / r_unit)
+
+
+def code_currents(group_currents, leakage_per_unit, r_unit, r_load=LOAD_OHM, version=DAC6):
+    return [code_current(code, group_currents, leakage_per_unit, r_unit, r_load, version)
+            for code in range(version.codes)]
+
+
+def groups_from_major_codes(currents, r_unit, r_load=LOAD_OHM):
+    """Short-circuit bit currents and leakage per unit from codes 0 and 2^k of a 6-bit sweep."""
+    units = DAC6.units
+    leakage_per_unit = currents[0] / units
+    groups = []
+    for bit, count in enumerate(unit_counts(DAC6)):
+        loaded = currents[2**bit] * (1 + r_load * count / r_unit)
+        groups.append(loaded - leakage_per_unit * (units - count))
+    return groups, leakage_per_unit
+
+
+def weight_sigma(groups):
+    """Unit sigma estimated from the bit currents' deviation from their binary weights."""
+    counts = unit_counts(DAC6)
+    mean_unit = sum(groups) / sum(counts)
+    scaled = []
+    for current, count in zip(groups, counts):
+        deviation = current / (count * mean_unit) - 1
+        scaled.append(deviation * math.sqrt(count / (1 - count / sum(counts))))
+    return math.sqrt(sum(value**2 for value in scaled) / len(scaled))
+
+
+# Full scale
+def full_scale(parameters, version=DAC6):
+    """Full-scale current from the reference through the NMOS mirror, the replica and the array.
+    The on switches hold the units' drains at v_a, one switch VSG above their grounded gates,
+    so the units' VSD does not follow the output while the switches stay saturated."""
+    p = parameters
+    vdd = p["vdd"]
+    reference = REFERENCE + (vdd - p["v_diode"]) / REFERENCE_SHUNT
+    sink = reference * mirror_ratio(p["mirror_geometry"], p["mirror_lambda"], p["v_diode"], p["v_pb"])
+    gates = REPLICA_UNITS + version.units
+    replica = sink - gates * p["gate_current"]
+    r_unit = unit_resistance(p["gm_c"], p["gmb_c"], 1 / p["gds_c"], 1 / p["gds_s"], p["g_leak"])
+    lam = 1 / (p["unit_current"] * r_unit)
+    unit = replica / REPLICA_UNITS * mirror_ratio(1.0, lam, vdd - p["v_pb"], vdd - p["v_a"])
+    return version.units * unit
+
+
+def noise_density(parameters, version=DAC6):
+    """Output noise: the bias chain's noise, common to every unit, plus each unit's own."""
+    p = parameters
+    unit_own = p["noise_unit"]
+    chain = math.sqrt(max(p["noise_probe"] ** 2 - unit_own**2, 0.0))
+    return math.sqrt((version.units * chain) ** 2 + version.units * unit_own**2)
+
+
+# Parameter file
+PARAMETERS = (
+    "vdd", "v_diode", "v_pb", "v_pc", "v_a", "unit_current", "gate_current",
+    "mirror_geometry", "mirror_lambda", "gm_c", "gmb_c", "gds_c", "gds_s", "gm_s",
+    "g_leak", "r_sweep", "noise_probe", "noise_unit",
+)
+
+
+def write_parameters(path, parameters, title):
+    lines = [f"# {title}"] + [f"{name} = {parameters[name]:.9e}" for name in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """Read a 'name = value' file. Every parameter must be there once, finite."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot read parameters ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise ParameterError(f"{path}: not a text file") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in PARAMETERS:
+            raise ParameterError(f"{path}:{number}: expected a known 'name = value', found {line!r}")
+        if name in values:
+            raise ParameterError(f"{path}:{number}: {name} appears twice")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: {name} = {value.strip()!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise ParameterError(f"{path}:{number}: {name} is not finite")
+        values[name] = number_value
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ParameterError(f"{path}: {len(missing)} parameter(s) missing, first {missing[0]}")
+    return values
+
+
+# Yield over mismatch seeds
+def sample_linearity(version, sigma_u, generator, r_unit=math.inf):
+    """Endpoint DNL and INL of one seed with every unit drawn on its own."""
+    groups = []
+    for count in unit_counts(version):
+        groups.append(version.unit * sum(1 + sigma_u * generator.gauss(0, 1) for _ in range(count)))
+    return linearity.extract(code_currents(groups, 0.0, r_unit, version=version))
+
+
+def yield_run(version, sigma_u, seeds, r_unit=math.inf, dnl_limit=0.5, inl_limit=0.75, seed=1):
+    generator = random.Random(seed)
+    dnl, inl = [], []
+    for _ in range(seeds):
+        result = sample_linearity(version, sigma_u, generator, r_unit)
+        dnl.append(result.dnl_max_lsb)
+        inl.append(result.inl_max_lsb)
+    return {
+        "seeds": seeds,
+        "dnl_yield": sum(value <= dnl_limit for value in dnl) / seeds,
+        "inl_yield": sum(value <= inl_limit for value in inl) / seeds,
+        "both_yield": sum(d <= dnl_limit and i <= inl_limit for d, i in zip(dnl, inl)) / seeds,
+        "dnl_median": sorted(dnl)[seeds // 2],
+        "dnl_p99": sorted(dnl)[min(seeds - 1, int(0.99 * seeds))],
+        "dnl_worst": max(dnl),
+        "inl_median": sorted(inl)[seeds // 2],
+        "inl_p99": sorted(inl)[min(seeds - 1, int(0.99 * seeds))],
+        "inl_worst": max(inl),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bectil.model",
+                                     description="DNL and INL yield of the DAC over model seeds.")
+    parser.add_argument("parameters", help="parameter file written by the model_fit bench")
+    parser.add_argument("--version", choices=("6", "8"), default="6")
+    parser.add_argument("--seeds", type=int, default=10000)
+    parser.add_argument("--tables", default="build/gmid",
+                        help="gm/ID tables for the 8-bit unit (the 6-bit unit's gm/ID comes from the parameters)")
+    parser.add_argument("--unit-w", type=float, default=2e-6, help="8-bit unit source W in m")
+    parser.add_argument("--unit-l", type=float, default=10e-6, help="8-bit unit source L in m")
+    parser.add_argument("--r-unit", type=float,
+                        help="8-bit unit output resistance in ohm for the bow (default: no bow)")
+    args = parser.parse_args(argv)
+
+    # Read the fitted parameters
+    try:
+        parameters = read_parameters(args.parameters)
+    except ParameterError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    version = DAC6 if args.version == "6" else DAC8
+    if args.version == "6":
+        gm_id = parameters["gm_s"] / parameters["unit_current"]
+        w, l = 2e-6, 10e-6
+    else:
+        w, l = args.unit_w, args.unit_l
+        try:
+            table = gmid.load(device="pmos", corner="tt", temp=27, directory=args.tables)
+            gm_id = table.bias(w, l, version.unit).gmid
+        except gmid.GmidError as error:
+            print(f"model: error: {error}", file=sys.stderr)
+            return 1
+    sigma_u = sigma_unit(gm_id, w, l)
+    if args.version == "6":
+        r_unit = unit_resistance(parameters["gm_c"], parameters["gmb_c"],
+                                 1 / parameters["gds_c"], 1 / parameters["gds_s"], parameters["g_leak"])
+    else:
+        r_unit = args.r_unit if args.r_unit else math.inf
+    print(f"{version.name}: gm/ID {gm_id:.2f}, W/L {w * 1e6:g}/{l * 1e6:g} um, "
+          f"sigma_u {sigma_u:.3%}, R_unit {r_unit / 1e9:.4g} GOhm, {args.seeds} seeds", file=sys.stderr)
+
+    # Draw the seeds
+    result = yield_run(version, sigma_u, args.seeds, r_unit)
+    print(f"sigma_u_pct = {sigma_u * 100:.4f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+"""Bectil 8-bit serial load bench"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from bisect import bisect_left
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/load8.sp"
+TOP = ROOT / "circuits/dac8.spice"
+SOURCES = ["rtl/serial_load.sv", "rtl/thermometer.sv", "rtl/dac8_logic.sv", "circuits/dac8_cosim.sv"]
+
+# Codes in load order, so that the 31 to 32 and 127 to 128 steps are seen
+CODES = (0, 1, 2, 4, 8, 16, 31, 32, 64, 127, 128, 255)
+BINARY_BITS = 5
+SEGMENTS = 7
+REPLICA_UNITS = 80
+
+# Frame timing in ns
+RESET_END = 100
+FIRST_FRAME = 200
+SLOT = 9000
+CLOCK_PERIOD = 50
+EDGE = 1
+SAMPLE_BEFORE = 10
+DRIFT_WINDOW = 1000
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set, run this through signoff")
+    return [Path(os.environ[name]) for name in names]
+
+
+# Run folder
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    models = [osdi / name for name in ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")]
+    for path in models:
+        if not path.exists():
+            raise BenchError(f"{path} not found, check PDK_ROOT")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi '{path}'" for path in models]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def write_top(netlist, folder):
+    """Copy the top level without the includes of blocks that the cell netlist defines."""
+    defined = {match.group(1).lower() for line in netlist.read_text().splitlines()
+               if (match := SUBCKT.match(line))}
+    kept = []
+    for line in TOP.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and Path(match.group(1)).stem.lower() in defined:
+            continue
+        if match:
+            block = TOP.parent / match.group(1)
+            if not block.exists():
+                raise BenchError(f"{TOP} includes {match.group(1)}, which does not exist")
+            progress(f"note: {block.stem} is not a listed cell, taken from {block}")
+            line = f".include {block}"
+        kept.append(line)
+    (folder / "dac8.spice").write_text("\n".join(kept) + "\n")
+
+
+def write_deck(folder, header, netlist):
+    text = DECK.read_text()
+    text = text.replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
+    if "$SIGNOFF" in text:
+        raise BenchError(f"{DECK} names a signoff path that the bench does not fill in")
+    (folder / "load8.sp").write_text(text)
+
+
+def compile_logic(folder):
+    target = folder / "dac8_logic.vvp"
+    command = ["iverilog", "-g2012", "-s", "dac8_cosim", "-o", str(target)] + [str(ROOT / name) for name in SOURCES]
+    progress("compiling dac8_cosim")
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode or not target.exists():
+        raise BenchError(f"iverilog failed, see {folder / 'compile.log'}")
+
+
+# Stimulus
+
+def frame_start(slot):
+    return FIRST_FRAME + slot * SLOT
+
+
+def sample_time(slot):
+    return frame_start(slot + 1) - SAMPLE_BEFORE
+
+
+def stop_time():
+    return frame_start(len(CODES))
+
+
+def pwl(name, node, start, changes):
+    """A PWL source from 0 V or VDD that moves to each new level in one edge."""
+    level = start
+    points = [(0, level)]
+    for time, new in sorted(changes):
+        if new != level:
+            points += [(time, level), (time + EDGE, new)]
+            level = new
+    text = " ".join(f"{time}n {'{vdd}' if high else '0'}" for time, high in points)
+    lines, line = [], f"{name} {node} 0 pwl("
+    for word in text.split(" "):
+        if len(line) + len(word) > 90:
+            lines.append(line.rstrip())
+            line = "+ "
+        line += word + " "
+    lines.append(line.rstrip() + ")")
+    return lines
+
+
+def stimulus():
+    clock, data, select = [], [], []
+    for slot, code in enumerate(CODES):
+        start = frame_start(slot)
+        select.append((start, 0))
+        for index in range(8):
+            bit = (code >> (7 - index)) & 1
+            data.append((start + index * CLOCK_PERIOD, bit))
+            clock.append((start + index * CLOCK_PERIOD + CLOCK_PERIOD // 2, 1))
+            clock.append((start + (index + 1) * CLOCK_PERIOD, 0))
+        end = start + 8 * CLOCK_PERIOD + CLOCK_PERIOD // 2
+        select.append((end, 1))
+        data.append((end, 0))
+
+    lines = ["* serial frames, one every slot, MSB first"]
+    lines += pwl("Vsclk", "sclk_source", 0, clock)
+    lines += pwl("Vsdi", "sdi_source", 0, data)
+    lines += pwl("Vcsn", "csn_source", 1, select)
+    lines += pwl("Vrstn", "rstn_source", 0, [(RESET_END, 1)])
+
+    lines += ["", "* transient and probes", f".tran 10n {stop_time()}n 0 100n"]
+    probes = ["i(vsense)"]
+    probes += [f"v(xdut.d{bit})" for bit in range(BINARY_BITS)]
+    probes += [f"v(xdut.t{segment})" for segment in range(SEGMENTS)]
+    probes.append("@n.xdut.xmirror.xmb1.nsg13_lv_nmos[ids]")
+    probes += [f"@n.xdut.xbias.xrc{unit}.nsg13_lv_pmos[ids]" for unit in range(REPLICA_UNITS)]
+    lines += [f".save {probe}" for probe in probes]
+    return "\n".join(lines) + "\n"
+
+
+# Simulation
+
+def run_ngspice(folder):
+    progress(f"running ngspice on {folder / 'load8.sp'}, {len(CODES)} codes, {stop_time() / 1000:g} us")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "load8.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = folder / "load8.log"
+    log.write_text(result.stdout + result.stderr)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    progress(f"ngspice finished in {cpu:.1f} s of CPU, log in {log}")
+    if result.returncode:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+
+    # Treat a co-simulation warning as an error, because ngspice carries on.
+    for line in (result.stdout + result.stderr).splitlines():
+        lowered = line.lower().strip()
+        if (lowered.startswith("error") or "simulation interrupted" in lowered
+                or "timestep too small" in lowered or "mismatched" in lowered
+                or "aborted" in lowered):
+            raise BenchError(f"ngspice: {line.strip()}, see {log}")
+    return cpu
+
+
+def read_raw(path):
+    """Read an ASCII raw file into a dict of lists by lower-case vector name."""
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split()[1].lower() for index in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path} has no readable header") from None
+
+    words = " ".join(lines[values_at:]).split()
+    if not words or len(words) % (count + 1):
+        raise BenchError(f"{path} holds {len(words)} numbers, not a whole number of points")
+    columns = {name: [] for name in names}
+    for start in range(0, len(words), count + 1):
+        for index, name in enumerate(names):
+            value = float(words[start + 1 + index])
+            if not math.isfinite(value):
+                raise BenchError(f"{path}: {name} is not finite")
+            columns[name].append(value)
+    return columns
+
+
+def value_at(columns, name, time):
+    # ngspice writes a saved device parameter as a current, i(@...)
+    times = columns["time"]
+    values = columns.get(name, columns.get(f"i({name})"))
+    if values is None:
+        raise BenchError(f"the raw file has no vector {name}")
+    if not times[0] <= time <= times[-1]:
+        raise BenchError(f"{name} not sampled at {time:g} s, the run covers {times[0]:g} to {times[-1]:g} s")
+    index = bisect_left(times, time)
+    if times[index] == time:
+        return values[index]
+    share = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+# Figures
+
+def check_logic(columns, vdd):
+    """Compare the drive lines at each sample with the code that was loaded."""
+    for slot, code in enumerate(CODES):
+        time = sample_time(slot) * 1e-9
+        expected = {f"v(xdut.d{bit})": (code >> bit) & 1 for bit in range(BINARY_BITS)}
+        expected.update({f"v(xdut.t{segment})": int((code >> BINARY_BITS) > segment)
+                         for segment in range(SEGMENTS)})
+        for name, high in expected.items():
+            level = value_at(columns, name, time) / vdd
+            if not (level > 0.9 if high else level < 0.1):
+                raise BenchError(f"code {code}: {name} is at {level:.2f} VDD, expected {'high' if high else 'low'}")
+
+
+def figures(columns):
+    currents = {}
+    drift = {}
+    for slot, code in enumerate(CODES):
+        time = sample_time(slot) * 1e-9
+        currents[code] = value_at(columns, "i(vsense)", time)
+        drift[code] = currents[code] - value_at(columns, "i(vsense)", time - DRIFT_WINDOW * 1e-9)
+
+    lsb = (currents[255] - currents[0]) / 255
+    if not lsb > 0:
+        raise BenchError(f"codes 0 and 255 give {currents[0]:g} and {currents[255]:g} A, no rising line")
+    errors = {code: (current - currents[0]) / lsb - code for code, current in currents.items()}
+    for code in CODES:
+        progress(f"code {code:3d}: {currents[code] * 1e9:9.3f} nA, {errors[code]:+.4f} LSB off the line, "
+                 f"{drift[code] / lsb:+.5f} LSB in the last {DRIFT_WINDOW / 1000:g} us")
+
+    # VPB balance at the last sample, the sink against the replica cascodes
+    last = sample_time(len(CODES) - 1) * 1e-9
+    sink = value_at(columns, "@n.xdut.xmirror.xmb1.nsg13_lv_nmos[ids]", last)
+    replica = sum(value_at(columns, f"@n.xdut.xbias.xrc{unit}.nsg13_lv_pmos[ids]", last)
+                  for unit in range(REPLICA_UNITS))
+    results = {
+        "code_error_lsb": max(abs(error) for error in errors.values()),
+        "ifs_ua": currents[255] * 1e6,
+        "lsb_na": lsb * 1e9,
+        "settle_drift_lsb": max(abs(value) for value in drift.values()) / lsb,
+        "vpb_sink_na": sink * 1e9,
+        "vpb_replica_na": replica * 1e9,
+        "vpb_gate_na": (sink - replica) * 1e9,
+    }
+    return results, currents
+
+
+def main():
+    try:
+        folder, header, netlist = environment()
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise BenchError("SIGNOFF_VDD not set")
+        folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(folder)
+        write_top(netlist, folder)
+        write_deck(folder, header, netlist)
+        (folder / "stimulus.sp").write_text(stimulus())
+        compile_logic(folder)
+        cpu = run_ngspice(folder)
+        columns = read_raw(folder / "load8.raw")
+        check_logic(columns, vdd)
+        results, currents = figures(columns)
+        lines = ["# code current_a"] + [f"{code} {currents[code]:.10e}" for code in sorted(currents)]
+        (folder / "codes.txt").write_text("\n".join(lines) + "\n")
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Bectil datasheet plots"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from bectil import linearity
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
+SIZE = (6.0, 3.4)
+DPI = 100
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def read_columns(path, columns=2):
+    """Rows of numbers from a wrdata file, every row complete."""
+    if not path.exists():
+        raise PlotError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != columns:
+            raise PlotError(f"{path}:{number}: expected {columns} columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number row") from None
+    if not rows:
+        raise PlotError(f"{path} holds no data")
+    return [list(column) for column in zip(*rows)]
+
+
+def printed(path, name):
+    """Last value printed as 'name = number' in a run log."""
+    if not path.exists():
+        raise PlotError(f"{path} is missing")
+    values = re.findall(rf"^{name} = (\S+)$", path.read_text(), re.MULTILINE)
+    if not values:
+        raise PlotError(f"{path} prints no {name}")
+    return float(values[-1])
+
+
+def save(figure, out, name):
+    figure.tight_layout()
+    path = out / name
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# Plot each figure
+def linearity_plot(run, out):
+    samples = sorted((run / "spec/linearity").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    if len(samples) < 2:
+        raise PlotError(f"{run}/spec/linearity holds {len(samples)} mismatch samples")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    for sample in samples:
+        result = linearity.extract(linearity.read_sweep(sample / "sweep.txt"))
+        codes = sorted(result.dnl)
+        top.plot(codes, [result.dnl[code] for code in codes], color="tab:blue", alpha=0.3, linewidth=0.8)
+        codes = sorted(result.inl)
+        bottom.plot(codes, [result.inl[code] for code in codes], color="tab:blue", alpha=0.3, linewidth=0.8)
+    for axis, label, limit in ((top, "DNL (LSB)", 0.5), (bottom, "INL (LSB)", 0.75)):
+        axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+        axis.axhline(-limit, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    top.set_title(f"DNL and INL, tt, {len(samples)} mismatch seeds, extracted core")
+    bottom.set_xlabel("code")
+    save(figure, out, "linearity.png")
+
+
+def compliance_plot(run, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        voltage, current = read_columns(run / f"spec/compliance/{corner}/curve.txt")
+        axis.plot(voltage, [value * 1e6 for value in current], color=COLOURS[corner], label=corner)
+    axis.set_xlabel("output voltage (V)")
+    axis.set_ylabel("code 63 current (uA)")
+    axis.set_title("Full-scale current against output voltage")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    save(figure, out, "compliance.png")
+
+
+def step_plot(run, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        time, current = read_columns(run / f"spec/step/{corner}/step.txt")
+        axis.plot([(value - 5e-6) * 1e6 for value in time], [value * 1e6 for value in current],
+                  color=COLOURS[corner], label=corner, linewidth=0.9)
+    axis.set_xlim(-1, 6)
+    axis.set_xlabel("time after the code edge (us)")
+    axis.set_ylabel("output current (uA)")
+    axis.set_title("Code 31 to 32 step into 100 kOhm and 5 pF")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    save(figure, out, "step.png")
+
+
+def noise_plot(run, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, voltage = read_columns(run / f"spec/noise/{corner}/spectrum.txt")
+        density = [v / (100e3 / math.sqrt(1 + (2 * math.pi * f * 100e3 * 5e-12) ** 2)) * 1e12
+                   for f, v in zip(frequency, voltage)]
+        axis.loglog(frequency, density, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (pA/rtHz)")
+    axis.set_title("Output current noise at code 63, from .noise")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend()
+    save(figure, out, "noise.png")
+
+
+def sweep_plot(folder, variable, unit, out, name):
+    """Full scale and power against temperature or supply from one signoff sim --at run."""
+    figure, left = plt.subplots(figsize=SIZE)
+    right = left.twinx()
+    for corner in CORNERS:
+        points = []
+        for run in (folder / "spec/fullscale").glob(f"{corner}_{variable}_*"):
+            setting = float(run.name.rsplit("_", 1)[1])
+            points.append((setting, printed(run / "run.log", "ifs_ua")))
+        if not points:
+            raise PlotError(f"{folder}/spec/fullscale holds no {corner} run against {variable}")
+        points.sort()
+        left.plot([p[0] for p in points], [p[1] for p in points], "o-", color=COLOURS[corner], label=corner)
+    points = []
+    for run in (folder / "spec/power").glob(f"tt_{variable}_*"):
+        points.append((float(run.name.rsplit("_", 1)[1]), printed(run / "run.log", "p_fs_uw")))
+    if not points:
+        raise PlotError(f"{folder}/spec/power holds no tt run against {variable}")
+    points.sort()
+    right.plot([p[0] for p in points], [p[1] for p in points], "s--", color="grey", label="power, tt")
+    left.set_xlabel(f"{variable} ({unit})")
+    left.set_ylabel("full-scale current (uA)")
+    right.set_ylabel("full-scale power (uW)")
+    left.set_ylim(3.024, 3.276)
+    right.set_ylim(0, 14)
+    left.grid(alpha=0.3)
+    left.legend(loc="lower left")
+    right.legend(loc="lower right")
+    left.set_title(f"Full scale and power against {'temperature' if variable == 'temp' else 'supply'}")
+    save(figure, out, name)
+
+
+def load8_plot(run, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        code, current = read_columns(run / f"spec/load8/{corner}/codes.txt")
+        axis.plot(code, [value * 1e6 for value in current], "o", color=COLOURS[corner], label=corner,
+                  markersize=4)
+    axis.set_xlabel("code loaded through the serial port")
+    axis.set_ylabel("output current (uA)")
+    axis.set_title("8-bit version, codes loaded through SCLK, SDI and CSN")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    save(figure, out, "load8.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots from named signoff runs.")
+    parser.add_argument("--run", default="build/signoff/bectil", help="folder of the signoff run of signoff/bectil.toml")
+    parser.add_argument("--temperature", default="build/signoff/datasheet-temp",
+                        help="folder of the signoff sim run against temperature")
+    parser.add_argument("--supply", default="build/signoff/datasheet-vdd",
+                        help="folder of the signoff sim run against supply")
+    parser.add_argument("--out", default="doc/figures")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    run = Path(args.run)
+    try:
+        linearity_plot(run, out)
+        compliance_plot(run, out)
+        step_plot(run, out)
+        noise_plot(run, out)
+        load8_plot(run, out)
+        sweep_plot(Path(args.temperature), "temp", "C", out, "temperature.png")
+        sweep_plot(Path(args.supply), "vdd", "V", out, "supply.png")
+    except (PlotError, linearity.SweepError, ValueError) as error:
+        print(f"plots: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+# dac8_logic on ihp-sg13g2
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
+
+export DESIGN_NAME = dac8_logic
+export DESIGN_NICKNAME = dac8_logic
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(RTL_DIR)/serial_load.sv $(RTL_DIR)/thermometer.sv $(RTL_DIR)/dac8_logic.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Time both Liberty corners
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.2
+export SETUP_SLACK_MARGIN = 0.2
+
+# Floorplan
+export DIE_AREA = 0 0 140 140
+export CORE_AREA = 20 20 120 120
+export PLACE_DENSITY = 0.5
+
+# The platform's tracks have x and y swapped against the tech LEF
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Liberty's fanout limit of 8 also binds the clock tree
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Fill without decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

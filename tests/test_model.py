@@ -1,0 +1,213 @@
+"""Error and noise model tests"""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bectil import model, model_bench
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+# Mirror ratio
+def test_geometry_ratio_by_hand():
+    # 1 um by 30 um mirrored from 2 um by 40 um: (1 * 40) / (2 * 30)
+    assert model.geometry_ratio(2e-6, 40e-6, 1e-6, 30e-6) == pytest.approx(0.666667, rel=1e-6)
+    assert model.geometry_ratio(1e-6, 30e-6, 2e-6, 40e-6) == pytest.approx(1.5, rel=1e-12)
+
+
+def test_mirror_ratio_by_hand():
+    # 0.5 * (1 + 0.05 * 0.7) / (1 + 0.05 * 0.54) = 0.5 * 1.035 / 1.027
+    ratio = model.mirror_ratio(0.5, 0.05, 0.54, 0.7)
+    assert ratio == pytest.approx(0.503894839, rel=1e-8)
+    swapped = model.mirror_ratio(0.5, 0.05, 0.7, 0.54)
+    assert swapped == pytest.approx(0.496135266, rel=1e-8)
+    assert model.mirror_ratio(0.5, 0.0, 0.54, 0.7) == 0.5
+
+
+def test_mirror_fit_recovers_geometry_and_lambda():
+    geometry, lam, reference, diode = 4 / 3, 0.04, 1.0007e-6, 0.54
+    current = [reference * model.mirror_ratio(geometry, lam, diode, vds) for vds in (0.7, 0.9)]
+    fitted = model.fit_mirror(reference, diode, 0.7, current[0], 0.9, current[1])
+    assert fitted == pytest.approx((geometry, lam), rel=1e-9)
+
+
+# Unit output resistance
+def test_unit_resistance_by_hand():
+    # (1.5 + 0.25) uS * 500 MOhm * 300 MOhm + 500 MOhm + 300 MOhm = 262.5 + 0.8 GOhm
+    assert model.unit_resistance(1.5e-6, 0.25e-6, 500e6, 300e6) == pytest.approx(263.3e9, rel=1e-9)
+
+
+def test_unit_resistance_without_body_effect_is_low():
+    # gm_c rds_c rds_s + rds_c + rds_s = 225 + 0.8 GOhm, 14 % below the value with gmb
+    plain = model.unit_resistance(1.5e-6, 0.0, 500e6, 300e6)
+    assert plain == pytest.approx(225.8e9, rel=1e-9)
+    assert plain / model.unit_resistance(1.5e-6, 0.25e-6, 500e6, 300e6) == pytest.approx(0.857575, rel=1e-5)
+
+
+def test_unit_resistance_with_leakage_by_hand():
+    # 1 / (1 / 263.3 GOhm + 2 pS) = 1 / 5.79795 pS
+    assert model.unit_resistance(1.5e-6, 0.25e-6, 500e6, 300e6, 2e-12) == pytest.approx(172.4747e9, rel=1e-5)
+
+
+# Unit matching
+def test_unit_sigma_by_hand():
+    # gm/ID 19, W = 2 um, L = 10 um: VT 9.347e-3, beta 7.379e-4, W 2e-3, L 2e-4
+    expected = math.sqrt(9.3470e-3**2 + 7.3790e-4**2 + 2e-3**2 + 2e-4**2)
+    assert model.sigma_unit(19.0, 2e-6, 10e-6) == pytest.approx(expected, rel=1e-4)
+    assert model.sigma_unit(19.0, 2e-6, 10e-6, "nmos") > model.sigma_unit(19.0, 2e-6, 10e-6)
+
+
+# Code currents
+def test_switch_states_of_both_versions():
+    assert model.switch_states(37) == [1, 0, 1, 0, 0, 1]
+    # 163 = 101 00011: binary 00011, five segments on
+    assert model.switch_states(163, model.DAC8) == [1, 1, 0, 0, 0] + [1, 1, 1, 1, 1, 0, 0]
+    assert model.DAC6.units == 63 and model.DAC8.units == 255
+
+
+def test_code_current_by_hand():
+    # code 5 turns on bits 0 and 2 (5 units), 58 units leak 1 pA each,
+    # and 5 units of 100 GOhm into 100 kOhm bow by 1 + 5e-6
+    groups = [50e-9, 100e-9, 200e-9, 400e-9, 800e-9, 1600e-9]
+    current = model.code_current(5, groups, 1e-12, 100e9)
+    assert current == pytest.approx((250e-9 + 58e-12) / (1 + 5e-6), rel=1e-12)
+
+
+def test_major_codes_round_trip():
+    groups = [50.3e-9, 99.1e-9, 201.0e-9, 398.7e-9, 801.2e-9, 1597.0e-9]
+    currents = model.code_currents(groups, 0.7e-12, 90e9)
+    recovered, leakage = model.groups_from_major_codes(currents, 90e9)
+    assert recovered == pytest.approx(groups, rel=1e-12)
+    assert leakage == pytest.approx(0.7e-12, rel=1e-12)
+
+
+def test_weight_sigma_zero_for_exact_weights_and_sign_free():
+    exact = [50e-9 * 2**bit for bit in range(6)]
+    assert model.weight_sigma(exact) == pytest.approx(0.0, abs=1e-12)
+    high = list(exact)
+    high[5] *= 1.01
+    low = list(exact)
+    low[5] *= 0.99
+    assert model.weight_sigma(high) == pytest.approx(model.weight_sigma(low), rel=0.02)
+    assert model.weight_sigma(high) > 0.01
+
+
+# Full scale and noise
+def test_full_scale_follows_the_mirror_geometry():
+    parameters = model.read_parameters(CASES / "model_parameters.txt")
+    nominal = model.full_scale(parameters)
+    assert nominal == pytest.approx(3.15e-6, rel=0.03)
+    parameters["mirror_geometry"] *= 4 / 3
+    assert model.full_scale(parameters) / nominal == pytest.approx(4 / 3, rel=1e-3)
+
+
+def test_full_scale_falls_with_the_unit_drain_lower_in_vsd():
+    parameters = model.read_parameters(CASES / "model_parameters.txt")
+    nominal = model.full_scale(parameters)
+    parameters["v_a"] += 0.1
+    assert model.full_scale(parameters) < nominal
+
+
+def test_noise_density_by_hand():
+    # chain sqrt(1.0^2 - 0.6^2) = 0.8e-13 a unit: sqrt((63 * 0.8e-13)^2 + 63 * 0.36e-26)
+    parameters = {"noise_probe": 1e-13, "noise_unit": 0.6e-13}
+    assert model.noise_density(parameters) == pytest.approx(5.06245e-12, rel=1e-5)
+
+
+# Parameter file
+def test_parameters_read_back(tmp_path):
+    parameters = model.read_parameters(CASES / "model_parameters.txt")
+    assert set(parameters) == set(model.PARAMETERS)
+    model.write_parameters(tmp_path / "again.txt", parameters, "copy")
+    assert model.read_parameters(tmp_path / "again.txt") == pytest.approx(parameters, rel=1e-8)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_parameters_missing.txt", "cannot read"),
+    ("model_parameters_cut.txt", "missing"),
+    ("model_parameters_garbled.txt", "not a number"),
+])
+def test_bad_parameter_files_fail(name, message):
+    with pytest.raises(model.ParameterError, match=message):
+        model.read_parameters(CASES / name)
+
+
+def test_duplicate_and_unknown_parameters_fail(tmp_path):
+    text = (CASES / "model_parameters.txt").read_text()
+    (tmp_path / "twice.txt").write_text(text + "vdd = 1.2\n")
+    with pytest.raises(model.ParameterError, match="twice"):
+        model.read_parameters(tmp_path / "twice.txt")
+    (tmp_path / "unknown.txt").write_text(text + "vdd_typo = 1.2\n")
+    with pytest.raises(model.ParameterError, match="known"):
+        model.read_parameters(tmp_path / "unknown.txt")
+
+
+def test_yield_command_refuses_a_garbled_file():
+    print("running the yield command on a garbled parameter file", flush=True)
+    result = subprocess.run([sys.executable, "-m", "bectil.model", str(CASES / "model_parameters_garbled.txt"),
+                             "--seeds", "10"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "not a number" in result.stderr and "yield" not in result.stdout
+
+
+# Yield
+def test_yield_of_perfect_units():
+    result = model.yield_run(model.DAC6, 0.0, 20)
+    assert result["dnl_yield"] == result["inl_yield"] == 1.0
+    assert result["dnl_worst"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_yield_falls_with_sigma():
+    good = model.yield_run(model.DAC6, 0.01, 200)
+    poor = model.yield_run(model.DAC6, 0.05, 200)
+    assert good["dnl_yield"] > poor["dnl_yield"]
+    assert poor["dnl_median"] == pytest.approx(5 * good["dnl_median"], rel=0.25)
+
+
+# Bench helpers
+def test_top_level_drops_supplied_blocks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core A B\n.ends core\n.SUBCKT dump A\n.ends\n")
+    source = tmp_path / "top.spice"
+    source.write_text("* top\n.include core.spice\n.include dump.spice\n.subckt top A\n.ends top\n")
+    model_bench.top_level(netlist, source, tmp_path / "out.spice")
+    assert ".include" not in (tmp_path / "out.spice").read_text()
+    source.write_text("* top\n.include core.spice\n.include other.spice\n")
+    with pytest.raises(model_bench.BenchError, match="other.spice"):
+        model_bench.top_level(netlist, source, tmp_path / "out.spice")
+
+
+def test_forced_file_must_hold_two_rows(tmp_path):
+    (tmp_path / "good.txt").write_text(" 0 0.318 3.18e-06\n 0.3 0.618 3.1797e-06\n")
+    assert len(model_bench.read_forced(tmp_path / "good.txt")) == 2
+    (tmp_path / "cut.txt").write_text(" 0 0.318 3.18e-06\n")
+    with pytest.raises(model_bench.BenchError, match="two rows"):
+        model_bench.read_forced(tmp_path / "cut.txt")
+    (tmp_path / "garbled.txt").write_text(" 0 0.318 3.18e-06\n 0.3 x 3.1797e-06\n")
+    with pytest.raises(model_bench.BenchError, match="not a number"):
+        model_bench.read_forced(tmp_path / "garbled.txt")
+
+
+def test_printed_values_refuse_nan():
+    assert model_bench.printed_values("fit_vdd = 1.2e+00\nother = 3\n") == {("fit", "vdd"): 1.2}
+    with pytest.raises(model_bench.BenchError, match="finite"):
+        model_bench.printed_values("fit_vdd = nan\n")
+
+
+def test_fit_deck_units_match_the_array():
+    sys.path.insert(0, str(ROOT / "circuits"))
+    import gen_source_array
+    deck = (ROOT / "benches" / "model_fit.cir").read_text()
+    sizes = dict(re.findall(r"^X([PUO][SC]) \S+ \S+ \S+ \S+ sg13_lv_pmos (.+)$", deck, re.MULTILINE))
+    assert len(sizes) == 6
+    for name, size in sizes.items():
+        assert size == (gen_source_array.SOURCE if name.endswith("S") else gen_source_array.CASCODE), name
+    steering = (ROOT / "circuits" / "steering.spice").read_text()
+    switch = re.search(r"^XSO0 \S+ \S+ \S+ \S+ sg13_lv_pmos (.+)$", steering, re.MULTILINE).group(1)
+    assert re.search(r"^XPW \S+ \S+ \S+ \S+ sg13_lv_pmos (.+)$", deck, re.MULTILINE).group(1) == switch
