@@ -8,12 +8,13 @@ CONFIG := signoff/bectil.toml
 BENCHES := fullscale linearity compliance leakage step power noise ramp powerup
 PACKAGES := gdstk matplotlib pytest numpy
 CROSSING_BENCHES := fullscale compliance leakage step powerup
+PLOT_RUN ?= build/signoff/bectil
 UNIT8_W := 2e-6
 UNIT8_L := 10e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all deps tables array sizing layout layout-png kit-lvs kit-rules results check test \
-	signoff crossings runtimes model-records clean
+	signoff crossings runtimes model-records datasheet-runs plots clean
 
 all: array tables sizing layout
 
@@ -29,7 +30,7 @@ build/gmid/.done: bectil/gmid.py | build/.deps
 	$(PYTHON) -m bectil.gmid sweep --out build/gmid
 	touch $@
 
-# regenerate the typed-out arrays and require it to match the committed netlist
+# regenerate the typed-out arrays and require them to match the committed netlists
 array:
 	$(PYTHON) circuits/gen_source_array.py
 	$(PYTHON) circuits/gen_source_array8.py
@@ -96,6 +97,15 @@ model-records: all
 	$(PYTHON) -m bectil.model $(MODEL_FIT) --version 8 --seeds $(MODEL_SEEDS) --tables build/gmid \
 		--unit-w $(UNIT8_W) --unit-l $(UNIT8_L) > build/model/yield8.txt
 	cat build/model/yield8.txt
+
+# full scale and power against temperature and supply for the datasheet, run outside CI
+datasheet-runs: all
+	$(SIGNOFF) sim $(CONFIG) fullscale power --at temp=0,10,20,27,35,50,60,70 --out build/signoff/datasheet-temp -j 3
+	$(SIGNOFF) sim $(CONFIG) fullscale power --at vdd=1.08,1.14,1.2,1.26,1.32 --out build/signoff/datasheet-vdd -j 3
+
+# datasheet plots from the signoff run of signoff/bectil.toml and the runs above
+plots:
+	$(PYTHON) doc/plots.py --run $(PLOT_RUN)
 
 runtimes:
 	$(PYTHON) scripts/runtimes.py build/signoff/bectil

@@ -206,7 +206,10 @@ def read_raw(path):
     columns = {name: [] for name in names}
     for start in range(0, len(words), count + 1):
         for index, name in enumerate(names):
-            value = float(words[start + 1 + index])
+            try:
+                value = float(words[start + 1 + index])
+            except ValueError:
+                raise BenchError(f"{path}: {name} holds {words[start + 1 + index]!r}, not a number") from None
             if not math.isfinite(value):
                 raise BenchError(f"{path}: {name} is not finite")
             columns[name].append(value)

@@ -12,14 +12,17 @@ def run_times(build):
     if not spec.is_dir():
         raise SystemExit(f"error: {spec} does not exist; run signoff first")
     times = {}
-    for log in sorted(spec.glob("*/**/run.log")):
-        deck = log.with_name("run.sp")
+    # Time a deck from its deck file and a command bench from its command line file,
+    # each written as the run starts
+    logs = [(log, "run.sp") for log in spec.glob("*/**/run.log")]
+    logs += [(log, "command.log.cmd") for log in spec.glob("*/**/command.log")]
+    for log, first in sorted(logs):
+        start_file = log.with_name(first)
         folder = log.parent.relative_to(spec)
         bench, run = folder.parts[0], "/".join(folder.parts[1:])
-        start = deck.stat().st_mtime if deck.exists() else None
-        if start is None:
-            raise SystemExit(f"error: {deck} is missing")
-        times[(bench, run)] = max(0.0, log.stat().st_mtime - start)
+        if not start_file.exists():
+            raise SystemExit(f"error: {start_file} is missing")
+        times[(bench, run)] = max(0.0, log.stat().st_mtime - start_file.stat().st_mtime)
     if not times:
         raise SystemExit(f"error: no run.log under {spec}")
     return times
