@@ -208,7 +208,7 @@ def sample_linearity(version, sigma_u, generator, r_unit=math.inf):
     return linearity.extract(code_currents(groups, 0.0, r_unit, version=version))
 
 
-def yield_run(version, sigma_u, seeds, r_unit=math.inf, dnl_limit=0.5, inl_limit=0.75, seed=1):
+def yield_run(version, sigma_u, seeds, r_unit=math.inf, dnl_limit=0.5, inl_limit=0.75, dnl_stretch=0.3, seed=1):
     generator = random.Random(seed)
     dnl, inl = [], []
     for _ in range(seeds):
@@ -218,6 +218,7 @@ def yield_run(version, sigma_u, seeds, r_unit=math.inf, dnl_limit=0.5, inl_limit
     return {
         "seeds": seeds,
         "dnl_yield": sum(value <= dnl_limit for value in dnl) / seeds,
+        "dnl_stretch_yield": sum(value <= dnl_stretch for value in dnl) / seeds,
         "inl_yield": sum(value <= inl_limit for value in inl) / seeds,
         "both_yield": sum(d <= dnl_limit and i <= inl_limit for d, i in zip(dnl, inl)) / seeds,
         "dnl_median": sorted(dnl)[seeds // 2],
