@@ -105,7 +105,7 @@ datasheet-runs: all
 
 # datasheet plots from the signoff run of signoff/bectil.toml and the runs above
 plots:
-	$(PYTHON) doc/plots.py --run $(PLOT_RUN)
+	PYTHONPATH=. $(PYTHON) doc/plots.py --run $(PLOT_RUN)
 
 runtimes:
 	$(PYTHON) scripts/runtimes.py build/signoff/bectil

@@ -24,14 +24,38 @@ XDUT vdd 0 ibias d0 d1 d2 d3 d4 d5 iout dac6
 
 * sensor load
 * The current is sensed in the sensor's resistive part, so the figure
-* includes the load's own 0.5 us time constant.
-Cload iout 0 5p
-Vsense iout load 0
+* includes the load's own 0.5 us time constant. Vglitch senses the whole
+* output current, for the glitch charge.
+Vglitch iout sensor 0
+Cload sensor 0 5p
+Vsense sensor load 0
 Rload load 0 100k
 
 .control
-save i(vsense)
+save i(vsense) i(vglitch)
 tran 1n 25u 0 10n
+
+* glitch charge of the MSB edge, each lobe over 50 ns from the edge
+* The excess is taken over the code 31 current before the edge and over the
+* code 32 current, read 60 ns after it, from the edge on.
+let after = 1
+meas tran after find i(vglitch) at=5.06u > /dev/null
+if after > 0.5
+  echo "error: glitch not measured, no output current at 5.06 us"
+else
+  let count = length(time)
+  let start = time[0,count - 2]
+  let step = time[1,count - 1] - start
+  let level = i(vglitch)[0] + (after - i(vglitch)[0]) * (start ge 5u)
+  let excess = i(vglitch)[0,count - 2] - level
+  let inside = (start ge 4.99u) * (start le 5.05u)
+  let positive = excess * (excess gt 0) * inside * step
+  let negative = excess * (excess lt 0) * inside * step
+  let glitch_positive_fc = mean(positive) * length(positive) * 1e15
+  let glitch_negative_fc = mean(negative) * length(negative) * 1e15
+  echo "glitch_positive_fc = $&glitch_positive_fc"
+  echo "glitch_negative_fc = $&glitch_negative_fc"
+end
 
 * keep the waveform for the datasheet
 set wr_singlescale

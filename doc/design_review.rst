@@ -135,8 +135,12 @@ on the pending list (``signoff/pending``).
      - major
      - 12.5 nA unit, replica kept at 1 uA, and a mixed-signal bench judged
        against the line through its own codes 0 and 255.
-     - *open*: the 8-bit version is not built yet (``dac8`` in
-       ``signoff/pending``).
+     - The ``load8`` bench runs the serial load register in Icarus through
+       d_cosim with the 8-bit analog blocks as transistors, at every corner.
+       Rows ``load8_code_error_tt``, ``load8_code_error`` (0.5 LSB against
+       the line through codes 0 and 255), ``load8_full_scale_tt`` and
+       ``load8_full_scale`` (3.1875 uA within 4 %). The bench also prints
+       the VPB balance of the 8-bit top (``vpb_gate_na``).
    * - R10
      - The unit output resistance formula left out the cascode's body
        effect, so gm_c rds_c rds_s reads 20 to 27 % low.

@@ -127,6 +127,13 @@ def noise_plot(run, out):
     save(figure, out, "noise.png")
 
 
+SWEEP_LABELS = {
+    "temp": {"tt": "tt, 1.2 V", "ss_cold": "ss, 1.08 V", "ff_hot": "ff, 1.32 V"},
+    "vdd": {"tt": "tt, 27 C", "ss_cold": "ss, 0 C", "ff_hot": "ff, 70 C"},
+}
+SWEEP_NAMES = {"temp": "temperature", "vdd": "supply"}
+
+
 def sweep_plot(folder, variable, unit, out, name):
     """Full scale and power against temperature or supply from one signoff sim --at run."""
     figure, left = plt.subplots(figsize=SIZE)
@@ -139,15 +146,17 @@ def sweep_plot(folder, variable, unit, out, name):
         if not points:
             raise PlotError(f"{folder}/spec/fullscale holds no {corner} run against {variable}")
         points.sort()
-        left.plot([p[0] for p in points], [p[1] for p in points], "o-", color=COLOURS[corner], label=corner)
+        left.plot([p[0] for p in points], [p[1] for p in points], "o-", color=COLOURS[corner],
+                  label=SWEEP_LABELS[variable][corner])
     points = []
     for run in (folder / "spec/power").glob(f"tt_{variable}_*"):
         points.append((float(run.name.rsplit("_", 1)[1]), printed(run / "run.log", "p_fs_uw")))
     if not points:
         raise PlotError(f"{folder}/spec/power holds no tt run against {variable}")
     points.sort()
-    right.plot([p[0] for p in points], [p[1] for p in points], "s--", color="grey", label="power, tt")
-    left.set_xlabel(f"{variable} ({unit})")
+    right.plot([p[0] for p in points], [p[1] for p in points], "s--", color="grey",
+               label=f"power, {SWEEP_LABELS[variable]['tt']}")
+    left.set_xlabel(f"{SWEEP_NAMES[variable]} ({unit})")
     left.set_ylabel("full-scale current (uA)")
     right.set_ylabel("full-scale power (uW)")
     left.set_ylim(3.024, 3.276)
@@ -155,21 +164,28 @@ def sweep_plot(folder, variable, unit, out, name):
     left.grid(alpha=0.3)
     left.legend(loc="lower left")
     right.legend(loc="lower right")
-    left.set_title(f"Full scale and power against {'temperature' if variable == 'temp' else 'supply'}")
+    left.set_title(f"Full scale and power against {SWEEP_NAMES[variable]}")
     save(figure, out, name)
 
 
 def load8_plot(run, out):
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
     for corner in CORNERS:
         code, current = read_columns(run / f"spec/load8/{corner}/codes.txt")
-        axis.plot(code, [value * 1e6 for value in current], "o", color=COLOURS[corner], label=corner,
-                  markersize=4)
-    axis.set_xlabel("code loaded through the serial port")
-    axis.set_ylabel("output current (uA)")
-    axis.set_title("8-bit version, codes loaded through SCLK, SDI and CSN")
-    axis.grid(alpha=0.3)
-    axis.legend()
+        points = dict(zip(code, current))
+        if 0 not in points or 255 not in points:
+            raise PlotError(f"{run}/spec/load8/{corner}/codes.txt lacks code 0 or 255")
+        lsb = (points[255] - points[0]) / 255
+        error = [(value - points[0]) / lsb - number for number, value in zip(code, current)]
+        top.plot(code, [value * 1e6 for value in current], "o", color=COLOURS[corner], label=corner, markersize=4)
+        bottom.plot(code, error, "o-", color=COLOURS[corner], label=corner, markersize=4, linewidth=0.8)
+    top.set_ylabel("output current (uA)")
+    top.set_title("8-bit version, codes loaded through the serial port")
+    bottom.set_ylabel("error from the line (LSB)")
+    bottom.set_xlabel("code")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+        axis.legend()
     save(figure, out, "load8.png")
 
 
