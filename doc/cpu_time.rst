@@ -4,45 +4,51 @@ CPU time
 The plan's CPU estimates are set beside the measured run times below. The
 measured times are from ``python3 scripts/runtimes.py`` after the whole
 ``signoff run`` of both configurations in the ``.ci/run`` of a clean clone of
-the commit that recorded the core's figures (26c59f6), on an 8-core machine. A run's time
-is taken from its deck and log files, so it counts ngspice and the post
-script. The faults and the drawn-core checks are timed by signoff's own
-report (``build/signoff/*/report.json``).
+commit fdb3d89, on an 8-core machine. A run's time is taken from its deck (or
+a command bench's command line file) and its log, so it counts ngspice, the
+post script and a command bench's own work. Every run is single-threaded, so
+these are CPU times. The faults and the drawn-core checks are timed by
+signoff's own report (``build/signoff/*/report.json``).
 
 ========================================== ============ ==================================
 Run                                        Estimate     Measured
 ========================================== ============ ==================================
-linearity, 64 codes, extracted core        5 min        25 min 54 s (46 to 56 s a seed,
-                                                        30 seeds, 8 at a time)
-model, probes and sweep                    6 min        not built
-ramp transient, 3 corners                  3 min with   33.2 s, 30.3 s, 30.8 s
+linearity, 64 codes, extracted core        5 min        28 min 4 s (46 to 72 s a seed,
+                                                        30 seeds, sharing the cores with
+                                                        the model run)
+model, one sweep a seed, extracted core    6 min        24 min 36 s (44 to 55 s a seed,
+                                                        30 seeds)
+ramp transient, 3 corners                  3 min with   35.1 s, 33.4 s, 34.3 s
                                            step         (tt, ss_cold, ff_hot)
-step transient, 3 corners                               12.5 s, 12.5 s, 12.3 s
-powerup transient, 3 corners               2 min for    7.7 s, 8.0 s, 7.4 s
-fullscale, 3 corners                       the other    1.1 to 1.7 s each
-compliance, 3 corners                      decks and    1.7 to 2.0 s each
-leakage, ff_hot                            core.toml    1.0 s
-power, tt                                               2.8 s
-noise, 3 corners                                        1.4 to 1.7 s each
-core.toml, fullscale at 3 corners                       0.9 to 1.0 s each
-circuit fault on the headroom_cascode row  1 min        3 s
-circuit fault on a model row               1 min        not built
+step transient, 3 corners                               10.6 s, 11.3 s, 12.1 s
+powerup transient, 3 corners               2 min for    7.9 s, 7.0 s, 7.1 s
+fullscale, 3 corners                       the other    1.0 to 1.4 s each
+compliance, 3 corners                      decks,       1.5 to 1.9 s each
+leakage, ff_hot                            core.toml    1.1 s
+power, tt                                  and          2.9 s
+noise, 3 corners                           model_fit    1.3 to 1.5 s each
+model_fit, 3 corners                                    0.7 s each
+core.toml, fullscale at 3 corners                       1.0 to 1.3 s each
+circuit faults (headroom_cascode row at    1 min        3 s for the three faults of
+ss_cold, model_full_scale row at 3                      signoff/bectil.toml
+corners) and the logic fault
 layout fault (LVS of the core)             2 min        1 s
-logic fault (RTL bench)                    1 min        not built
-drawn core, DRC, LVS and extraction, kit   5 min        DRC 5 s, LVS and extraction 1 s
+drawn core, DRC, LVS and extraction, kit   5 min        DRC 4 s, LVS and extraction 1 s
 KLayout LVS                                             each, kit LVS about 5 s
-OpenROAD flow of the serial load register  5 min        not built
-8-bit mixed-signal load bench              6 min        not built
+OpenROAD flow of the serial load register  5 min        43.8 s (2 cores)
+logic bench and reset test                 in the       0.1 s and under 0.1 s
+                                           logic fault
+8-bit serial-load bench, 3 corners         6 min        48.8 s, 46.0 s, 47.8 s
 ========================================== ============ ==================================
 
-The linearity run is the longest chain in CI, at 56 s for its slowest seed
-while eight seeds share the cores. Its sweep did not become faster, as the
-section below explains, so it costs about five times its estimate.
+The bench runs add up to 58 min 45 s. The linearity and model runs are the
+longest chains in CI, at 72 s and 55 s for their slowest seeds while they
+share the cores. Their sweeps did not become faster, as the section below
+explains, so each costs about five times its estimate.
 
-The whole ``.ci/run`` on a clean clone with an empty HOME took 4 min 13 s of
-wall time and 29 min 11 s of CPU time, against the 30-minute aim. An
-earlier run of the same checks, one commit before, took 4 min 16 s and gave
-the same figures.
+The whole ``.ci/run`` on a clean clone with an empty HOME took 8 min 8 s of
+wall time, against the 30-minute aim. The run of the commit before it, with
+the same benches but for the glitch lines of the step deck, took 7 min 36 s.
 
 Linearity as one DC sweep
 -------------------------

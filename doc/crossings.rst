@@ -36,6 +36,10 @@ leakage      steering switches in the off state: code-0 current
 step         steering switches and drivers: code 31 to 32 settling
 powerup      whole DAC from a supply and reference ramp: bias and output
              settling
+model_fit    input mirror, cascode bias and one unit cell: the model's full
+             scale and the unit output resistance, formula over sweep
+load8        8-bit version with its serial load register: loaded codes
+             against their line, full scale and the VPB balance
 ============ ===============================================================
 
 Running the crossings
@@ -43,10 +47,10 @@ Running the crossings
 
 Run ``make crossings``, or each crossing on its own::
 
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup --corner ss_cold --at temp=70 --out build/signoff/crossing-ss-70c-1v08 -j 3
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup --corner ff_hot --at vdd=1.08 --out build/signoff/crossing-ff-70c-1v08 -j 3
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup --corner ff_hot --at temp=0 --out build/signoff/crossing-ff-0c-1v32 -j 3
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup --corner ss_cold --at vdd=1.32 --out build/signoff/crossing-ss-0c-1v32 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 --corner ss_cold --at temp=70 --out build/signoff/crossing-ss-70c-1v08 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 --corner ff_hot --at vdd=1.08 --out build/signoff/crossing-ff-70c-1v08 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 --corner ff_hot --at temp=0 --out build/signoff/crossing-ff-0c-1v32 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 --corner ss_cold --at vdd=1.32 --out build/signoff/crossing-ss-0c-1v32 -j 3
 
 ``signoff sim`` exits with 1 when a row is missed, and ``make crossings``
 runs every crossing before it fails. Check that each run is at the crossing
@@ -59,10 +63,13 @@ temperature and the other corners, for example
 Results
 -------
 
-The figures below come from the four commands above, in the column of each
-command, with the core extracted from its layout (``parasitics = "c"``) and
-the other blocks as schematics. Every figure with a row meets it at every
-crossing.
+The figures below come from ``make crossings`` at commit fdb3d89, with the
+Makefile's bench list extended by model_fit and load8 as it is committed
+after it, in the column of each command. The core is extracted from its
+layout (``parasitics = "c"``), and the other blocks, the 8-bit ones among
+them, are schematics. The 6-bit figures are the same as those of the
+crossing run before the model and the 8-bit version existed. Every figure
+with a row meets it at every crossing.
 
 ============================ ================= ========= ========= ========= ========= =======
 Figure                       Limit             ss, hot   ff, low   ff, cold  ss, high  Verdict
@@ -80,6 +87,11 @@ powerup.settle_us            at most 5 us      2.374     2.422     2.136     2.1
 powerup.vpb_settle_us        no row            1.617     1.642     1.246     1.221
 powerup.vpc_settle_us        no row            0.868     0.940     0.627     0.615
 powerup.iout_settle_us       no row            2.374     2.422     2.136     2.106
+model_fit.model_ifs_ua       3.024 to 3.276 uA 3.1595    3.1746    3.2115    3.1926    met
+model_fit.rout_ratio         0.9 to 1.1        0.995     0.983     0.984     0.971     met
+load8.code_error_lsb         at most 0.5 LSB   0.0006    0.0010    0.0041    0.0015    met
+load8.ifs_ua                 3.06 to 3.315 uA  3.2075    3.2216    3.2552    3.2376    met
+load8.vpb_gate_na            no row            0.303     1.390     1.190     0.311
 ============================ ================= ========= ========= ========= ========= =======
 
 The compliance bench also prints the VDSsat behind each margin, and the

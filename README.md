@@ -6,7 +6,9 @@ sensor, from a 1.08 to 1.32 V supply over 0 to 70 C. A 1 uA reference enters
 the bias pin, the code arrives on six static pins, and there is no clock. Each
 of the 63 unit sources is a PMOS cascode, and a high-swing cascode bias holds
 every source device just inside saturation, so the output can rise to 0.6 V at
-1.08 V. An 8-bit segmented version with a serial load register will follow.
+1.08 V. An 8-bit segmented version keeps the same range at 12.5 nA a step and
+takes its code through a serial load register. The datasheet is
+`doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -32,6 +34,23 @@ array and the steering switches with their drivers form the drawn core,
 `circuits/core.spice`. The top level is `circuits/dac6.spice`, which also
 carries the estimated wire loads outside the core.
 
+The 8-bit version, `circuits/dac8.spice`, joins the same input mirror and
+dump with its own cascode bias (an 80-unit replica), a 255-unit array typed
+out by `circuits/gen_source_array8.py` (5 binary bits and 7 thermometer
+segments of 32 units) and its steering switches. Its serial load register and
+3-to-7 thermometer decoder are SystemVerilog in `rtl/`, which ngspice runs
+in Icarus through d_cosim. SDI is shifted MSB first on SCLK rising while CSN
+is low, the code is loaded on CSN rising, and RSTN low clears both registers.
+A frame of more than 8 clocks loads its last 8 bits, and one of fewer than 8
+is ignored.
+
+`bectil/model.py` is the error and noise model: the mirror ratio, the unit
+output resistance (gm_c + gmb_c) rds_c rds_s + rds_c + rds_s, code currents
+from bit currents with the output-resistance bow and the off switches'
+leakage, the unit sigma from the kit's mismatch coefficients, and the output
+noise. The `model_fit` bench fits it to block benches at each corner, and the
+`model` bench checks it against the transistors on each mismatch seed.
+
 ## Layout
 
 `layout/core.py` draws the core with gdstk (`make layout` writes
@@ -53,16 +72,16 @@ spacing beside wide metal, `bectil/kit_rules.py`).
 
 All figures are from `signoff run signoff/bectil.toml` and
 `signoff run signoff/core.toml` (signoff 1.6c) in the `.ci/run` of a clean
-clone of commit 26c59f6, which gave the same figures as the run of the commit
-before it. In every deck the core is
-the netlist extracted from its layout (capacitance only), and the input
-mirror, cascode bias and dump are schematics with the estimated wire loads of
-`circuits/dac6.spice`. signoff's table words these rows "met on the
-schematic", while the cell netlist of each of the 50 decks holds the core as
-extracted by Magic (read in `build/signoff/bectil/spec/*/*/cells.spice`),
-and the report notes only the other three blocks as simulated from their
-SPICE netlists. No figure comes
-from the model yet. The worst value over the row's corners or seeds is shown.
+clone of commit fdb3d89, which took 8 min 8 s and ended SIGNOFF PASS for
+both configurations. In the 6-bit decks the core is the netlist extracted
+from its layout (capacitance only), and the input mirror, cascode bias and
+dump are schematics with the estimated wire loads of `circuits/dac6.spice`.
+signoff's table words these rows "met on the schematic", while the cell
+netlist of each of these decks holds the core as extracted by Magic (read in
+`build/signoff/bectil/spec/*/*/cells.spice`), and the report notes only the
+other blocks as simulated from their SPICE netlists. The 8-bit rows are on
+schematics, and the model rows say so. The worst value over the row's
+corners or seeds is shown.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -82,30 +101,42 @@ from the model yet. The worst value over the row's corners or seeds is shown.
 | noise at 1 kHz, from .noise (stretch) | at most 20 pA/rtHz | 4.12 pA/rtHz | ss_cold | noise |
 | code ramp, worst step error | at most 0.5 LSB | 0.00013 LSB | ff_hot (tt 0.00008) | ramp |
 | power-up settling after a 10 us ramp | at most 5 us | 2.40 us | ff_hot | powerup |
-| model against transistors | at most 0.15 LSB | not built | | model |
-| serial load register rows | | not built | | logic, flow |
+| model INL against transistors, same seed | at most 0.15 LSB | 0.0017 LSB | tt, seed 24 | model |
+| model full scale | 3.024 to 3.276 uA | 3.159 to 3.201 uA | ss_cold, ff_hot | model_fit |
+| unit output resistance, formula over sweep | 0.9 to 1.1 | 0.97 to 1.00 | tt, ss_cold | model_fit |
+| model noise at 1 kHz (stretch) | at most 20 pA/rtHz | 4.12 pA/rtHz | ss_cold | model_fit |
+| 8-bit loaded codes, error from the line | at most 0.5 LSB | 0.016 LSB | ff_hot (tt 0.0014) | load8 |
+| 8-bit full scale | 3.06 to 3.315 uA | 3.206 to 3.247 uA | ss_cold, ff_hot (tt 3.232) | load8 |
+| logic bench failures | 0 | 0 | | logic |
+| unknown outputs after reset | 0 | 0 | | logic_reset |
+| setup slack, slow corner, 50 ns, 5 % derate | at least 0 ns | 14.28 ns | | flow |
+| hold slack, fast corner, 5 % derate | at least 0 ns | 0.197 ns | | flow |
+| route violations | 0 | 0 | | flow |
 
 The drawn core is clean in the kit's KLayout DRC deck and matches its
 schematic in signoff's LVS (236 devices) and in the kit's own KLayout LVS
 deck (162 devices, since that deck drops the dummy cells whose terminals are
 all at VDD). The project's own rule script finds the farthest N+ point 0.9 um
 from a substrate tie (LU.b allows 20 um) and no space under the wide-metal
-bars. Both planted faults of the two configurations are caught: a starved
-cascode bias by the `headroom_cascode` row, and a unit of bit 4 wired to the
-bit line of bit 5 by LVS.
+bars. All four planted faults are caught: a starved cascode bias by the
+`headroom_cascode` row, an input mirror leg one segment short by the
+`model_full_scale` row, a serial clock count off by one by the logic bench,
+and a unit of bit 4 wired to the bit line of bit 5 by LVS.
 
 The shortest benches were also run outside CI at the four range crossings
 that no CI corner holds, and every figure meets its row there
-(`doc/crossings.rst`).
+(`doc/crossings.rst`). DNL and INL yield over 10,000 model seeds, for the
+6-bit and 8-bit versions, are in `doc/model_records.rst`.
 
-Items that are not built or not met are listed in `signoff/pending`, and the
-run ends with SIGNOFF OPEN until they are done.
+`signoff/pending` lists what is not built or not met. It is empty, since
+every row and part of the specification is built and met.
 
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Magic, netgen,
-KLayout's Python module in `$PYTHON_EXE`, Python 3 with pip, and `signoff`,
-the project's sign-off command. `signoff run` ends with one verdict line, and
+KLayout's Python module in `$PYTHON_EXE`, Icarus Verilog, Yosys, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pip, and
+`signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 is on the list in `signoff/pending`.
 
@@ -118,23 +149,27 @@ make results
 ```
 
 Run the tests (gm/ID tables, sizing, INL/DNL extraction, the headroom
-margins, the flat CDL and the rule measurement):
+margins, the flat CDL, the rule measurement, the model and the 8-bit load
+bench's figures):
 
 ```
 make check
 ```
 
 `make signoff` runs the whole sign-off of both configurations at every
-corner, `make crossings` runs the shortest benches at the range crossings
-that no CI corner holds (`doc/crossings.rst`), and `.ci/run` does all of the
-above but the crossings, as continuous integration does.
+corner, and `.ci/run` does that after the tests, as continuous integration
+does. Outside CI, `make crossings` runs the shortest benches at the range
+crossings that no CI corner holds (`doc/crossings.rst`), `make model-records`
+the 10,000-seed yield of the model (`doc/model_records.rst`), and
+`make datasheet-runs` and `make plots` the datasheet's sweeps and figures.
 
 | Path | Contents |
 |---|---|
-| `circuits/` | the five blocks, the core and the top level |
-| `benches/` | ngspice decks, one for each group of figures |
-| `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction, headroom margins, kit rule measurement |
+| `circuits/` | the five blocks, the core and the top level, and the 8-bit blocks and top level |
+| `benches/` | ngspice decks, one for each group of figures, and the model's and 8-bit load bench's scripts |
+| `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction, headroom margins, kit rule measurement, the model |
+| `rtl/`, `tb/`, `flow/` | the serial load register, its testbenches and its OpenROAD flow |
 | `layout/` | the core's layout script, its picture and its flat CDL |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, budgets, crossings, run times and design notes |
+| `doc/` | datasheet and its plots, design review, budgets, crossings, model records, run times and design notes |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
