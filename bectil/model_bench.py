@@ -8,24 +8,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bectil import linearity, model
+from bectil import decks, linearity, model
 
 ROOT = Path(__file__).resolve().parents[1]
 PRINTED = re.compile(r"^(fit|mirror)_(\w+) = (\S+)$")
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set, run this through signoff")
-    return [Path(os.environ[name]) for name in names]
+BenchError = decks.DeckError
 
 
 def osdi_path():
@@ -33,21 +20,6 @@ def osdi_path():
     if not path.exists():
         raise BenchError(f"{path} not found, check PDK_ROOT")
     return path
-
-
-def top_level(netlist, source, target):
-    """Copy a top level without the includes of blocks that the block netlist already defines."""
-    defined = {match.group(1).lower() for line in netlist.read_text().splitlines()
-               if (match := SUBCKT.match(line))}
-    kept = []
-    for line in source.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match and Path(match.group(1)).stem.lower() in defined:
-            continue
-        if match:
-            raise BenchError(f"{source} includes {match.group(1)}, which the block netlist lacks")
-        kept.append(line)
-    target.write_text("\n".join(kept) + "\n")
 
 
 def run_ngspice(folder, title, includes):
@@ -146,7 +118,7 @@ def read_forced(path):
 
 
 def agreement(folder, header, netlist):
-    top_level(netlist, ROOT / "circuits/dac6.spice", folder / "dac6_top.spice")
+    decks.top_level(netlist, ROOT / "circuits/dac6.spice", folder / "dac6_top.spice")
     run_ngspice(folder, "Bectil model sweep",
                 [header, netlist, folder / "dac6_top.spice", ROOT / "benches/model_sweep.cir"])
     measured = linearity.read_sweep(folder / "sweep.txt")
@@ -180,7 +152,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=("fit", "agreement"))
     args = parser.parse_args(argv)
     try:
-        folder, header, netlist = environment()
+        folder, header, netlist = decks.environment()
         figures = (fit if args.bench == "fit" else agreement)(folder, header, netlist)
     except (BenchError, model.ParameterError, linearity.SweepError, ValueError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)

@@ -1,5 +1,5 @@
 Bectil 8-bit serial load
-* benches/load8.py fills in the two signoff paths, writes dac8.spice without
+* bectil/load8.py fills in the two signoff paths, writes dac8.spice without
 * the blocks that the cell netlist holds, and writes the serial frames, the
 * transient and the probes into stimulus.sp.
 .include $SIGNOFF_HEADER

@@ -1,14 +1,8 @@
 """8-bit serial load bench tests"""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("load8", ROOT / "benches" / "load8.py")
-load8 = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(load8)
+from bectil import load8
 
 
 def columns_for(currents, sink=1.01e-6, replica_unit=1.0e-6 / 80):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from bectil import model, model_bench
+from bectil import decks, model, model_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -176,11 +176,15 @@ def test_top_level_drops_supplied_blocks(tmp_path):
     netlist.write_text(".subckt core A B\n.ends core\n.SUBCKT dump A\n.ends\n")
     source = tmp_path / "top.spice"
     source.write_text("* top\n.include core.spice\n.include dump.spice\n.subckt top A\n.ends top\n")
-    model_bench.top_level(netlist, source, tmp_path / "out.spice")
+    decks.top_level(netlist, source, tmp_path / "out.spice")
     assert ".include" not in (tmp_path / "out.spice").read_text()
+    (tmp_path / "bias.spice").write_text(".subckt bias A\n.ends\n")
+    source.write_text("* top\n.include core.spice\n.include bias.spice\n")
+    decks.top_level(netlist, source, tmp_path / "out.spice")
+    assert f".include {tmp_path / 'bias.spice'}" in (tmp_path / "out.spice").read_text()
     source.write_text("* top\n.include core.spice\n.include other.spice\n")
-    with pytest.raises(model_bench.BenchError, match="other.spice"):
-        model_bench.top_level(netlist, source, tmp_path / "out.spice")
+    with pytest.raises(decks.DeckError, match="other.spice"):
+        decks.top_level(netlist, source, tmp_path / "out.spice")
 
 
 def test_forced_file_must_hold_two_rows(tmp_path):

@@ -1,14 +1,14 @@
-#!/usr/bin/env python3
 """Bectil 8-bit serial load bench"""
 
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
 from bisect import bisect_left
 from pathlib import Path
+
+from bectil import decks
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/load8.sp"
@@ -30,24 +30,13 @@ EDGE = 1
 SAMPLE_BEFORE = 10
 DRIFT_WINDOW = 1000
 
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = decks.DeckError
 
 
 def progress(message):
     print(message, file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set, run this through signoff")
-    return [Path(os.environ[name]) for name in names]
 
 
 # Run folder
@@ -61,25 +50,6 @@ def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi '{path}'" for path in models]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def write_top(netlist, folder):
-    """Copy the top level without the includes of blocks that the cell netlist defines."""
-    defined = {match.group(1).lower() for line in netlist.read_text().splitlines()
-               if (match := SUBCKT.match(line))}
-    kept = []
-    for line in TOP.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match and Path(match.group(1)).stem.lower() in defined:
-            continue
-        if match:
-            block = TOP.parent / match.group(1)
-            if not block.exists():
-                raise BenchError(f"{TOP} includes {match.group(1)}, which does not exist")
-            progress(f"note: {block.stem} is not a listed cell, taken from {block}")
-            line = f".include {block}"
-        kept.append(line)
-    (folder / "dac8.spice").write_text("\n".join(kept) + "\n")
 
 
 def write_deck(folder, header, netlist):
@@ -281,13 +251,13 @@ def figures(columns):
 
 def main():
     try:
-        folder, header, netlist = environment()
+        folder, header, netlist = decks.environment()
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not vdd > 0:
             raise BenchError("SIGNOFF_VDD not set")
         folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(folder)
-        write_top(netlist, folder)
+        decks.top_level(netlist, TOP, folder / "dac8.spice")
         write_deck(folder, header, netlist)
         (folder / "stimulus.sp").write_text(stimulus())
         compile_logic(folder)

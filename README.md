@@ -166,8 +166,8 @@ the 10,000-seed yield of the model (`doc/model_records.rst`), and
 | Path | Contents |
 |---|---|
 | `circuits/` | the five blocks, the core and the top level, and the 8-bit blocks and top level |
-| `benches/` | ngspice decks, one for each group of figures, and the model's and 8-bit load bench's scripts |
-| `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction, headroom margins, kit rule measurement, the model |
+| `benches/` | ngspice decks, one for each group of figures |
+| `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction, headroom margins, kit rule measurement, the model and its benches, the 8-bit load bench |
 | `rtl/`, `tb/`, `flow/` | the serial load register, its testbenches and its OpenROAD flow |
 | `layout/` | the core's layout script, its picture and its flat CDL |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
