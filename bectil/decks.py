@@ -40,3 +40,26 @@ def top_level(netlist, source, target):
             line = f".include {block}"
         kept.append(line)
     Path(target).write_text("\n".join(kept) + "\n")
+
+
+def write_spiceinit(folder):
+    """ngspice start-up for a run folder: one thread and the kit's compiled models."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    models = [osdi / name for name in ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")]
+    for path in models:
+        if not path.exists():
+            raise DeckError(f"{path} not found, check PDK_ROOT")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi '{path}'" for path in models]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def check_log(text, log):
+    """Refuse a run whose output reports an error. A co-simulation count warning counts
+    as one, because ngspice carries on after it."""
+    for line in text.splitlines():
+        lowered = line.lower().strip()
+        if (lowered.startswith("error") or "simulation interrupted" in lowered
+                or "timestep too small" in lowered or "mismatched" in lowered
+                or "aborted" in lowered):
+            raise DeckError(f"ngspice: {line.strip()}, see {log}")

@@ -41,17 +41,6 @@ def progress(message):
 
 # Run folder
 
-def write_spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    models = [osdi / name for name in ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")]
-    for path in models:
-        if not path.exists():
-            raise BenchError(f"{path} not found, check PDK_ROOT")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi '{path}'" for path in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def write_deck(folder, header, netlist):
     text = DECK.read_text()
     text = text.replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
@@ -146,14 +135,7 @@ def run_ngspice(folder):
     progress(f"ngspice finished in {cpu:.1f} s of CPU, log in {log}")
     if result.returncode:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-
-    # Treat a co-simulation warning as an error, because ngspice carries on.
-    for line in (result.stdout + result.stderr).splitlines():
-        lowered = line.lower().strip()
-        if (lowered.startswith("error") or "simulation interrupted" in lowered
-                or "timestep too small" in lowered or "mismatched" in lowered
-                or "aborted" in lowered):
-            raise BenchError(f"ngspice: {line.strip()}, see {log}")
+    decks.check_log(result.stdout + result.stderr, log)
     return cpu
 
 
@@ -256,7 +238,7 @@ def main():
         if not vdd > 0:
             raise BenchError("SIGNOFF_VDD not set")
         folder.mkdir(parents=True, exist_ok=True)
-        write_spiceinit(folder)
+        decks.write_spiceinit(folder)
         decks.top_level(netlist, TOP, folder / "dac8.spice")
         write_deck(folder, header, netlist)
         (folder / "stimulus.sp").write_text(stimulus())

@@ -13,7 +13,6 @@ from bectil import gmid, linearity, sizing
 LOAD_OHM = 100e3
 REFERENCE = 1e-6
 REFERENCE_SHUNT = 1e9
-REPLICA_UNITS = 20
 
 
 @dataclass(frozen=True)
@@ -23,6 +22,7 @@ class Version:
     binary_bits: int
     segments: int
     segment_units: int
+    replica_units: int
 
     @property
     def units(self):
@@ -33,8 +33,8 @@ class Version:
         return self.units + 1
 
 
-DAC6 = Version("6-bit binary", 50e-9, 6, 0, 0)
-DAC8 = Version("8-bit segmented", 12.5e-9, 5, 7, 32)
+DAC6 = Version("6-bit binary", 50e-9, 6, 0, 0, 20)
+DAC8 = Version("8-bit segmented", 12.5e-9, 5, 7, 32, 80)
 
 
 class ParameterError(ValueError):
@@ -69,13 +69,9 @@ def unit_resistance(gm_c, gmb_c, rds_c, rds_s, g_leak=0.0):
 
 # Unit matching
 def sigma_unit(gm_id, w, l, kind="pmos"):
-    """sigma_u^2 = (gm/ID sigma_VT)^2 + sigma_beta^2 + (sigma_W/W)^2 + (sigma_L/L)^2."""
-    coefficients = sizing.MISMATCH[kind]
-    area_um2 = w * l * 1e12
-    sigma_vt = coefficients["avt"] / math.sqrt(area_um2)
-    sigma_beta = coefficients["abeta"] / math.sqrt(area_um2)
-    return math.sqrt((gm_id * sigma_vt) ** 2 + sigma_beta**2
-                     + (coefficients["sigma_w"] / w) ** 2 + (coefficients["sigma_l"] / l) ** 2)
+    """sigma_u^2 = (gm/ID sigma_VT)^2 + sigma_beta^2 + (sigma_W/W)^2 + (sigma_L/L)^2,
+    with the kit's coefficients, as the sizing uses it."""
+    return sizing.sigma_current(kind, gm_id, w, l)
 
 
 # Code currents
@@ -138,11 +134,11 @@ def full_scale(parameters, version=DAC6):
     vdd = p["vdd"]
     reference = REFERENCE + (vdd - p["v_diode"]) / REFERENCE_SHUNT
     sink = reference * mirror_ratio(p["mirror_geometry"], p["mirror_lambda"], p["v_diode"], p["v_pb"])
-    gates = REPLICA_UNITS + version.units
+    gates = version.replica_units + version.units
     replica = sink - gates * p["gate_current"]
     r_unit = unit_resistance(p["gm_c"], p["gmb_c"], 1 / p["gds_c"], 1 / p["gds_s"], p["g_leak"])
     lam = 1 / (p["unit_current"] * r_unit)
-    unit = replica / REPLICA_UNITS * mirror_ratio(1.0, lam, vdd - p["v_pb"], vdd - p["v_a"])
+    unit = replica / version.replica_units * mirror_ratio(1.0, lam, vdd - p["v_pb"], vdd - p["v_a"])
     return version.units * unit
 
 

@@ -15,16 +15,9 @@ PRINTED = re.compile(r"^(fit|mirror)_(\w+) = (\S+)$")
 BenchError = decks.DeckError
 
 
-def osdi_path():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-    if not path.exists():
-        raise BenchError(f"{path} not found, check PDK_ROOT")
-    return path
-
-
 def run_ngspice(folder, title, includes):
     """Run one deck in the run folder and return its output."""
-    (folder / ".spiceinit").write_text(f"osdi '{osdi_path()}'\nset num_threads=1\n")
+    decks.write_spiceinit(folder)
     deck = folder / "model.sp"
     deck.write_text("\n".join([title] + [f".include {path}" for path in includes] + [".end", ""]))
     print(f"running ngspice on {deck}", file=sys.stderr, flush=True)
@@ -32,9 +25,7 @@ def run_ngspice(folder, title, includes):
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'model.log'}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if line.lower().startswith("error") or "simulation interrupted" in line.lower():
-            raise BenchError(f"ngspice: {line.strip()}, see {folder / 'model.log'}")
+    decks.check_log(result.stdout + result.stderr, folder / "model.log")
     return result.stdout
 
 
@@ -120,7 +111,8 @@ def read_forced(path):
 def agreement(folder, header, netlist):
     decks.top_level(netlist, ROOT / "circuits/dac6.spice", folder / "dac6_top.spice")
     run_ngspice(folder, "Bectil model sweep",
-                [header, netlist, folder / "dac6_top.spice", ROOT / "benches/model_sweep.cir"])
+                [header, netlist, folder / "dac6_top.spice", ROOT / "benches/code_sweep.cir",
+                 ROOT / "benches/model_sweep.cir"])
     measured = linearity.read_sweep(folder / "sweep.txt")
     (_, output_low, current_low), (_, output_high, current_high) = read_forced(folder / "forced.txt")
     if not current_low > current_high:

@@ -25,6 +25,9 @@ Features
   (SCLK, SDI, CSN, RSTN) in the 8-bit version
 - Drawn core, 44.7 um by 150.3 um, with common-centroid units inside a dummy ring
 
+Each figure in this list comes from the tables below, which name its run.
+The core's size is the bounding box that ``python3 layout/core.py`` prints.
+
 Block diagram
 -------------
 
@@ -61,7 +64,7 @@ Ports
    * - IBIAS
      - input
      - 1 uA reference current into the pin, which sits one NMOS VGS above
-       VSS (0.54 V at tt, 27 C)
+       VSS (0.54 V at tt, 27 C, in the model_fit bench of the CI run)
    * - D0 to D5
      - input
      - code, static CMOS levels, D5 is the MSB
@@ -436,22 +439,22 @@ constant.
      -
      -
      - ns
-     - OpenROAD flow
+     - flow bench, CI run
    * - Hold slack
      - fast Liberty corner, 5 % derate
      - 0.197
      -
      -
      - ns
-     - OpenROAD flow
+     - flow bench, CI run
 
-The 8-bit model records use the unit's gm/ID from the kit's tables at
-12.5 nA (sigma_u 1.30 %) and leave out the output-resistance bow. All 10,000
-seeds meet DNL 0.5 LSB and INL 0.75 LSB, and 98.2 % meet the 0.3 LSB DNL
-stretch. The serial load register passes its register-transfer bench (673
-checks over directed and 600 random frames, no failure) and its reset test
-(no unknown output), and it is routed by the kit's stock OpenROAD flow with no
-route violation.
+The 8-bit model records (M, ``make model-records``) use the unit's gm/ID
+from the kit's tables at 12.5 nA (sigma_u 1.30 %) and leave out the
+output-resistance bow. All 10,000 seeds meet DNL 0.5 LSB and INL 0.75 LSB,
+and 98.2 % meet the 0.3 LSB DNL stretch. In the CI run the serial load
+register passes its register-transfer bench (673 checks over directed and
+600 random frames, no failure) and its reset test (no unknown output), and
+the kit's stock OpenROAD flow routes it with no route violation.
 
 .. figure:: figures/load8.png
 

@@ -215,3 +215,11 @@ def test_fit_deck_units_match_the_array():
     steering = (ROOT / "circuits" / "steering.spice").read_text()
     switch = re.search(r"^XSO0 \S+ \S+ \S+ \S+ sg13_lv_pmos (.+)$", steering, re.MULTILINE).group(1)
     assert re.search(r"^XPW \S+ \S+ \S+ \S+ sg13_lv_pmos (.+)$", deck, re.MULTILINE).group(1) == switch
+
+
+def test_log_check_refuses_errors_and_count_warnings():
+    decks.check_log("Doing analysis at TEMP = 27\nNote: done\n", "run.log")
+    with pytest.raises(decks.DeckError, match="Error: no such vector"):
+        decks.check_log("Error: no such vector v(x)\n", "run.log")
+    with pytest.raises(decks.DeckError, match="mismatched"):
+        decks.check_log("Warning: mismatched XSPICE/co-simulator output counts\n", "run.log")

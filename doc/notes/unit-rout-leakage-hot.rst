@@ -9,10 +9,13 @@ ff_hot the formula gave 381 GOhm against the sweep's 119 GOhm, a ratio of
 3.2.
 
 The cause is leakage at the cascode's drain. At 70 C and the fast corner the
-drain junction to the NWell and the gate-to-drain tunnelling current (2.3 pA
-and 1.2 pA in the operating point) change with the drain voltage, and their
-conductance of about 6 pS is larger than the cascode's own 2.6 pS. The
-channel formula does not see it.
+drain junction to the NWell and the gate-to-drain tunnelling current change
+with the drain voltage. A scratch copy of the model_fit deck at ff_hot (not
+kept) printed the cascode's operating point: a drain junction current of
+2.3 pA with a conductance of 2.4 pS, and a gate-to-drain current of 1.2 pA.
+The difference between the sweep's and the formula's conductance is 5.8 pS,
+more than the 2.6 pS that the channel formula gives. The formula does not see
+it.
 
 The fix is in the model, not the circuit. The model_fit bench now also holds
 a copy of the unit cell with its source gate at VDD, swept with the same
