@@ -26,33 +26,5 @@ Cload load 0 5p
 op
 let ifs = i(Vsense) * 1e6
 echo "ifs_ua = $&ifs"
-
-* balance the VPB sink against the replica cascodes
-let sink = @n.xdut.xmirror.xmb1.nsg13_lv_nmos[ids] * 1e9
-let replica = @n.xdut.xbias.xrc0.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc1.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc2.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc3.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc4.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc5.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc6.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc7.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc8.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc9.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc10.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc11.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc12.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc13.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc14.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc15.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc16.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc17.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc18.nsg13_lv_pmos[ids]
-let replica = replica + @n.xdut.xbias.xrc19.nsg13_lv_pmos[ids]
-let replica = replica * 1e9
-let gate = sink - replica
-echo "vpb_sink_na = $&sink"
-echo "vpb_replica_na = $&replica"
-echo "vpb_gate_na = $&gate"
 .endc
 .end

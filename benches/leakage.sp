@@ -26,5 +26,9 @@ Cload load 0 5p
 op
 let leak = i(vsense) / 50n
 echo "i_code0_lsb = $&leak"
+
+* the dump must hold its node while it sinks every unit
+let dump = v(xdut.dump) * 1e3
+echo "v_dump_mv = $&dump"
 .endc
 .end
