@@ -2,7 +2,7 @@
 
 import pathlib
 
-import gdstk
+from draw import BITS, PITCH_X, PITCH_Y, SLOT, TRACK, Canvas
 
 # Bit of each cell of the unit grid, top row first (D is the inner dummy).
 # Cell (r, c) pairs with (7 - r, 7 - c), and every connection follows this table.
@@ -16,17 +16,9 @@ GRID = """
 4 5 3 5 2 5 4 5
 5 4 5 4 5 3 5 4
 """
-BITS = 6
 SIZE = 10  # grid plus the dummy ring
 
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0)}
-PIN_LAYER = {"m1": 8, "m2": 10, "m3": 30}
-
-PITCH_X, PITCH_Y = 3.2, 13.0
-SLOT = [0.3 + 0.52 * bit for bit in range(BITS)]  # bit line x within a column
 FINGER = 0.88  # switch finger pitch, 0.5 gate and 0.38 contacted diffusion
-TRACK = 0.22  # Metal3 line width
 
 # Strip pair and driver rows below the array
 BUS_Y = [-0.9 - 0.6 * bit for bit in range(BITS)]
@@ -35,84 +27,10 @@ DRIVER_Y = -19.6
 
 OUTPUT = pathlib.Path("build/layout/core.gds")
 
-cell = gdstk.Cell("core")
-
-
-def box(layer, x0, y0, x1, y1):
-    layer, datatype = LAYERS[layer]
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=layer, datatype=datatype))
-
-
-def square(layer, x, y, side):
-    box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-def cut(layer, x, y):
-    square(layer, x, y, 0.16 if layer == "cont" else 0.19)
-
-
-def contact_row(x0, x1, y0, pitch=0.34):
-    """Contacts along [x0, x1] of a diffusion, bottom edge at y0."""
-    count = int((x1 - x0 - 0.30) / pitch + 1e-6) + 1
-    start = round(((x0 + x1) - (count - 1) * pitch) / 2 / 0.005) * 0.005
-    for index in range(count):
-        cut("cont", start + index * pitch, y0 + 0.08)
-
-
-def pad(x, y, side=0.31):
-    square("m1", x, y, side)
-
-
-def stack(x, y):
-    """Via2 on a Metal2 pad, for a Metal3 line ending at y."""
-    box("m2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-    cut("via2", x, y)
-
-
-def vline(x, y0, y1):
-    box("m3", x - TRACK / 2, min(y0, y1) - 0.145, x + TRACK / 2, max(y0, y1) + 0.145)
-
-
-def pin(layer, name, x0, y0, x1, y1):
-    number = PIN_LAYER[layer]
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=2))
-    for datatype in (2, 25):
-        cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number,
-                             texttype=datatype))
-
-
-def unit(x, y, bit):
-    """Source 2/10 above a cascode 1.5/1 on one diffusion; bit None is a dummy."""
-    box("activ", x, y, x + 1.5, y + 1.5)
-    box("activ", x, y + 1.5, x + 2.0, y + 12.18)
-    box("poly", x - 0.18, y + 0.34, x + 1.87, y + 1.34)
-    box("poly", x - 0.18, y + 1.84, x + 2.37, y + 11.84)
-    box("psd", x - 0.3, y - 0.18, x + 2.3, y + 12.36)
-
-    # Contact the middle node in every cell, so that a dummy can tie it to VDD
-    # as its schematic does.
-    contact_row(x, x + 1.5, y + 0.07)
-    box("m1", x + 0.11, y + 0.03, x + 1.39, y + 0.27)
-    contact_row(x, x + 2.0, y + 1.57)
-    box("m1", x + 0.02, y + 1.53, x + 1.98, y + 1.77)
-    contact_row(x, x + 2.0, y + 11.95)
-
-    # gate contacts
-    cut("cont", x + 1.72, y + 0.84)
-    pad(x + 1.72, y + 0.84)
-    cut("cont", x + 2.22, y + 6.84)
-    pad(x + 2.22, y + 6.84)
-
-    if bit is None:
-        box("m1", x + 0.02, y + 0.03, x + 2.375, y + 12.0)
-        return
-    cut("via1", x + 1.72, y + 0.84)
-    cut("via1", x + 2.22, y + 6.84)
-    slot = x + SLOT[bit]
-    cut("via1", x + 0.5, y + 0.15)
-    box("m2", min(x + 0.5, slot) - 0.15, y, max(x + 0.5, slot) + 0.15, y + 0.3)
-    cut("via2", slot, y + 0.15)
+canvas = Canvas("core")
+box, square, cut, pad, stack, vline, pin = (canvas.box, canvas.square, canvas.cut, canvas.pad,
+                                           canvas.stack, canvas.vline, canvas.pin)
+tie_strip, unit = canvas.tie_strip, canvas.unit
 
 
 def strip_pair(x0, y, fingers, db_x, dd_x, iout_x, dump_x):
@@ -182,14 +100,6 @@ def driver(first_gate, y, bit):
     cut("via1", first_gate - 0.2, y + 1.53)
     box("m2", first_gate - 0.35, y - 0.8, first_gate - 0.05, y + 1.7)
     pin("m2", f"D{bit}", first_gate - 0.35, y - 0.8, first_gate - 0.05, y - 0.5)
-
-
-def tie_strip(x0, x1, y, contact_pitch=1.0):
-    """Tie diffusion 0.3 high with one row of contacts."""
-    box("activ", x0, y, x1, y + 0.3)
-    count = int((x1 - x0 - 0.3) / contact_pitch) + 1
-    for index in range(count):
-        cut("cont", x0 + 0.15 + index * contact_pitch, y + 0.15)
 
 
 # Read the grid
@@ -319,10 +229,4 @@ pin("m1", "VSS", -1.0, DRIVER_Y - 0.05, -0.4, DRIVER_Y + 0.35)
 box("nwell", -2.5, DRIVER_Y + 1.55, edge + 0.5, SIZE * PITCH_Y - 0.06)
 
 # Write the GDS
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library = gdstk.Library("bectil", unit=1e-6, precision=1e-9)
-library.add(cell)
-library.write_gds(OUTPUT)
-(x_min, y_min), (x_max, y_max) = cell.bounding_box()
-print(f"wrote {OUTPUT}: {x_max - x_min:.2f} x {y_max - y_min:.2f} um, "
-      f"{(x_max - x_min) * (y_max - y_min):.0f} um2")
+canvas.write(OUTPUT)

@@ -1,0 +1,121 @@
+# Bectil layout primitives and the unit cell
+
+import pathlib
+
+import gdstk
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+          "via3": (49, 0), "m4": (50, 0)}
+PIN_LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50}
+NO_FILL = 23  # datatype that the kit's filler keeps clear
+
+BITS = 6
+PITCH_X, PITCH_Y = 3.2, 13.0
+SLOT = [0.3 + 0.52 * bit for bit in range(BITS)]  # bit line x within a column
+TRACK = 0.22  # Metal3 line width
+
+
+class Canvas:
+    """One gdstk cell and the kit-legal shapes drawn into it."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1, datatype=None):
+        number, default = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=number, datatype=default if datatype is None else datatype))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def cut(self, layer, x, y):
+        self.square(layer, x, y, 0.16 if layer == "cont" else 0.19)
+
+    def contact_row(self, x0, x1, y0, pitch=0.34):
+        """Contacts along [x0, x1] of a diffusion, bottom edge at y0."""
+        count = int((x1 - x0 - 0.30) / pitch + 1e-6) + 1
+        start = round(((x0 + x1) - (count - 1) * pitch) / 2 / 0.005) * 0.005
+        for index in range(count):
+            self.cut("cont", start + index * pitch, y0 + 0.08)
+
+    def pad(self, x, y, side=0.31):
+        self.square("m1", x, y, side)
+
+    def stack(self, x, y):
+        """Via2 on a Metal2 pad, for a Metal3 line ending at y."""
+        self.box("m2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        self.cut("via2", x, y)
+
+    def vline(self, x, y0, y1):
+        self.box("m3", x - TRACK / 2, min(y0, y1) - 0.145, x + TRACK / 2, max(y0, y1) + 0.145)
+
+    def pin(self, layer, name, x0, y0, x1, y1):
+        number = PIN_LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=2))
+        for datatype in (2, 25):
+            self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number,
+                                      texttype=datatype))
+
+    def tie_strip(self, x0, x1, y, contact_pitch=1.0):
+        """Tie diffusion 0.3 high with one row of contacts."""
+        self.box("activ", x0, y, x1, y + 0.3)
+        count = int((x1 - x0 - 0.3) / contact_pitch) + 1
+        for index in range(count):
+            self.cut("cont", x0 + 0.15 + index * contact_pitch, y + 0.15)
+
+    def unit(self, x, y, bit):
+        """Source 2/10 above a cascode 1.5/1 on one diffusion; bit None is a dummy.
+
+        The source gate lands on Metal2 at y + 6.84 and the cascode gate at
+        y + 0.84. A numbered bit takes the drain up to Metal2 and over to
+        Via2 at its bit line slot; bit "drain" stops at the Via1 on the drain.
+        """
+        box, cut = self.box, self.cut
+        box("activ", x, y, x + 1.5, y + 1.5)
+        box("activ", x, y + 1.5, x + 2.0, y + 12.18)
+        box("poly", x - 0.18, y + 0.34, x + 1.87, y + 1.34)
+        box("poly", x - 0.18, y + 1.84, x + 2.37, y + 11.84)
+        box("psd", x - 0.3, y - 0.18, x + 2.3, y + 12.36)
+
+        # Contact the middle node in every cell, so that a dummy can tie it to VDD
+        # as its schematic does.
+        self.contact_row(x, x + 1.5, y + 0.07)
+        box("m1", x + 0.11, y + 0.03, x + 1.39, y + 0.27)
+        self.contact_row(x, x + 2.0, y + 1.57)
+        box("m1", x + 0.02, y + 1.53, x + 1.98, y + 1.77)
+        self.contact_row(x, x + 2.0, y + 11.95)
+
+        # gate contacts
+        cut("cont", x + 1.72, y + 0.84)
+        self.pad(x + 1.72, y + 0.84)
+        cut("cont", x + 2.22, y + 6.84)
+        self.pad(x + 2.22, y + 6.84)
+
+        if bit is None:
+            box("m1", x + 0.02, y + 0.03, x + 2.375, y + 12.0)
+            return
+        cut("via1", x + 1.72, y + 0.84)
+        cut("via1", x + 2.22, y + 6.84)
+        cut("via1", x + 0.5, y + 0.15)
+        if bit == "drain":
+            return
+        slot = x + SLOT[bit]
+        box("m2", min(x + 0.5, slot) - 0.15, y, max(x + 0.5, slot) + 0.15, y + 0.3)
+        cut("via2", slot, y + 0.15)
+
+    def no_fill(self, layers, x0, y0, x1, y1):
+        """Keep the kit's metal and diffusion fill off a matched area."""
+        for layer in layers:
+            self.box(layer, x0, y0, x1, y1, datatype=NO_FILL)
+
+    def write(self, path, library_name="bectil"):
+        path = pathlib.Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library = gdstk.Library(library_name, unit=1e-6, precision=1e-9)
+        library.add(self.cell)
+        library.write_gds(path)
+        (x_min, y_min), (x_max, y_max) = self.cell.bounding_box()
+        print(f"wrote {path}: {x_max - x_min:.2f} x {y_max - y_min:.2f} um, "
+              f"{(x_max - x_min) * (y_max - y_min):.0f} um2")
