@@ -225,6 +225,9 @@ box("m1", -1.0, DRIVER_Y + 2.85, -0.4, SIZE * PITCH_Y - 0.29)
 pin("m1", "VDD", -1.0, 60.0, -0.4, 61.0)
 pin("m1", "VSS", -1.0, DRIVER_Y - 0.05, -0.4, DRIVER_Y + 0.35)
 
+# Keep fill off the array and its dummy ring
+canvas.no_fill(-0.3, -0.18, right + 0.3, SIZE * PITCH_Y)
+
 # Cover every PMOS with one well
 box("nwell", -2.5, DRIVER_Y + 1.55, edge + 0.5, SIZE * PITCH_Y - 0.06)
 

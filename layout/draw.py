@@ -6,9 +6,10 @@ import gdstk
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
           "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-          "via3": (49, 0), "m4": (50, 0)}
+          "via3": (49, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0), "tm2": (134, 0)}
 PIN_LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50}
 NO_FILL = 23  # datatype that the kit's filler keeps clear
+FILL_LAYERS = ("m1", "m2", "m3", "m4", "m5", "tm1", "tm2")
 
 BITS = 6
 PITCH_X, PITCH_Y = 3.2, 13.0
@@ -105,8 +106,8 @@ class Canvas:
         box("m2", min(x + 0.5, slot) - 0.15, y, max(x + 0.5, slot) + 0.15, y + 0.3)
         cut("via2", slot, y + 0.15)
 
-    def no_fill(self, layers, x0, y0, x1, y1):
-        """Keep the kit's metal and diffusion fill off a matched area."""
+    def no_fill(self, x0, y0, x1, y1, layers=FILL_LAYERS):
+        """Keep the kit's diffusion, poly and metal fill off a matched area."""
         for layer in layers:
             self.box(layer, x0, y0, x1, y1, datatype=NO_FILL)
 
