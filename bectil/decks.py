@@ -24,11 +24,17 @@ def environment():
 
 def top_level(netlist, source, target):
     """Copy a top level without the includes of blocks that the cell netlist defines.
-    Other includes are kept with their full path, so the copy works from the run folder."""
+    Other includes are kept with their full path, so the copy works from the run folder.
+    A top level that the cell netlist defines itself (a drawn macro) is left out whole."""
     defined = {match.group(1).lower() for line in Path(netlist).read_text().splitlines()
                if (match := SUBCKT.match(line))}
+    lines = Path(source).read_text().splitlines()
+    own = {match.group(1).lower() for line in lines if (match := SUBCKT.match(line))}
+    if own and own <= defined:
+        Path(target).write_text(f"* {', '.join(sorted(own))} taken from {netlist}\n")
+        return
     kept = []
-    for line in Path(source).read_text().splitlines():
+    for line in lines:
         match = INCLUDE.match(line)
         if match and Path(match.group(1)).stem.lower() in defined:
             continue

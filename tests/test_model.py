@@ -187,6 +187,23 @@ def test_top_level_drops_supplied_blocks(tmp_path):
         decks.top_level(netlist, source, tmp_path / "out.spice")
 
 
+def test_top_level_left_out_when_the_macro_is_supplied(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dac6 VDD VSS
+M1 a b c d sg13_lv_nmos
+.ends dac6
+")
+    source = tmp_path / "dac6.spice"
+    source.write_text(".include core.spice
+.subckt dac6 VDD VSS
+XCORE VDD VSS core
+.ends dac6
+")
+    decks.top_level(netlist, source, tmp_path / "out.spice")
+    text = (tmp_path / "out.spice").read_text()
+    assert ".subckt" not in text.lower() and ".include" not in text
+
+
 def test_forced_file_must_hold_two_rows(tmp_path):
     (tmp_path / "good.txt").write_text(" 0 0.318 3.18e-06\n 0.3 0.618 3.1797e-06\n")
     assert len(model_bench.read_forced(tmp_path / "good.txt")) == 2
