@@ -189,16 +189,9 @@ def test_top_level_drops_supplied_blocks(tmp_path):
 
 def test_top_level_left_out_when_the_macro_is_supplied(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt dac6 VDD VSS
-M1 a b c d sg13_lv_nmos
-.ends dac6
-")
+    netlist.write_text(".subckt dac6 VDD VSS\nM1 a b c d sg13_lv_nmos\n.ends dac6\n")
     source = tmp_path / "dac6.spice"
-    source.write_text(".include core.spice
-.subckt dac6 VDD VSS
-XCORE VDD VSS core
-.ends dac6
-")
+    source.write_text(".include core.spice\n.subckt dac6 VDD VSS\nXCORE VDD VSS core\n.ends dac6\n")
     decks.top_level(netlist, source, tmp_path / "out.spice")
     text = (tmp_path / "out.spice").read_text()
     assert ".subckt" not in text.lower() and ".include" not in text
