@@ -14,13 +14,15 @@ XBIAS VDD VPB VPC cascode_bias
 XCORE VDD VSS VPB VPC D0 D1 D2 D3 D4 D5 IOUT DUMP core
 XDUMP DUMP VDD VSS dump
 
-* estimated wire loads outside the core
-* The extracted core carries its own wiring. VPB, VPC and DUMP run about
-* 20 um of Metal2 from the bias blocks and the dump to the core's edge, and
-* IOUT leaves for the sensor pin.
-CVPB VPB VSS 5f
-CVPC VPC VSS 5f
-CIOUT IOUT VSS 30f
-CDUMP DUMP VSS 5f
+* antenna diodes on the code inputs
+* D0 to D5 reach only gates, so each carries the kit's antenna diode at its
+* default size inside the macro, whatever the chip's routing to it. It leaks
+* about 0.1 nA at 1.2 V, which the logic driving the input supplies.
+XANT0 VSS D0 dantenna w=0.78u l=0.78u
+XANT1 VSS D1 dantenna w=0.78u l=0.78u
+XANT2 VSS D2 dantenna w=0.78u l=0.78u
+XANT3 VSS D3 dantenna w=0.78u l=0.78u
+XANT4 VSS D4 dantenna w=0.78u l=0.78u
+XANT5 VSS D5 dantenna w=0.78u l=0.78u
 
 .ends dac6
