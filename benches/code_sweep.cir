@@ -4,7 +4,8 @@
 
 * supply and reference
 Vdd vdd 0 {vdd}
-Iref vdd ibias 1u
+.param iref=1u
+Iref vdd ibias {iref}
 Rref vdd ibias 1G
 
 * code bits from one swept code voltage, through 1 kOhm

@@ -3,7 +3,9 @@ Bectil output compliance
 
 * supply and reference
 Vdd vdd 0 {vdd}
-Iref vdd ibias 1u
+.param iref=1u
+.csparam lsb = {iref / 20}
+Iref vdd ibias {iref}
 Rref vdd ibias 1G
 
 * code 63 through 1 kOhm
@@ -24,7 +26,7 @@ Vforce iout 0 0
 * sweep the output from 0 to 0.6 V
 dc vforce 0 0.6 0.01
 let ifs = i(vforce)
-let shift = (vecmax(ifs) - vecmin(ifs)) / 50n
+let shift = (vecmax(ifs) - vecmin(ifs)) / lsb
 echo "ifs_shift_lsb = $&shift"
 
 * keep the curve for the datasheet

@@ -3,7 +3,8 @@ Bectil code-0 leakage
 
 * supply and reference
 Vdd vdd 0 {vdd}
-Iref vdd ibias 1u
+.param iref=1u
+Iref vdd ibias {iref}
 Rref vdd ibias 1G
 
 * code 0 through 1 kOhm

@@ -3,7 +3,8 @@ Bectil full-scale output noise
 
 * supply and reference, the reference also serving as the noise input
 Vdd vdd 0 {vdd}
-Iref vdd ibias dc 1u ac 1
+.param iref=1u
+Iref vdd ibias dc {iref} ac 1
 Rref vdd ibias 1G
 
 * code 63 through 1 kOhm

@@ -3,7 +3,8 @@ Bectil power-up settling
 
 * supply and reference, ramped together over 10 us
 Vdd vdd 0 pwl(0 0 10u {vdd})
-Iref vdd ibias pwl(0 0 10u 1u)
+.param iref=1u
+Iref vdd ibias pwl(0 0 10u {iref})
 Rref vdd ibias 1G
 
 * code 63 through 1 kOhm from the ramped supply

@@ -3,7 +3,8 @@ Bectil code ramp
 
 * supply and reference
 Vdd vdd 0 {vdd}
-Iref vdd ibias 1u
+.param iref=1u
+Iref vdd ibias {iref}
 Rref vdd ibias 1G
 
 * binary count, 6 us a code, 1 ns edges, through 1 kOhm

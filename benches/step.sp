@@ -3,7 +3,9 @@ Bectil code 31 to 32 settling
 
 * supply and reference
 Vdd vdd 0 {vdd}
-Iref vdd ibias 1u
+.param iref=1u
+.csparam lsb = {iref / 20}
+Iref vdd ibias {iref}
 Rref vdd ibias 1G
 
 * code 31 to 32 at 5 us through 1 kOhm
@@ -64,7 +66,7 @@ wrdata step.txt i(vsense)
 
 * find the last excursion beyond 0.5 LSB after the edge
 let edge = 5u
-let band = 25n
+let band = lsb / 2
 let iout = i(vsense)
 let points = length(time)
 let final = iout[points - 1]

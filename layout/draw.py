@@ -6,8 +6,9 @@ import gdstk
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
           "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-          "via3": (49, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0), "tm2": (134, 0)}
-PIN_LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50}
+          "via3": (49, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0), "tm2": (134, 0),
+          "via4": (66, 0), "diode": (99, 31)}
+PIN_LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67}
 NO_FILL = 23  # datatype that the kit's filler keeps clear
 FILL_LAYERS = ("m1", "m2", "m3", "m4", "m5", "tm1", "tm2")
 
