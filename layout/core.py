@@ -116,27 +116,9 @@ for i in range(SIZE):
     for j in range(SIZE):
         unit(j * PITCH_X, i * PITCH_Y, bits.get((i, j)))
 
-# Draw row ties, VDD rails and bias lines
+# Draw row ties, VDD rails and bias lines, strapped at both ends
 right = SIZE * PITCH_X
-for i in range(SIZE):
-    y = i * PITCH_Y
-    tie_strip(-0.8, right + 0.8, y + 12.4)
-    box("m1", -1.0, y + 11.91, right + 1.0, y + 12.71)
-    if 1 <= i <= SIZE - 2:
-        box("m2", -2.2, y + 6.69, right + 2.2, y + 6.99)
-        box("m2", -1.6, y + 0.69, right + 1.6, y + 0.99)
-        for x in (-2.05, right + 2.05):
-            cut("via2", x, y + 6.84)
-        for x in (-1.45, right + 1.45):
-            cut("via2", x, y + 0.84)
-
-# Strap bias lines and VDD at both ends
-top = (SIZE - 2) * PITCH_Y
-for x in (-2.05, right + 2.05):
-    box("m3", x - 0.15, PITCH_Y + 6.69, x + 0.15, top + 6.99)
-for x in (-1.45, right + 1.45):
-    box("m3", x - 0.15, PITCH_Y + 0.69, x + 0.15, top + 0.99)
-box("m1", right + 0.4, 11.91, right + 1.0, SIZE * PITCH_Y - 0.29)
+canvas.rails(SIZE, SIZE)
 pin("m3", "VPB", -2.2, 60.0, -1.9, 61.0)
 pin("m3", "VPC", -1.6, 60.0, -1.3, 61.0)
 

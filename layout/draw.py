@@ -16,6 +16,10 @@ PITCH_X, PITCH_Y = 3.2, 13.0
 SLOT = [0.3 + 0.52 * bit for bit in range(BITS)]  # bit line x within a column
 TRACK = 0.22  # Metal3 line width
 
+# Source and cascode of Canvas.unit, W and L in um
+UNIT_SOURCE = (2.0, 10.0)
+UNIT_CASCODE = (1.5, 1.0)
+
 
 class Canvas:
     """One gdstk cell and the kit-legal shapes drawn into it."""
@@ -35,11 +39,13 @@ class Canvas:
         self.square(layer, x, y, 0.16 if layer == "cont" else 0.19)
 
     def contact_row(self, x0, x1, y0, pitch=0.34):
-        """Contacts along [x0, x1] of a diffusion, bottom edge at y0."""
+        """Contacts along [x0, x1] of a diffusion, bottom edge at y0; returns their x."""
         count = int((x1 - x0 - 0.30) / pitch + 1e-6) + 1
         start = round(((x0 + x1) - (count - 1) * pitch) / 2 / 0.005) * 0.005
-        for index in range(count):
-            self.cut("cont", start + index * pitch, y0 + 0.08)
+        centres = [start + index * pitch for index in range(count)]
+        for x in centres:
+            self.cut("cont", x, y0 + 0.08)
+        return centres
 
     def pad(self, x, y, side=0.31):
         self.square("m1", x, y, side)
@@ -105,6 +111,34 @@ class Canvas:
         slot = x + SLOT[bit]
         box("m2", min(x + 0.5, slot) - 0.15, y, max(x + 0.5, slot) + 0.15, y + 0.3)
         cut("via2", slot, y + 0.15)
+
+    def rails(self, columns, rows):
+        """Row ties and VDD rails of a unit grid, and VPB and VPC along its inner rows.
+
+        The bias lines are strapped on Metal3 at both ends (VPB at x = -2.05 and
+        right + 2.05, VPC at -1.45 and right + 1.45), and a Metal1 line at the
+        right joins the rails.
+        """
+        box, cut = self.box, self.cut
+        right = columns * PITCH_X
+        for i in range(rows):
+            y = i * PITCH_Y
+            self.tie_strip(-0.8, right + 0.8, y + 12.4)
+            box("m1", -1.0, y + 11.91, right + 1.0, y + 12.71)
+            if 1 <= i <= rows - 2:
+                box("m2", -2.2, y + 6.69, right + 2.2, y + 6.99)
+                box("m2", -1.6, y + 0.69, right + 1.6, y + 0.99)
+                for x in (-2.05, right + 2.05):
+                    cut("via2", x, y + 6.84)
+                for x in (-1.45, right + 1.45):
+                    cut("via2", x, y + 0.84)
+
+        top = (rows - 2) * PITCH_Y
+        for x in (-2.05, right + 2.05):
+            box("m3", x - 0.15, PITCH_Y + 6.69, x + 0.15, top + 6.99)
+        for x in (-1.45, right + 1.45):
+            box("m3", x - 0.15, PITCH_Y + 0.69, x + 0.15, top + 0.99)
+        box("m1", right + 0.4, 11.91, right + 1.0, rows * PITCH_Y - 0.29)
 
     def no_fill(self, x0, y0, x1, y1, layers=FILL_LAYERS):
         """Keep the kit's diffusion, poly and metal fill off a matched area."""
