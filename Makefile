@@ -39,24 +39,31 @@ array:
 sizing: tables
 	$(PYTHON) -m bectil.sizing --tables build/gmid
 
-# drawn core
-layout: build/layout/core.gds
-build/layout/core.gds: layout/core.py | build/.deps
+# drawn blocks
+layout: build/layout/core.gds build/layout/cascode_bias.gds
+build/layout/core.gds: layout/core.py layout/draw.py | build/.deps
 	$(PYTHON) layout/core.py
+build/layout/cascode_bias.gds: layout/cascode_bias.py layout/draw.py layout/cdl.py \
+		circuits/cascode_bias.spice | build/.deps
+	$(PYTHON) layout/cascode_bias.py
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
 
-# the kit's own KLayout LVS deck on the core
+# the kit's own KLayout LVS deck on the drawn blocks
+KIT_LVS_CELLS := core cascode_bias
 kit-lvs: layout
-	$(PYTHON) layout/cdl.py circuits/core.spice --top core --out build/kit_lvs/core.cdl
-	rm -rf build/kit_lvs/run
-	$(PYTHON_EXE) $(KIT_LVS) --layout=build/layout/core.gds --netlist=build/kit_lvs/core.cdl \
-		--topcell=core --run_dir=build/kit_lvs/run > build/kit_lvs/lvs.log 2>&1 \
-		|| { tail -20 build/kit_lvs/lvs.log; exit 1; }
-	@grep -E '\| (Status|Outcome) ' build/kit_lvs/lvs.log
-	@grep -Eq '\| Status +\| PASS ' build/kit_lvs/lvs.log \
-		|| { echo "kit LVS: no PASS status in build/kit_lvs/lvs.log"; exit 1; }
+	@for cell in $(KIT_LVS_CELLS); do \
+		echo "== kit LVS of $$cell"; \
+		$(PYTHON) layout/cdl.py circuits/$$cell.spice --top $$cell --out build/kit_lvs/$$cell.cdl || exit 1; \
+		rm -rf build/kit_lvs/$$cell; \
+		$(PYTHON_EXE) $(KIT_LVS) --layout=build/layout/$$cell.gds --netlist=build/kit_lvs/$$cell.cdl \
+			--topcell=$$cell --run_dir=build/kit_lvs/$$cell > build/kit_lvs/$$cell.log 2>&1 \
+			|| { tail -20 build/kit_lvs/$$cell.log; exit 1; }; \
+		grep -E '\| (Status|Outcome) ' build/kit_lvs/$$cell.log; \
+		grep -Eq '\| Status +\| PASS ' build/kit_lvs/$$cell.log \
+			|| { echo "kit LVS: no PASS status in build/kit_lvs/$$cell.log"; exit 1; }; \
+	done
 
 # own measurement of LU.b and the wide-metal spacing
 kit-rules: layout

@@ -68,6 +68,39 @@ scale with the extracted core), `make kit-lvs` (the kit's own KLayout LVS
 deck), and `make kit-rules` (the project's own measurement of LU.b and the
 spacing beside wide metal, `bectil/kit_rules.py`).
 
+`layout/cascode_bias.py` draws the cascode bias (`make layout` also writes
+`build/layout/cascode_bias.gds`, 30.0 by 78.6 um). The 20 replica units are
+the core's unit cell in a 5 by 4 grid inside a ring of 22 dummy cells, with
+the core's pitch, orientation, row ties, VDD rails and bias lines, so that
+each replica unit sees the surroundings of an array unit. Each replica drain
+rises on Metal3 to the VPB line of its own row. The VPC stack is placed left
+of the grid, XMT above the ten 1.5 um fingers of XMB, which lie in the
+cascode's orientation. The script takes every size from
+`circuits/cascode_bias.spice`. It stops with an error and removes any old
+GDS when a replica device is not the unit cell's size, or when a device or
+connection is one that it cannot draw, so a change to the netlist (the
+`vpc_stack_starved` fault among them) reaches the layout when you rerun it.
+
+The cell's origin is the lower left corner of the grid's first dummy cell,
+and its bounding box runs from (-4.5, -0.6) to (25.5, 78.0) um. Every pin
+is a 0.6 by 0.6 um Metal3 pad on the right edge (x from 24.9 to 25.5 um),
+which faces the core's bias straps in the macro. The block draws no Metal4.
+
+| Pin | Centre y (um) |
+|---|---|
+| VDD | 6.84 and 71.84 |
+| VPB | 32.84 |
+| VPC | 39.84 |
+
+`signoff run signoff/cascode_bias.toml` checks it with the other blocks as
+schematics. It ends SIGNOFF PASS with 42 devices matched, 93 fF of wiring,
+and a full scale of 3.187 uA at tt, 3.160 uA at ss_cold and 3.203 uA at
+ff_hot, within 0.1 nA of the figures with the schematic bias
+(`signoff sim signoff/bectil.toml fullscale --corner CORNER`). The dummy
+cells are not in the schematic, and both LVS runs drop them as devices with
+every terminal at VDD. `make kit-lvs` runs the kit's own KLayout LVS deck on
+the cascode bias as well as on the core, and both match.
+
 ## Results
 
 All figures are from `signoff run signoff/bectil.toml` and
@@ -169,7 +202,7 @@ the 10,000-seed yield of the model (`doc/model_records.rst`), and
 | `benches/` | ngspice decks, one for each group of figures |
 | `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction, headroom margins, kit rule measurement, the model and its benches, the 8-bit load bench |
 | `rtl/`, `tb/`, `flow/` | the serial load register, its testbenches and its OpenROAD flow |
-| `layout/` | the core's layout script, its picture and its flat CDL |
+| `layout/` | the layout scripts of the core and the cascode bias, their shared primitives, the core's picture and the flat CDL writer |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet and its plots, design review, budgets, crossings, model records, run times and design notes |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
