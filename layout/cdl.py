@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+KIT_DIODES = {"dantenna"}
+SCALE = {"u": 1e-6, "n": 1e-9}
 
 
 class NetlistError(ValueError):
@@ -71,6 +73,17 @@ def flatten(subcircuits, name, nets, prefix, out):
             if len(set(local)) == 1:
                 continue
             out.append(" ".join([f"M{prefix}{fields[0][1:]}", *local, model, *parameters]))
+        elif model in KIT_DIODES:
+            if len(local) != 2:
+                raise NetlistError(f"{where}: {model} needs 2 terminals, found {len(local)}")
+            # The kit's LVS compares a diode's area and perimeter.
+            size = dict(parameter.split("=", 1) for parameter in parameters)
+            try:
+                w, l = (float(size[key][:-1]) * SCALE[size[key][-1]] for key in ("w", "l"))
+            except (KeyError, ValueError):
+                raise NetlistError(f"{where}: {model} needs w and l in u or n") from None
+            out.append(" ".join([f"D{prefix}{fields[0][1:]}", *local, model, *parameters,
+                                 f"a={w * l * 1e12:.6g}p", f"p={2 * (w + l) * 1e6:.6g}u"]))
         elif model in subcircuits:
             if len(local) != len(subcircuits[model][0]):
                 raise NetlistError(f"{where}: {model} has {len(subcircuits[model][0])} ports, found {len(local)}")

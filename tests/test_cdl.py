@@ -59,6 +59,14 @@ def test_shorted_dummy_is_left_out(tmp_path):
     assert "X3" not in text and text.count("\nM") == 4
 
 
+def test_antenna_diode_carries_area_and_perimeter(tmp_path):
+    top = TOP.replace("X2 OUT G VDD pair", "X2 OUT G VDD pair\nXANT VSS G dantenna w=0.78u l=480n")
+    lines = cdl.cdl(write(tmp_path, top), "top").splitlines()
+    assert "DANT VSS G dantenna w=0.78u l=480n a=0.3744p p=2.52u" in lines
+    with pytest.raises(cdl.NetlistError, match="needs w and l"):
+        cdl.cdl(write(tmp_path, top.replace("l=480n", "l=0.48")), "top")
+
+
 @pytest.mark.parametrize("top, leaf, message", [
     (TOP.replace("pair\n.ends", "triple\n.ends"), LEAF, "unknown subcircuit"),
     (TOP.replace("X2 OUT G VDD", "X2 OUT G"), LEAF, "has 3 ports, found 2"),
