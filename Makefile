@@ -13,7 +13,7 @@ UNIT8_W := 2e-6
 UNIT8_L := 10e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all deps tables array sizing layout layout-png kit-lvs kit-rules results check test \
+.PHONY: all deps tables array sizing layout lef layout-png kit-lvs kit-rules results check test \
 	signoff crossings runtimes model-records datasheet-runs plots clean
 
 all: array tables sizing layout
@@ -40,12 +40,26 @@ sizing: tables
 	$(PYTHON) -m bectil.sizing --tables build/gmid
 
 # drawn blocks
-layout: build/layout/core.gds build/layout/cascode_bias.gds
+layout: build/layout/core.gds build/layout/cascode_bias.gds build/layout/input_mirror.gds \
+	build/layout/dump.gds build/layout/dac6.gds build/layout/dac6.lef
 build/layout/core.gds: layout/core.py layout/draw.py | build/.deps
 	$(PYTHON) layout/core.py
 build/layout/cascode_bias.gds: layout/cascode_bias.py layout/draw.py layout/cdl.py \
 		circuits/cascode_bias.spice | build/.deps
 	$(PYTHON) layout/cascode_bias.py
+
+# the macro from its four blocks, and its LEF abstract from Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+build/layout/dac6.gds: layout/dac6.py layout/draw.py build/layout/core.gds \
+		build/layout/cascode_bias.gds build/layout/input_mirror.gds build/layout/dump.gds
+	$(PYTHON) layout/dac6.py
+lef: build/layout/dac6.lef
+build/layout/dac6.lef: build/layout/dac6.gds layout/dac6_lef.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac6_lef.tcl > build/layout/dac6_lef.log 2>&1 \
+		|| { tail -20 build/layout/dac6_lef.log; exit 1; }
+	@grep -q '^MACRO dac6' $@ 2>/dev/null || { rm -f $@; tail -20 build/layout/dac6_lef.log; \
+		echo "LEF: Magic wrote no MACRO dac6"; exit 1; }
+	@echo "wrote $@: $$(grep -c '^  PIN' $@) pins"
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py

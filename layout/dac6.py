@@ -1,0 +1,194 @@
+# Bectil 6-bit macro
+
+import pathlib
+import sys
+
+import gdstk
+
+from draw import PIN_LAYER, Canvas
+
+BLOCKS = ("core", "cascode_bias", "input_mirror", "dump")
+FOLDER = pathlib.Path("build/layout")
+OUTPUT = FOLDER / "dac6.gds"
+
+# Straps between the blocks run on Metal4 (up and down, in the trunk band
+# left of the core) and Metal5 (across). Nothing in a block uses either.
+GAP = 8.0  # left column to the core's well
+TRUNK_X = {"VPB": -3.3, "VPC": -4.3, "DUMP": -5.3, "VDD": -6.5, "VSS": -7.8}
+TRUNK_WIDTH = {"VPB": 0.5, "VPC": 0.5, "DUMP": 0.5, "VDD": 1.0, "VSS": 1.0}
+STUB = 0.5
+RAIL = 1.6  # VDD and VSS across the macro on Metal5
+STACK_X = (3.5, 9.0, 17.0, 25.0, 33.5)  # core rail vias, clear of the D lines
+ANTENNA = 0.78  # kit's antenna diode, default size
+BOTTOM_MARGIN = 3.6  # D lines below the core, room for the diodes
+
+
+def read_block(name):
+    """A block's cell and its pins as {name: [(layer, x0, y0, x1, y1)]}."""
+    path = FOLDER / f"{name}.gds"
+    if not path.exists():
+        sys.exit(f"error: {path} is missing; run python3 layout/{name}.py first")
+    cells = [cell for cell in gdstk.read_gds(path).top_level() if cell.name == name]
+    if not cells:
+        sys.exit(f"error: {path} has no top cell {name}")
+    cell = cells[0]
+    layers = {number: layer for layer, number in PIN_LAYER.items()}
+    pins = {}
+    for label in cell.labels:
+        if label.texttype != 2 or label.layer not in layers:
+            continue
+        x, y = label.origin
+        for shape in cell.polygons:
+            (x0, y0), (x1, y1) = shape.bounding_box()
+            if (shape.layer, shape.datatype) == (label.layer, 2) and x0 <= x <= x1 and y0 <= y <= y1:
+                pins.setdefault(label.text, []).append((layers[label.layer], x0, y0, x1, y1))
+                break
+        else:
+            sys.exit(f"error: {path}: label {label.text} lies on no pin shape")
+    return cell, pins
+
+
+def place(name, origin):
+    cell, pins = blocks[name]
+    canvas.cell.add(gdstk.Reference(cell, origin))
+    dx, dy = origin
+    return {net: [(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy) for layer, x0, y0, x1, y1 in shapes]
+            for net, shapes in pins.items()}
+
+
+def pin_of(pins, net, block):
+    if net not in pins:
+        sys.exit(f"error: {block} has no pin {net}")
+    return pins[net][0]
+
+
+def via_up(layer, x, y, top="m5"):
+    """Stack of vias from a layer's pad at (x, y) up to a Metal5 pad."""
+    order = ["m1", "m2", "m3", "m4", "m5"]
+    cuts = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
+    for lower, upper in zip(order[order.index(layer):], order[order.index(layer) + 1:]):
+        canvas.square(lower, x, y, 0.39)
+        canvas.cut(cuts[lower], x, y)
+        canvas.square(upper, x, y, 0.39)
+        if upper == top:
+            break
+
+
+def trunk(net, y0, y1):
+    x, half = TRUNK_X[net], TRUNK_WIDTH[net] / 2
+    canvas.box("m4", x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+
+
+def land(net, layer, x, y):
+    """Lift a pin to Metal5 and run across to its net's trunk."""
+    via_up(layer, x, y, top="m5")
+    canvas.box("m5", min(x, TRUNK_X[net]) - STUB / 2, y - STUB / 2,
+               max(x, TRUNK_X[net]) + STUB / 2, y + STUB / 2)
+    canvas.cut("via4", TRUNK_X[net], y)
+    return y
+
+
+def centre(shape):
+    _, x0, y0, x1, y1 = shape
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+blocks = {name: read_block(name) for name in BLOCKS}
+canvas = Canvas("dac6")
+
+# Place the core at the origin and the other blocks in a column to its left
+core_cell = blocks["core"][0]
+(core_left, core_bottom), (core_right, core_top) = core_cell.bounding_box()
+core = place("core", (0, 0))
+column_right = core_left - GAP
+sizes = {}
+for name in BLOCKS[1:]:
+    (x0, y0), (x1, y1) = blocks[name][0].bounding_box()
+    sizes[name] = (x0, y0, x1, y1)
+
+# cascode bias at the top, the mirror under it, the dump level with the core's DUMP line
+x0, y0, x1, y1 = sizes["cascode_bias"]
+bias = place("cascode_bias", (column_right - x1, core_top - y1))
+x0, y0, x1, y1 = sizes["input_mirror"]
+bias_bottom = core_top - (sizes["cascode_bias"][3] - sizes["cascode_bias"][1])
+mirror = place("input_mirror", (column_right - x1, bias_bottom - 4.0 - y1))
+x0, y0, x1, y1 = sizes["dump"]
+dump_y = centre(pin_of(core, "DUMP", "core"))[1]
+dump_pin_y = centre(pin_of(blocks["dump"][1], "DUMP", "dump"))[1]
+dump = place("dump", (column_right - x1, dump_y - dump_pin_y))
+
+# Outline of the macro
+bottom = min(core_bottom - BOTTOM_MARGIN, *(min(y for _, _, y, _, _ in shapes)
+                                            for pins in (mirror, dump) for shapes in pins.values()))
+bottom = min(bottom, *(y0 + 0 for _ in [0]))
+left = min(column_right - (s[2] - s[0]) for s in sizes.values()) - 1.0
+right = core_right + 1.0
+top = core_top + 1.0
+
+# Bias and dump straps
+landings = {"VPB": [], "VPC": [], "DUMP": [], "VDD": [], "VSS": []}
+core_vpb_x = centre(pin_of(core, "VPB", "core"))[0]
+core_vpc_x = centre(pin_of(core, "VPC", "core"))[0]
+core_dump_x = centre(pin_of(core, "DUMP", "core"))[0]
+landings["VPB"].append(land("VPB", "m3", core_vpb_x, 60.5))
+landings["VPC"].append(land("VPC", "m3", core_vpc_x, 62.5))
+landings["DUMP"].append(land("DUMP", "m3", core_dump_x, dump_y))
+for pins, name, nets in ((bias, "cascode_bias", ("VPB", "VPC", "VDD")),
+                         (mirror, "input_mirror", ("VPB", "VPC", "VSS")),
+                         (dump, "dump", ("DUMP", "VDD", "VSS"))):
+    for net in nets:
+        x, y = centre(pin_of(pins, net, name))
+        landings[net].append(land(net, "m3", x, y))
+
+# Supply rails across the top and bottom, on the core's outer rails
+vdd_y = 129.31
+vss_y = -19.45
+for net, y in (("VDD", vdd_y), ("VSS", vss_y)):
+    canvas.box("m5", left, y - RAIL / 2, right, y + RAIL / 2)
+    for x in (-0.7, *STACK_X):
+        via_up("m1", x, y)
+    canvas.cut("via4", TRUNK_X[net], y)
+    landings[net].append(y)
+for net, ys in landings.items():
+    trunk(net, min(ys), max(ys))
+
+# Code inputs down to the bottom edge, each with its antenna diode
+for bit in range(6):
+    _, x0, y0, x1, y1 = pin_of(core, f"D{bit}", "core")
+    x = (x0 + x1) / 2
+    canvas.box("m2", x0, bottom, x1, y1)
+    diode_y = core_bottom - 2.2
+    canvas.box("activ", x - ANTENNA / 2, diode_y - ANTENNA / 2, x + ANTENNA / 2, diode_y + ANTENNA / 2)
+    canvas.box("diode", x - ANTENNA / 2 - 0.02, diode_y - ANTENNA / 2 - 0.02,
+               x + ANTENNA / 2 + 0.02, diode_y + ANTENNA / 2 + 0.02)
+    for dx in (-0.17, 0.17):
+        for dy in (-0.17, 0.17):
+            canvas.cut("cont", x + dx, diode_y + dy)
+    # The kit's cell has 0.5 um of Metal1, which M1.c1 refuses, so it is 0.6 here.
+    canvas.square("m1", x, diode_y, 0.6)
+    canvas.cut("via1", x, diode_y)
+    canvas.pin("m2", f"D{bit}", x0, bottom, x1, bottom + 0.6)
+
+# Output and reference to the edges
+x, y = centre(pin_of(core, "IOUT", "core"))
+via_up("m3", x, y, top="m4")
+canvas.box("m4", x - 0.25, y - 0.25, right, y + 0.25)
+canvas.pin("m4", "IOUT", right - 0.6, y - 0.25, right, y + 0.25)
+_, x0, y0, x1, y1 = pin_of(mirror, "IBIAS", "input_mirror")
+x, y = (x0 + x1) / 2, (y0 + y1) / 2
+via_up("m3", x, y, top="m4")
+canvas.box("m4", left, y - 0.25, x + 0.25, y + 0.25)
+canvas.pin("m4", "IBIAS", left, y - 0.25, left + 0.6, y + 0.25)
+
+# Supply pins at the left edge
+canvas.pin("m5", "VDD", left, vdd_y - RAIL / 2, left + 1.0, vdd_y + RAIL / 2)
+canvas.pin("m5", "VSS", left, vss_y - RAIL / 2, left + 1.0, vss_y + RAIL / 2)
+
+# Write the GDS with the blocks as its subcells
+library = gdstk.Library("bectil", unit=1e-6, precision=1e-9)
+library.add(canvas.cell, *canvas.cell.dependencies(True))
+FOLDER.mkdir(parents=True, exist_ok=True)
+library.write_gds(OUTPUT)
+(x_min, y_min), (x_max, y_max) = canvas.cell.bounding_box()
+print(f"wrote {OUTPUT}: {x_max - x_min:.2f} x {y_max - y_min:.2f} um, "
+      f"{(x_max - x_min) * (y_max - y_min):.0f} um2")
