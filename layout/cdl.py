@@ -1,10 +1,13 @@
 """Flat CDL of a hand-written subcircuit, for the kit's KLayout LVS"""
 
 import argparse
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+SCALE_TO_UM = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
 
 
 class NetlistError(ValueError):
@@ -77,6 +80,54 @@ def flatten(subcircuits, name, nets, prefix, out):
             flatten(subcircuits, model, local, f"{prefix}{fields[0]}_", out)
         else:
             raise NetlistError(f"{where}: unknown subcircuit or device {model}")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    w: float
+    l: float
+    ng: int
+    where: str
+
+
+def length_um(text, where):
+    """A SPICE length (2u, 130n, 1e-6) in um, on the 5 nm grid."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnum]?)", text.lower())
+    if not match or match.group(2) == "meg":
+        raise NetlistError(f"{where}: cannot read the length {text}")
+    value = float(match.group(1)) * SCALE_TO_UM[match.group(2)]
+    steps = round(value / 0.005)
+    if steps <= 0 or abs(steps * 0.005 - value) > 1e-6:
+        raise NetlistError(f"{where}: {text} is not on the 5 nm grid")
+    return round(steps * 0.005, 3)
+
+
+def kit_devices(path, name):
+    """The kit MOS devices of one subcircuit, with w and l in um."""
+    subcircuits = read_subcircuits(path)
+    if name not in subcircuits:
+        raise NetlistError(f"{path}: no subcircuit {name}")
+    devices = []
+    for where, fields in subcircuits[name][1]:
+        terminals = [field for field in fields[1:] if "=" not in field]
+        parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        model = terminals[-1]
+        if model not in KIT_DEVICES or len(terminals) != 5:
+            raise NetlistError(f"{where}: {fields[0]} is not a four-terminal kit MOS")
+        if "w" not in parameters or "l" not in parameters:
+            raise NetlistError(f"{where}: {fields[0]} needs w and l")
+        ng = parameters.get("ng", "1")
+        if not ng.isdigit() or int(ng) < 1:
+            raise NetlistError(f"{where}: {fields[0]} has ng={ng}")
+        devices.append(Device(fields[0], *terminals[:4], model, length_um(parameters["w"], where),
+                              length_um(parameters["l"], where), int(ng), where))
+    return subcircuits[name][0], devices
 
 
 def cdl(path, top):

@@ -66,6 +66,28 @@ class Canvas:
         for index in range(count):
             self.cut("cont", x0 + 0.15 + index * contact_pitch, y + 0.15)
 
+    def tie_ring(self, x0, y0, x1, y1, substrate=True, contact_pitch=1.0):
+        """Tie ring 0.3 wide around the box, Metal1 over it and pSD for the substrate."""
+        box = self.box
+        self.tie_strip(x0 - 0.3, x1 + 0.3, y0 - 0.3, contact_pitch)
+        self.tie_strip(x0 - 0.3, x1 + 0.3, y1, contact_pitch)
+        for x in (x0 - 0.3, x1):
+            box("activ", x, y0, x + 0.3, y1)
+            y = y0 - 0.15 + contact_pitch
+            while y < y1 - 0.49:
+                self.cut("cont", x + 0.15, y)
+                y += contact_pitch
+
+        # Cover the ring with Metal1, and with pSD on the substrate
+        for layer, grow, side in (("m1", 0.05, 0.4), ("psd", 0.18, 0.66)):
+            if layer == "psd" and not substrate:
+                continue
+            left, bottom, right, top = x0 - 0.3 - grow, y0 - 0.3 - grow, x1 + 0.3 + grow, y1 + 0.3 + grow
+            box(layer, left, bottom, right, bottom + side)
+            box(layer, left, top - side, right, top)
+            box(layer, left, bottom, left + side, top)
+            box(layer, right - side, bottom, right, top)
+
     def unit(self, x, y, bit):
         """Source 2/10 above a cascode 1.5/1 on one diffusion; bit None is a dummy.
 

@@ -79,3 +79,21 @@ def test_missing_file_and_cell_fail(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "layout" / "cdl.py"), str(tmp_path / "absent.spice"),
                              "--top", "top", "--out", str(tmp_path / "x.cdl")], capture_output=True, text=True)
     assert result.returncode == 1 and "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("text, um", [("2u", 2.0), ("130n", 0.13), ("1e-6", 1.0), ("0.985U", 0.985)])
+def test_lengths_in_um(text, um):
+    assert cdl.length_um(text, "here") == um
+
+
+@pytest.mark.parametrize("text", ["1meg", "2x", "0.9875u", "0u"])
+def test_lengths_refused(text):
+    with pytest.raises(cdl.NetlistError):
+        cdl.length_um(text, "here")
+
+
+def test_kit_devices_of_the_dump():
+    ports, devices = cdl.kit_devices(ROOT / "circuits" / "dump.spice", "dump")
+    assert ports == ["DUMP", "VDD", "VSS"]
+    assert [(d.name, d.drain, d.gate, d.source, d.w, d.l) for d in devices] == [
+        ("XMN", "DUMP", "VDD", "VSS", 1.0, 0.13)]
