@@ -39,10 +39,15 @@ array:
 sizing: tables
 	$(PYTHON) -m bectil.sizing --tables build/gmid
 
-# drawn core
-layout: build/layout/core.gds
-build/layout/core.gds: layout/core.py | build/.deps
+# drawn core and leaf blocks, the leaves sized from their netlists
+layout: build/layout/core.gds build/layout/input_mirror.gds build/layout/dump.gds
+build/layout/core.gds: layout/core.py layout/draw.py | build/.deps
 	$(PYTHON) layout/core.py
+build/layout/input_mirror.gds: layout/input_mirror.py layout/draw.py layout/cdl.py \
+		circuits/input_mirror.spice | build/.deps
+	$(PYTHON) layout/input_mirror.py
+build/layout/dump.gds: layout/dump.py layout/draw.py layout/cdl.py circuits/dump.spice | build/.deps
+	$(PYTHON) layout/dump.py
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
@@ -76,6 +81,8 @@ test: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run signoff/input_mirror.toml
+	$(SIGNOFF) run signoff/dump.toml
 
 # benches at the corner crossings that no CI corner holds, run outside CI
 crossings: all
