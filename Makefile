@@ -39,7 +39,7 @@ array:
 sizing: tables
 	$(PYTHON) -m bectil.sizing --tables build/gmid
 
-# drawn blocks
+# drawn blocks, each sized from its netlist, and the macro
 layout: build/layout/core.gds build/layout/cascode_bias.gds build/layout/input_mirror.gds \
 	build/layout/dump.gds build/layout/dac6.gds build/layout/dac6.lef
 build/layout/core.gds: layout/core.py layout/draw.py | build/.deps
@@ -47,6 +47,11 @@ build/layout/core.gds: layout/core.py layout/draw.py | build/.deps
 build/layout/cascode_bias.gds: layout/cascode_bias.py layout/draw.py layout/cdl.py \
 		circuits/cascode_bias.spice | build/.deps
 	$(PYTHON) layout/cascode_bias.py
+build/layout/input_mirror.gds: layout/input_mirror.py layout/draw.py layout/cdl.py \
+		circuits/input_mirror.spice | build/.deps
+	$(PYTHON) layout/input_mirror.py
+build/layout/dump.gds: layout/dump.py layout/draw.py layout/cdl.py circuits/dump.spice | build/.deps
+	$(PYTHON) layout/dump.py
 
 # the macro from its four blocks, and its LEF abstract from Magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -97,6 +102,8 @@ test: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run signoff/input_mirror.toml
+	$(SIGNOFF) run signoff/dump.toml
 
 # benches at the corner crossings that no CI corner holds, run outside CI
 crossings: all
