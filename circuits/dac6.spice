@@ -15,14 +15,15 @@ XCORE VDD VSS VPB VPC D0 D1 D2 D3 D4 D5 IOUT DUMP core
 XDUMP DUMP VDD VSS dump
 
 * antenna diodes on the code inputs
-* D0 to D5 reach only gates, so each carries the kit's antenna diode at its
-* default size inside the macro, whatever the chip's routing to it. It leaks
-* about 0.1 nA at 1.2 V, which the logic driving the input supplies.
-XANT0 VSS D0 dantenna w=0.78u l=0.78u
-XANT1 VSS D1 dantenna w=0.78u l=0.78u
-XANT2 VSS D2 dantenna w=0.78u l=0.78u
-XANT3 VSS D3 dantenna w=0.78u l=0.78u
-XANT4 VSS D4 dantenna w=0.78u l=0.78u
-XANT5 VSS D5 dantenna w=0.78u l=0.78u
+* D0 to D5 reach only gates, so each carries a kit antenna diode at its
+* default size inside the macro, whatever the chip's routing to it. The P+
+* diode to VDD is used because the N+ one (dantenna) stalls the transient at
+* a 1 ns code edge, through its 0.7 us transit time.
+XANT0 D0 VDD dpantenna w=0.78u l=0.78u
+XANT1 D1 VDD dpantenna w=0.78u l=0.78u
+XANT2 D2 VDD dpantenna w=0.78u l=0.78u
+XANT3 D3 VDD dpantenna w=0.78u l=0.78u
+XANT4 D4 VDD dpantenna w=0.78u l=0.78u
+XANT5 D5 VDD dpantenna w=0.78u l=0.78u
 
 .ends dac6

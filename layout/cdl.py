@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
-KIT_DIODES = {"dantenna"}
+KIT_DIODES = {"dantenna", "dpantenna"}
 SCALE = {"u": 1e-6, "n": 1e-9}
 SCALE_TO_UM = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
 

@@ -1,11 +1,12 @@
 # Bectil 6-bit macro
 
+import math
 import pathlib
 import sys
 
 import gdstk
 
-from draw import PIN_LAYER, Canvas
+from draw import PIN_LAYER, PITCH_Y, Canvas
 
 BLOCKS = ("core", "cascode_bias", "input_mirror", "dump")
 FOLDER = pathlib.Path("build/layout")
@@ -20,7 +21,7 @@ STUB = 0.5
 RAIL = 1.6  # VDD and VSS across the macro on Metal5
 STACK_X = (3.5, 9.0, 17.0, 25.0, 33.5)  # core rail vias, clear of the D lines
 ANTENNA = 0.78  # kit's antenna diode, default size
-BOTTOM_MARGIN = 3.6  # D lines below the core, room for the diodes
+BOTTOM_MARGIN = 4.6  # D lines below the core, room for the diodes and their well tie
 
 
 def read_block(name):
@@ -79,9 +80,16 @@ def trunk(net, y0, y1):
     canvas.box("m4", x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
 
 
-def land(net, layer, x, y):
-    """Lift a pin to Metal5 and run across to its net's trunk."""
-    via_up(layer, x, y, top="m5")
+def land(net, layer, x, y, rise=0.0):
+    """Lift a pin to Metal4, move it up by rise, and run across on Metal5 to its net's trunk.
+
+    The rise keeps a stub clear of another net's pin on the same block edge.
+    """
+    via_up(layer, x, y, top="m4")
+    if rise:
+        canvas.box("m4", x - STUB / 2, min(y, y + rise) - STUB / 2, x + STUB / 2, max(y, y + rise) + STUB / 2)
+    y += rise
+    via_up("m4", x, y, top="m5")
     canvas.box("m5", min(x, TRUNK_X[net]) - STUB / 2, y - STUB / 2,
                max(x, TRUNK_X[net]) + STUB / 2, y + STUB / 2)
     canvas.cut("via4", TRUNK_X[net], y)
@@ -101,48 +109,50 @@ core_cell = blocks["core"][0]
 (core_left, core_bottom), (core_right, core_top) = core_cell.bounding_box()
 core = place("core", (0, 0))
 column_right = core_left - GAP
-sizes = {}
-for name in BLOCKS[1:]:
-    (x0, y0), (x1, y1) = blocks[name][0].bounding_box()
-    sizes[name] = (x0, y0, x1, y1)
+sizes = {name: blocks[name][0].bounding_box() for name in BLOCKS[1:]}
 
-# cascode bias at the top, the mirror under it, the dump level with the core's DUMP line
-x0, y0, x1, y1 = sizes["cascode_bias"]
-bias = place("cascode_bias", (column_right - x1, core_top - y1))
-x0, y0, x1, y1 = sizes["input_mirror"]
-bias_bottom = core_top - (sizes["cascode_bias"][3] - sizes["cascode_bias"][1])
-mirror = place("input_mirror", (column_right - x1, bias_bottom - 4.0 - y1))
-x0, y0, x1, y1 = sizes["dump"]
+# Put the cascode bias at the top on the array's row pitch, so that its
+# replica rows line up with the core's
+(_, low), (high_x, high) = sizes["cascode_bias"]
+bias_y = PITCH_Y * math.floor((core_top - high) / PITCH_Y)
+bias = place("cascode_bias", (column_right - high_x, bias_y))
+
+# Put the mirror under it and the dump level with the core's DUMP line
+(_, _), (high_x, high) = sizes["input_mirror"]
+mirror = place("input_mirror", (column_right - high_x, bias_y + low - 4.0 - high))
+(_, _), (high_x, _) = sizes["dump"]
 dump_y = centre(pin_of(core, "DUMP", "core"))[1]
 dump_pin_y = centre(pin_of(blocks["dump"][1], "DUMP", "dump"))[1]
-dump = place("dump", (column_right - x1, dump_y - dump_pin_y))
+dump = place("dump", (column_right - high_x, dump_y - dump_pin_y))
 
 # Outline of the macro
-bottom = min(core_bottom - BOTTOM_MARGIN, *(min(y for _, _, y, _, _ in shapes)
-                                            for pins in (mirror, dump) for shapes in pins.values()))
-bottom = min(bottom, *(y0 + 0 for _ in [0]))
-left = min(column_right - (s[2] - s[0]) for s in sizes.values()) - 1.0
+placed = [reference.bounding_box() for reference in canvas.cell.references]
+bottom = min(core_bottom - BOTTOM_MARGIN, *(low[1] for low, _ in placed))
+left = min(low[0] for low, _ in placed) - 1.0
 right = core_right + 1.0
-top = core_top + 1.0
 
 # Bias and dump straps
 landings = {"VPB": [], "VPC": [], "DUMP": [], "VDD": [], "VSS": []}
 core_vpb_x = centre(pin_of(core, "VPB", "core"))[0]
 core_vpc_x = centre(pin_of(core, "VPC", "core"))[0]
 core_dump_x = centre(pin_of(core, "DUMP", "core"))[0]
-landings["VPB"].append(land("VPB", "m3", core_vpb_x, 60.5))
-landings["VPC"].append(land("VPC", "m3", core_vpc_x, 62.5))
+# The core's VPB and VPC pins sit side by side, so VPC lands 2 um higher.
+core_bias_y = centre(pin_of(core, "VPB", "core"))[1]
+landings["VPB"].append(land("VPB", "m3", core_vpb_x, core_bias_y))
+landings["VPC"].append(land("VPC", "m3", core_vpc_x, core_bias_y + 2.0))
 landings["DUMP"].append(land("DUMP", "m3", core_dump_x, dump_y))
-for pins, name, nets in ((bias, "cascode_bias", ("VPB", "VPC", "VDD")),
-                         (mirror, "input_mirror", ("VPB", "VPC", "VSS")),
-                         (dump, "dump", ("DUMP", "VDD", "VSS"))):
-    for net in nets:
+# Pins that share a block edge with another net's pin rise past it first.
+for pins, name, nets in ((bias, "cascode_bias", {"VPB": 0, "VPC": 0, "VDD": 0}),
+                         (mirror, "input_mirror", {"VPB": 1.5, "VPC": 3.0, "VSS": 0}),
+                         (dump, "dump", {"DUMP": 0, "VDD": 2.0, "VSS": -1.5})):
+    for net, rise in nets.items():
         x, y = centre(pin_of(pins, net, name))
-        landings[net].append(land(net, "m3", x, y))
+        landings[net].append(land(net, "m3", x, y, rise))
 
-# Supply rails across the top and bottom, on the core's outer rails
-vdd_y = 129.31
-vss_y = -19.45
+# Supply rails across the top and bottom, on the core's top row rail and
+# its substrate tie rail
+vdd_y = core_top - 0.69
+vss_y = centre(pin_of(core, "VSS", "core"))[1]
 for net, y in (("VDD", vdd_y), ("VSS", vss_y)):
     canvas.box("m5", left, y - RAIL / 2, right, y + RAIL / 2)
     for x in (-0.7, *STACK_X):
@@ -153,14 +163,18 @@ for net, ys in landings.items():
     trunk(net, min(ys), max(ys))
 
 # Code inputs down to the bottom edge, each with its antenna diode
-for bit in range(6):
-    _, x0, y0, x1, y1 = pin_of(core, f"D{bit}", "core")
-    x = (x0 + x1) / 2
+# The diodes are P+ in one NWell on VDD (the kit's dpantenna, drawn as its
+# cell draws it), with the well tie below them.
+diode_y = core_bottom - 2.2
+tie_y = diode_y - 1.25
+lines = [pin_of(core, f"D{bit}", "core") for bit in range(6)]
+xs = [(x0 + x1) / 2 for _, x0, _, x1, _ in lines]
+for bit, (_, x0, y0, x1, y1) in enumerate(lines):
+    x = xs[bit]
     canvas.box("m2", x0, bottom, x1, y1)
-    diode_y = core_bottom - 2.2
-    canvas.box("activ", x - ANTENNA / 2, diode_y - ANTENNA / 2, x + ANTENNA / 2, diode_y + ANTENNA / 2)
-    canvas.box("diode", x - ANTENNA / 2 - 0.02, diode_y - ANTENNA / 2 - 0.02,
-               x + ANTENNA / 2 + 0.02, diode_y + ANTENNA / 2 + 0.02)
+    canvas.square("activ", x, diode_y, ANTENNA)
+    canvas.square("psd", x, diode_y, ANTENNA + 0.36)
+    canvas.square("diode", x, diode_y, ANTENNA + 0.04)
     for dx in (-0.17, 0.17):
         for dy in (-0.17, 0.17):
             canvas.cut("cont", x + dx, diode_y + dy)
@@ -168,6 +182,17 @@ for bit in range(6):
     canvas.square("m1", x, diode_y, 0.6)
     canvas.cut("via1", x, diode_y)
     canvas.pin("m2", f"D{bit}", x0, bottom, x1, bottom + 0.6)
+canvas.tie_strip(min(xs) - 0.4, max(xs) + 0.4, tie_y - 0.15)
+canvas.box("m1", min(xs) - 0.4, tie_y - 0.2, max(xs) + 0.4, tie_y + 0.2)
+canvas.box("nwell", min(xs) - ANTENNA / 2 - 0.31, tie_y - 0.39,
+           max(xs) + ANTENNA / 2 + 0.31, diode_y + ANTENNA / 2 + 0.31)
+
+# Tie the diodes' well to VDD
+for x in STACK_X:
+    via_up("m1", x, tie_y)
+canvas.box("m5", TRUNK_X["VDD"] - STUB / 2, tie_y - STUB / 2, max(STACK_X) + STUB / 2, tie_y + STUB / 2)
+canvas.cut("via4", TRUNK_X["VDD"], tie_y)
+trunk("VDD", tie_y, vdd_y)
 
 # Output and reference to the edges
 x, y = centre(pin_of(core, "IOUT", "core"))
