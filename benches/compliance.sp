@@ -45,17 +45,17 @@ else
 end
 
 * record a unit's node voltages at the top of the range
-* Only nets are read, because the extracted core renumbers its devices and
-* names only its unique nets, such as bit 0's middle node (xarray_m0_0, so
-* this deck needs the extracted core). Every unit sits at the same node
+* Only nets are read, because the extracted macro renumbers its devices and
+* flattens its net names, such as bit 0's middle node (xcore_xarray_m0_0, so
+* this deck needs the extracted macro). Every unit sits at the same node
 * voltages, since every switch runs at one current density.
 * bectil.headroom turns them into margins over the tables' VDSsat.
 alter vforce dc = 0.6
 op
 let supply = v(vdd)
-let source = v(vdd) - v(xdut.xcore.xarray_m0_0)
-let cascode = v(xdut.xcore.xarray_m0_0) - v(xdut.xcore.a0)
-let switch = v(xdut.xcore.a0) - v(iout)
+let source = v(vdd) - v(xdut.xcore_xarray_m0_0)
+let cascode = v(xdut.xcore_xarray_m0_0) - v(xdut.xcore_a0)
+let switch = v(xdut.xcore_a0) - v(iout)
 let unit = i(vforce) / 63
 echo "vdd_v $&supply" > headroom.txt
 echo "source_vsd_v $&source" >> headroom.txt
