@@ -70,9 +70,9 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py
 
 # the kit's own KLayout LVS deck on the drawn blocks
-KIT_LVS_CELLS := core cascode_bias
+DRAWN := core cascode_bias input_mirror dump dac6
 kit-lvs: layout
-	@for cell in $(KIT_LVS_CELLS); do \
+	@for cell in $(DRAWN); do \
 		echo "== kit LVS of $$cell"; \
 		$(PYTHON) layout/cdl.py circuits/$$cell.spice --top $$cell --out build/kit_lvs/$$cell.cdl || exit 1; \
 		rm -rf build/kit_lvs/$$cell; \
@@ -86,7 +86,10 @@ kit-lvs: layout
 
 # own measurement of LU.b and the wide-metal spacing
 kit-rules: layout
-	$(PYTHON) -m bectil.kit_rules build/layout/core.gds --cell core
+	@for cell in $(DRAWN); do \
+		echo "== kit rules on $$cell"; \
+		$(PYTHON) -m bectil.kit_rules build/layout/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 # typical-corner figures of the whole DAC
 results: all
