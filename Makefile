@@ -14,7 +14,7 @@ UNIT8_L := 10e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all deps tables array sizing layout lef layout-png kit-lvs kit-rules results check test \
-	signoff crossings runtimes model-records datasheet-runs plots clean
+	signoff crossings runtimes model-records datasheet-runs reference-range plots clean
 
 all: array tables sizing layout
 
@@ -103,10 +103,9 @@ test: all
 	$(PYTHON) -m pytest -v tests
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run signoff/input_mirror.toml
-	$(SIGNOFF) run signoff/dump.toml
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # benches at the corner crossings that no CI corner holds, run outside CI
 crossings: all
@@ -133,6 +132,14 @@ model-records: all
 datasheet-runs: all
 	$(SIGNOFF) sim $(CONFIG) fullscale power --at temp=0,10,20,27,35,50,60,70 --out build/signoff/datasheet-temp -j 3
 	$(SIGNOFF) sim $(CONFIG) fullscale power --at vdd=1.08,1.14,1.2,1.26,1.32 --out build/signoff/datasheet-vdd -j 3
+
+# the macro at the ends of the reference range, run outside CI
+REFERENCES := iref=0.5u,2u
+RANGE_OUT := build/signoff/reference-range
+reference-range: all
+	$(SIGNOFF) sim $(CONFIG) fullscale step --at $(REFERENCES) --out $(RANGE_OUT)/corners -j 3
+	$(SIGNOFF) sim $(CONFIG) compliance --corner ss_cold --at $(REFERENCES) --out $(RANGE_OUT)/compliance -j 2
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 5 --at $(REFERENCES) --out $(RANGE_OUT)/linearity -j 3
 
 # datasheet plots from the signoff run of signoff/bectil.toml and the runs above
 plots:
