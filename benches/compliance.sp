@@ -5,6 +5,7 @@ Bectil output compliance
 Vdd vdd 0 {vdd}
 .param iref=1u
 .csparam lsb = {iref / 20}
+.csparam supply = {vdd}
 Iref vdd ibias {iref}
 Rref vdd ibias 1G
 
@@ -63,5 +64,22 @@ echo "cascode_vsd_v $&cascode" >> headroom.txt
 echo "switch_vsd_v $&switch" >> headroom.txt
 echo "unit_current_a $&unit" >> headroom.txt
 echo "wrote headroom.txt"
+
+* extend the sweep to the supply for the datasheet curve
+* The reach is the highest output voltage below which full scale stays
+* within 0.1 LSB of its value at 0 V.
+dc vforce 0 $&supply 0.005
+let full = i(vforce)
+let points = length(full)
+let index = vector(points)
+let outside = abs(full - full[0]) gt 0.1 * lsb
+let first = vecmin(outside * index + (1 - outside) * points)
+if first = points
+  let reach = supply
+else
+  let reach = (first - 1) * 0.005
+end
+echo "reach_v = $&reach"
+wrdata curve_vdd.txt full
 .endc
 .end
