@@ -87,11 +87,15 @@ def linearity_plot(run, out):
 def compliance_plot(run, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        voltage, current = read_columns(run / f"spec/compliance/{corner}/curve.txt")
-        axis.plot(voltage, [value * 1e6 for value in current], color=COLOURS[corner], label=corner)
+        folder = run / f"spec/compliance/{corner}"
+        voltage, current = read_columns(folder / "curve_vdd.txt")
+        reach = printed(folder / "run.log", "reach_v")
+        axis.plot(voltage, [value * 1e6 for value in current], color=COLOURS[corner],
+                  label=f"{corner}, 0.1 LSB to {reach:.2f} V")
+        axis.axvline(reach, color=COLOURS[corner], linestyle=":", linewidth=1)
     axis.set_xlabel("output voltage (V)")
     axis.set_ylabel("code 63 current (uA)")
-    axis.set_title("Full-scale current against output voltage")
+    axis.set_title("Full-scale current against output voltage, up to VDD")
     axis.grid(alpha=0.3)
     axis.legend()
     save(figure, out, "compliance.png")
