@@ -59,13 +59,16 @@ def round_up(value, step):
     return math.ceil(value / step - 1e-9) * step
 
 
-def sigma_current(kind, gm_id, w, l):
-    """Relative current sigma of one device of area W L, in the kit's mismatch model."""
+def sigma_current(kind, gm_id, w, l, segments=1):
+    """Relative current sigma of a stack of equal W L segments, in the kit's mismatch model.
+    VT and beta follow the whole gate area. Each segment draws its own W and L,
+    so those terms average over the stack."""
     model = MISMATCH[kind]
-    area = um(w) * um(l)
+    area = um(w) * um(l) * segments
     vt = gm_id * model["avt"] / math.sqrt(area)
     beta = model["abeta"] / math.sqrt(area)
-    return math.sqrt(vt**2 + beta**2 + (model["sigma_w"] / w) ** 2 + (model["sigma_l"] / l) ** 2)
+    geometry = ((model["sigma_w"] / w) ** 2 + (model["sigma_l"] / l) ** 2) / segments
+    return math.sqrt(vt**2 + beta**2 + geometry)
 
 
 def segment_point(table, device):
@@ -100,13 +103,13 @@ def size_switch(table, gm_id=28.0, l=0.5e-6):
     return Device("unit switch", "pmos", w, l, LSB, vds=0.3, reason="equal density in every pair")
 
 
-def size_mirror(table, segments=4, l=10e-6):
+def size_mirror(table, segments=8, l=10e-6):
     """NMOS mirror legs of series segments, widened until the pair meets its sigma."""
     w = 1e-6
     while True:
         device = Device("mirror leg", "nmos", w, l, REFERENCE, vds=0.6, segments=segments)
         point = segment_point(table, device)
-        sigma = math.sqrt(2) * sigma_current("nmos", point.gmid, w, l * segments)
+        sigma = math.sqrt(2) * sigma_current("nmos", point.gmid, w, l, segments)
         if sigma <= SIGMA_MIRROR_TARGET or w >= gmid.W_MAX:
             device.reason = f"pair sigma {sigma:.2%}"
             return device, sigma

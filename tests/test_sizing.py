@@ -27,6 +27,16 @@ def test_nmos_sigma_uses_its_own_coefficient():
     assert sizing.sigma_current("nmos", 6.0, 2e-6, 40e-6) == pytest.approx(expected, rel=1e-6)
 
 
+def test_stack_averages_segment_geometry():
+    # gm/ID 2.7, eight 1 um x 10 um segments: VT and beta over 80 um2, W and L over eight draws
+    vt = 2.7 * 3.9e-3 / math.sqrt(80)
+    beta = 0.005 / math.sqrt(80)
+    geometry = ((4e-9 / 1e-6) ** 2 + (2e-9 / 10e-6) ** 2) / 8
+    expected = math.sqrt(vt**2 + beta**2 + geometry)
+    assert sizing.sigma_current("nmos", 2.7, 1e-6, 10e-6, segments=8) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(0.00192, abs=1e-5)
+
+
 def test_report_on_built_tables():
     tables = ROOT / "build" / "gmid"
     assert tables.is_dir(), "build/gmid is missing, run make tables first"
