@@ -19,7 +19,6 @@ SOURCES = ["rtl/serial_load.sv", "rtl/thermometer.sv", "rtl/dac8_logic.sv", "cir
 CODES = (0, 1, 2, 4, 8, 16, 31, 32, 64, 127, 128, 255)
 BINARY_BITS = 5
 SEGMENTS = 7
-REPLICA_UNITS = 80
 
 # Frame timing in ns
 RESET_END = 100
@@ -116,8 +115,6 @@ def stimulus():
     probes = ["i(vsense)"]
     probes += [f"v(xdut.d{bit})" for bit in range(BINARY_BITS)]
     probes += [f"v(xdut.t{segment})" for segment in range(SEGMENTS)]
-    probes.append("@n.xdut.xmirror.xmb1.nsg13_lv_nmos[ids]")
-    probes += [f"@n.xdut.xbias.xrc{unit}.nsg13_lv_pmos[ids]" for unit in range(REPLICA_UNITS)]
     lines += [f".save {probe}" for probe in probes]
     return "\n".join(lines) + "\n"
 
@@ -213,20 +210,11 @@ def figures(columns):
     for code in CODES:
         progress(f"code {code:3d}: {currents[code] * 1e9:9.3f} nA, {errors[code]:+.4f} LSB off the line, "
                  f"{drift[code] / lsb:+.5f} LSB in the last {DRIFT_WINDOW / 1000:g} us")
-
-    # VPB balance at the last sample, the sink against the replica cascodes
-    last = sample_time(len(CODES) - 1) * 1e-9
-    sink = value_at(columns, "@n.xdut.xmirror.xmb1.nsg13_lv_nmos[ids]", last)
-    replica = sum(value_at(columns, f"@n.xdut.xbias.xrc{unit}.nsg13_lv_pmos[ids]", last)
-                  for unit in range(REPLICA_UNITS))
     results = {
         "code_error_lsb": max(abs(error) for error in errors.values()),
         "ifs_ua": currents[255] * 1e6,
         "lsb_na": lsb * 1e9,
         "settle_drift_lsb": max(abs(value) for value in drift.values()) / lsb,
-        "vpb_sink_na": sink * 1e9,
-        "vpb_replica_na": replica * 1e9,
-        "vpb_gate_na": (sink - replica) * 1e9,
     }
     return results, currents
 

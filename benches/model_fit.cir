@@ -12,8 +12,10 @@ XBIAS vdd vpb vpc cascode_bias
 
 * probe unit on the bias chain, switch on into the full-scale output, 3.15 uA
 * into 100 kOhm
-* Sizes are the array's and the steering's unit.
-XPS ps vpb vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+* Sizes are the array's and the steering's unit. Vpg carries the source
+* device's gate current.
+Vpg vpb pg 0
+XPS ps pg vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 XPC pa vpc ps vdd sg13_lv_pmos w=1.5u l=1u ng=1
 XPW pout 0 pa vdd sg13_lv_pmos w=1u l=0.5u ng=1
 Rpsense pout pfix 1k noisy=0
@@ -52,19 +54,8 @@ let fit_v_diode = v(ibias)
 let fit_v_pb = v(vpb)
 let fit_v_pc = v(vpc)
 let fit_v_a = v(pa)
-let sink = @n.xmirror.xmb1.nsg13_lv_nmos[ids]
-let replica = @n.xbias.xrc0.nsg13_lv_pmos[ids] + @n.xbias.xrc1.nsg13_lv_pmos[ids]
-let replica = replica + @n.xbias.xrc2.nsg13_lv_pmos[ids] + @n.xbias.xrc3.nsg13_lv_pmos[ids]
-let replica = replica + @n.xbias.xrc4.nsg13_lv_pmos[ids] + @n.xbias.xrc5.nsg13_lv_pmos[ids]
-let replica = replica + @n.xbias.xrc6.nsg13_lv_pmos[ids] + @n.xbias.xrc7.nsg13_lv_pmos[ids]
-let replica = replica + @n.xbias.xrc8.nsg13_lv_pmos[ids] + @n.xbias.xrc9.nsg13_lv_pmos[ids]
-let replica = replica + @n.xbias.xrc10.nsg13_lv_pmos[ids] + @n.xbias.xrc11.nsg13_lv_pmos[ids]
-let replica = replica + @n.xbias.xrc12.nsg13_lv_pmos[ids] + @n.xbias.xrc13.nsg13_lv_pmos[ids]
-let replica = replica + @n.xbias.xrc14.nsg13_lv_pmos[ids] + @n.xbias.xrc15.nsg13_lv_pmos[ids]
-let replica = replica + @n.xbias.xrc16.nsg13_lv_pmos[ids] + @n.xbias.xrc17.nsg13_lv_pmos[ids]
-let replica = replica + @n.xbias.xrc18.nsg13_lv_pmos[ids] + @n.xbias.xrc19.nsg13_lv_pmos[ids]
-* The sink feeds the 20 replica cascodes and the gates of the replica and the probe.
-let fit_gate_current = (abs(sink) - abs(replica)) / 21
+* gate current of one unit's source device, out of its gate into VPB
+let fit_gate_current = -i(vpg)
 print fit_vdd fit_v_diode fit_v_pb fit_v_pc fit_v_a fit_gate_current
 let vpb = v(vpb)
 let vpc = v(vpc)

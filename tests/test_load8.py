@@ -5,7 +5,7 @@ import pytest
 from bectil import load8
 
 
-def columns_for(currents, sink=1.01e-6, replica_unit=1.0e-6 / 80):
+def columns_for(currents):
     """Raw-file columns holding each code's current flat over its whole slot."""
     times, values = [0.0], [currents[load8.CODES[0]]]
     for slot, code in enumerate(load8.CODES):
@@ -14,9 +14,6 @@ def columns_for(currents, sink=1.01e-6, replica_unit=1.0e-6 / 80):
         times += [start + 1e-9, end - 1e-9]
         values += [currents[code], currents[code]]
     columns = {"time": times, "i(vsense)": values}
-    columns["i(@n.xdut.xmirror.xmb1.nsg13_lv_nmos[ids])"] = [sink] * len(times)
-    for unit in range(load8.REPLICA_UNITS):
-        columns[f"i(@n.xdut.xbias.xrc{unit}.nsg13_lv_pmos[ids])"] = [replica_unit] * len(times)
     return columns
 
 
@@ -44,12 +41,6 @@ def test_falling_line_is_refused():
     currents = {code: (255 - code) * 12.5e-9 for code in load8.CODES}
     with pytest.raises(load8.BenchError, match="no rising line"):
         load8.figures(columns_for(currents))
-
-
-def test_vpb_balance():
-    currents = {code: code * 12.5e-9 for code in load8.CODES}
-    results, _ = load8.figures(columns_for(currents, sink=1.0012e-6, replica_unit=1.0e-6 / 80))
-    assert results["vpb_gate_na"] == pytest.approx(1.2, rel=1e-6)
 
 
 def test_frames_shift_msb_first():
