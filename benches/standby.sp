@@ -4,7 +4,8 @@ Bectil standby and wake-up
 * supply, reference at zero until 10 us, then 1 uA
 * In standby only the 1 GOhm shunt feeds the input mirror.
 Vdd vdd 0 {vdd}
-Iref vdd ibias pwl(0 0 10u 0 10.01u 1u)
+.param iref=1u
+Iref vdd ibias pwl(0 0 10u 0 10.01u {iref})
 Rref vdd ibias 1G
 
 * code 63 through 1 kOhm
@@ -28,8 +29,8 @@ save v(xdut.vpb) v(xdut.vpc) i(vsense) i(vdd)
 tran 10n 40u 0 20n
 
 * standby currents over the last 2 us before the return
-meas tran supply avg i(vdd) from=8u to=10u
-meas tran output avg i(vsense) from=8u to=10u
+meas tran supply avg i(vdd) from=8u to=10u > /dev/null
+meas tran output avg i(vsense) from=8u to=10u > /dev/null
 let i_supply = abs(supply) * 1e9
 let i_output = output * 1e9
 echo "i_supply_standby_na = $&i_supply"

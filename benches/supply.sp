@@ -3,7 +3,8 @@ Bectil supply rejection
 
 * supply with its ripple, reference fed from it
 Vdd vdd 0 dc {vdd} ac 1
-Iref vdd ibias 1u
+.param iref=1u
+Iref vdd ibias {iref}
 Rref vdd ibias 1G
 
 * code 63 through 1 kOhm from the supply
