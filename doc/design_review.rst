@@ -24,9 +24,10 @@ on the pending list (``signoff/pending``).
      - A gate-tunnelling line of 0.3 % in the full-scale budget, unit gate
        area kept near 20 um2. The 8-bit version scales its replica with its
        array.
-     - ``fullscale`` bench prints the VPB balance (``vpb_sink_na``,
-       ``vpb_replica_na``, ``vpb_gate_na``) at every corner, and the
-       ``full_scale`` row runs at ff_hot.
+     - ``model_fit`` prints the gate current of one unit source
+       (``fit_gate_current``), read from a 0 V source in the gate of the
+       bench's own probe device, and the model takes it out of the replica
+       once for each gate on VPB. The ``full_scale`` row runs at ff_hot.
    * - R2
      - DNL, INL and compliance are binding on the extracted array, but a
        configuration of kind models simulates a cell from its schematic
@@ -86,8 +87,8 @@ on the pending list (``signoff/pending``).
      - ``scripts/runtimes.py`` prints the run time of every bench, corner
        and seed after each ``signoff run`` in ``.ci/run``, which prints its
        own total. The figures are kept in ``doc/cpu_time.rst``, with the
-       faults of both configurations. The model's fault,
-       ``mirror_leg_three_segments``, is aimed at the ``model_full_scale``
+       faults of every configuration. The model's fault,
+       ``mirror_leg_seven_segments``, is aimed at the ``model_full_scale``
        row of the short ``model_fit`` bench, which has no samples.
    * - R7
      - Rows with samples and no corners were read as running 30 seeds at
@@ -139,8 +140,7 @@ on the pending list (``signoff/pending``).
        d_cosim with the 8-bit analog blocks as transistors, at every corner.
        Rows ``load8_code_error_tt``, ``load8_code_error`` (0.5 LSB against
        the line through codes 0 and 255), ``load8_full_scale_tt`` and
-       ``load8_full_scale`` (3.1875 uA within 4 %). The bench also prints
-       the VPB balance of the 8-bit top (``vpb_gate_na``).
+       ``load8_full_scale`` (3.1875 uA within 4 %).
    * - R10
      - The unit output resistance formula left out the cascode's body
        effect, so gm_c rds_c rds_s reads 20 to 27 % low.
@@ -181,3 +181,62 @@ on the pending list (``signoff/pending``).
      - ``model_fit`` sweeps a copy of the unit with its source off, and the
        model puts that leakage conductance in parallel with the formula.
      - Row ``model_rout`` at every corner.
+   * - R12
+     - The full-scale decks, ``model_fit`` and ``load8`` probed devices
+       inside the input mirror and the replica for the VPB balance. Once
+       those blocks are extracted their devices are renumbered, ngspice voids
+       the runs, and every full-scale row fails.
+     - major
+     - No deck that can meet a drawn block probes a device inside it. The
+       balance went from ``fullscale`` and ``load8``, and ``model_fit``
+       reads the gate current through a 0 V source in the gate of its own
+       probe device.
+     - Rows ``full_scale``, ``input_mirror_full_scale``,
+       ``cascode_bias_full_scale`` and ``core_full_scale`` with their blocks
+       extracted, and no void run in the reports. ``cascode_bias8_full_scale``
+       is open until the 8-bit bias is drawn.
+   * - R13
+     - The straps between the blocks exist only in the macro's layout, whose
+       extraction is flat, so ``v(xdut.xcore.xarray_m0_0)`` of the
+       compliance deck voids compliance, unit_rout and both headroom rows.
+     - major
+     - ``signoff/bectil.toml`` lists dac6 with its layout, and the
+       compliance deck reads the flat names ``xcore_xarray_m0_0`` and
+       ``xcore_a0``. A compliance run at ss_cold on the macro confirmed them
+       before the other rows moved over.
+     - Rows ``compliance``, ``unit_rout``, ``headroom_source`` and
+       ``headroom_cascode`` on the whole macro extracted, and the fault
+       ``vpc_stack_starved`` caught there.
+   * - R14
+     - The circuit faults patch only the netlists of blocks that are now
+       drawn, so the fault copy simulated the unpatched layout and the faults
+       were lost.
+     - major
+     - Each block script takes its sizes from its netlist, and each circuit
+       fault has a build step that redraws its block and the macro. The
+       mirror's fault is rewritten for the eight-segment legs.
+     - The faults check of ``signoff/bectil.toml`` catches
+       ``vpc_stack_starved`` and ``mirror_leg_seven_segments`` with the
+       blocks drawn, and ``signoff/input_mirror.toml`` catches the second
+       on its own full-scale row as well.
+   * - R15
+     - A dump whose gate sits at VSS passes LVS and the code-0 leakage row,
+       since the off switches leak at most 0.19 LSB with DUMP floating.
+     - minor
+     - The dump's own row holds the DUMP node at code 0 within 5 mV, its own
+       budget, at every corner.
+     - Row ``dump_voltage`` of ``signoff/dump.toml`` from
+       ``leakage.v_dump_mv``.
+   * - R16
+     - With the reference at zero only the 1 GOhm shunt feeds the mirror, and
+       wake-up from that standby was near 5 us. A longer mirror leg adds gate
+       charge on IBIAS.
+     - minor
+     - Standby is the reference at zero beside its shunt. The ``standby``
+       bench prints the supply and output currents and the wake-up time,
+       with project rows at every corner. The longer mirror keeps its gate
+       area.
+     - Rows ``standby_supply``, ``standby_output`` and ``wake_up``. *Open*:
+       wake-up takes 5.5 to 6.2 us, and 4.3 to 4.8 us with a mirror of no
+       gate charge, because VPB slews its gates on 1 uA
+       (``doc/notes/mirror-supply-rejection.rst``).
