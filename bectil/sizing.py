@@ -31,6 +31,9 @@ SOURCE_MARGIN = 0.05
 CASCODE_MARGIN = 0.03
 SWITCH_TRIODE = 0.05
 GATE_CURRENT_PER_UNIT = 30e-12
+# VPC at ss, 0 C and 1.08 V, from the bias operating points
+VPC_COLD = 0.48
+SINK_MARGIN = 0.05
 GATES_ON_VPB = UNITS + REPLICA_UNITS
 
 # Distribution of the worst code over 63 codes and 30 seeds, in sigma_u
@@ -103,21 +106,25 @@ def size_switch(table, gm_id=28.0, l=0.5e-6):
     return Device("unit switch", "pmos", w, l, LSB, vds=0.3, reason="equal density in every pair")
 
 
-def size_mirror(table, segments=8, l=10e-6):
-    """NMOS mirror legs of series segments, widened until the pair meets its sigma."""
+def size_mirror(table, cold_table, segments=8, l=10e-6):
+    """NMOS mirror legs of series segments, widened until the pair meets its sigma
+    and the VPC sink, which shares the gate, stays saturated at ss, 0 C."""
     w = 1e-6
     while True:
         device = Device("mirror leg", "nmos", w, l, REFERENCE, vds=0.6, segments=segments)
         point = segment_point(table, device)
+        cold = segment_point(cold_table, device)
         sigma = math.sqrt(2) * sigma_current("nmos", point.gmid, w, l, segments)
-        if sigma <= SIGMA_MIRROR_TARGET or w >= gmid.W_MAX:
-            device.reason = f"pair sigma {sigma:.2%}"
+        saturated = cold.vdsat <= VPC_COLD - SINK_MARGIN
+        if (sigma <= SIGMA_MIRROR_TARGET and saturated) or w >= gmid.W_MAX:
+            device.reason = f"pair sigma {sigma:.2%}, VDSsat {cold.vdsat:.2f} V at ss 0 C"
             return device, sigma
         w = round(w + 0.5e-6, 9)
 
 
 def report(tables):
     pmos, nmos = tables["pmos", "tt", 27], tables["nmos", "tt", 27]
+    cold_nmos = tables["nmos", "ss", 0]
     cold_pmos = tables["pmos", "ss", 0]
     lines = []
 
@@ -125,7 +132,7 @@ def report(tables):
     source = size_source(pmos)
     cascode = size_cascode(pmos)
     switch = size_switch(pmos)
-    mirror, mirror_sigma = size_mirror(nmos)
+    mirror, mirror_sigma = size_mirror(nmos, cold_nmos)
     devices = [source, cascode, switch, mirror,
                Device("VPC stack bottom", "pmos", cascode.w * 10, cascode.l, VPC_BRANCH, fingers=10,
                       reason="cascode density, length and body"),
@@ -204,7 +211,8 @@ def main(argv=None):
     print(f"loading gm/ID tables from {args.tables}", file=sys.stderr)
     try:
         tables = {(device, corner, temp): gmid.load(device=device, corner=corner, temp=temp, directory=args.tables)
-                  for device, corner, temp in (("pmos", "tt", 27), ("nmos", "tt", 27), ("pmos", "ss", 0))}
+                  for device, corner, temp in (("pmos", "tt", 27), ("nmos", "tt", 27), ("pmos", "ss", 0),
+                                                     ("nmos", "ss", 0))}
         print(report(tables))
     except gmid.GmidError as error:
         print(f"sizing: error: {error}", file=sys.stderr)

@@ -1,44 +1,42 @@
 * Bectil input mirror
 
-* Each leg is eight 1 um x 10 um segments in series. The 80 um stack nearly
-* doubles the replica sink's output resistance, which sets the supply
-* sensitivity of full scale, and keeps the 80 um2 of gate of four 2 um
-* segments. At gm/ID 2.7 the pair's VT mismatch is 0.17 % of full scale and
-* its whole sigma 0.27 %, since the W and L sigmas of the segments average
-* over the eight. IBIAS sits near 0.89 V at every corner.
+* Each leg is eight 1.5 um x 10 um segments in series. The 80 um stack
+* nearly doubles the replica sink's output resistance, which sets the supply
+* sensitivity of full scale. At gm/ID 3.5 the pair's VT mismatch is 0.18 % of
+* full scale and its whole sigma 0.23 %, since the W and L sigmas of the
+* segments average over the eight. The 1.5 um width holds every leg's VDSsat
+* to 0.42 V at ss 0 C, below VPC (0.48 V) there, and IBIAS near 0.76 V.
 .subckt input_mirror IBIAS VPB VPC VSS
 
-* reference diode, 1 uA, gm/ID 2.7 in the tt table at 8 uA/um a segment
-XMD1 IBIAS IBIAS nd1 VSS sg13_lv_nmos w=1u l=10u ng=1
-XMD2 nd1 IBIAS nd2 VSS sg13_lv_nmos w=1u l=10u ng=1
-XMD3 nd2 IBIAS nd3 VSS sg13_lv_nmos w=1u l=10u ng=1
-XMD4 nd3 IBIAS nd4 VSS sg13_lv_nmos w=1u l=10u ng=1
-XMD5 nd4 IBIAS nd5 VSS sg13_lv_nmos w=1u l=10u ng=1
-XMD6 nd5 IBIAS nd6 VSS sg13_lv_nmos w=1u l=10u ng=1
-XMD7 nd6 IBIAS nd7 VSS sg13_lv_nmos w=1u l=10u ng=1
-XMD8 nd7 IBIAS VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+* reference diode, 1 uA, gm/ID 3.5 in the tt table at 5.3 uA/um a segment
+* Its segments are 5 nm narrower than the sink's to centre full scale at tt.
+XMD1 IBIAS IBIAS nd1 VSS sg13_lv_nmos w=1.495u l=10u ng=1
+XMD2 nd1 IBIAS nd2 VSS sg13_lv_nmos w=1.495u l=10u ng=1
+XMD3 nd2 IBIAS nd3 VSS sg13_lv_nmos w=1.495u l=10u ng=1
+XMD4 nd3 IBIAS nd4 VSS sg13_lv_nmos w=1.495u l=10u ng=1
+XMD5 nd4 IBIAS nd5 VSS sg13_lv_nmos w=1.495u l=10u ng=1
+XMD6 nd5 IBIAS nd6 VSS sg13_lv_nmos w=1.495u l=10u ng=1
+XMD7 nd6 IBIAS nd7 VSS sg13_lv_nmos w=1.495u l=10u ng=1
+XMD8 nd7 IBIAS VSS VSS sg13_lv_nmos w=1.495u l=10u ng=1
 
 * replica sink, 1 uA into VPB
-* Its segments are 1 % wider than the diode's to centre full scale at tt.
-* The sink's drain (VPB, 0.81 V at tt) sits below the diode's, near the
-* stack's knee, and the legs' gate tunnelling takes about 0.6 % of IBIAS at tt.
-XMB1 VPB IBIAS nb1 VSS sg13_lv_nmos w=1.01u l=10u ng=1
-XMB2 nb1 IBIAS nb2 VSS sg13_lv_nmos w=1.01u l=10u ng=1
-XMB3 nb2 IBIAS nb3 VSS sg13_lv_nmos w=1.01u l=10u ng=1
-XMB4 nb3 IBIAS nb4 VSS sg13_lv_nmos w=1.01u l=10u ng=1
-XMB5 nb4 IBIAS nb5 VSS sg13_lv_nmos w=1.01u l=10u ng=1
-XMB6 nb5 IBIAS nb6 VSS sg13_lv_nmos w=1.01u l=10u ng=1
-XMB7 nb6 IBIAS nb7 VSS sg13_lv_nmos w=1.01u l=10u ng=1
-XMB8 nb7 IBIAS VSS VSS sg13_lv_nmos w=1.01u l=10u ng=1
+XMB1 VPB IBIAS nb1 VSS sg13_lv_nmos w=1.5u l=10u ng=1
+XMB2 nb1 IBIAS nb2 VSS sg13_lv_nmos w=1.5u l=10u ng=1
+XMB3 nb2 IBIAS nb3 VSS sg13_lv_nmos w=1.5u l=10u ng=1
+XMB4 nb3 IBIAS nb4 VSS sg13_lv_nmos w=1.5u l=10u ng=1
+XMB5 nb4 IBIAS nb5 VSS sg13_lv_nmos w=1.5u l=10u ng=1
+XMB6 nb5 IBIAS nb6 VSS sg13_lv_nmos w=1.5u l=10u ng=1
+XMB7 nb6 IBIAS nb7 VSS sg13_lv_nmos w=1.5u l=10u ng=1
+XMB8 nb7 IBIAS VSS VSS sg13_lv_nmos w=1.5u l=10u ng=1
 
 * cascode gate sink, 0.5 uA into VPC (half the replica sink's width)
-XMC1 VPC IBIAS nc1 VSS sg13_lv_nmos w=0.505u l=10u ng=1
-XMC2 nc1 IBIAS nc2 VSS sg13_lv_nmos w=0.505u l=10u ng=1
-XMC3 nc2 IBIAS nc3 VSS sg13_lv_nmos w=0.505u l=10u ng=1
-XMC4 nc3 IBIAS nc4 VSS sg13_lv_nmos w=0.505u l=10u ng=1
-XMC5 nc4 IBIAS nc5 VSS sg13_lv_nmos w=0.505u l=10u ng=1
-XMC6 nc5 IBIAS nc6 VSS sg13_lv_nmos w=0.505u l=10u ng=1
-XMC7 nc6 IBIAS nc7 VSS sg13_lv_nmos w=0.505u l=10u ng=1
-XMC8 nc7 IBIAS VSS VSS sg13_lv_nmos w=0.505u l=10u ng=1
+XMC1 VPC IBIAS nc1 VSS sg13_lv_nmos w=0.75u l=10u ng=1
+XMC2 nc1 IBIAS nc2 VSS sg13_lv_nmos w=0.75u l=10u ng=1
+XMC3 nc2 IBIAS nc3 VSS sg13_lv_nmos w=0.75u l=10u ng=1
+XMC4 nc3 IBIAS nc4 VSS sg13_lv_nmos w=0.75u l=10u ng=1
+XMC5 nc4 IBIAS nc5 VSS sg13_lv_nmos w=0.75u l=10u ng=1
+XMC6 nc5 IBIAS nc6 VSS sg13_lv_nmos w=0.75u l=10u ng=1
+XMC7 nc6 IBIAS nc7 VSS sg13_lv_nmos w=0.75u l=10u ng=1
+XMC8 nc7 IBIAS VSS VSS sg13_lv_nmos w=0.75u l=10u ng=1
 
 .ends input_mirror

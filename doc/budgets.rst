@@ -16,7 +16,7 @@ Device              W (um) L (um) Segments I (nA)  gm/ID Reason
 unit source         2      10     1        50      18.8  sigma_u at or below 1.0 %
 unit cascode        1.5    1      1        50      28.3  weak inversion, VDSsat 0.11 V
 unit switch         1      0.5    1        50      28.3  same density in every pair
-input mirror leg    1      10     8        1000    2.7   pair sigma 0.27 % of full scale
+input mirror leg    1.5    10     8        1000    3.5   pair sigma 0.23 %, VDSsat 0.42 V at ss 0 C
 VPC stack bottom    15     1      1        500     28.3  cascode density, length and body
 VPC stack top       1      4      1        500     8.2   triode drop, set from bias operating points
 =================== ====== ====== ======== ======= ===== ============================================
@@ -24,7 +24,9 @@ VPC stack top       1      4      1        500     8.2   triode drop, set from b
 The input mirror legs are eight devices in series, since the models end at
 L = 10 um. A stack of n equal devices is looked up as one segment of width W/n.
 Its VT and beta sigmas follow the whole gate area, while each segment draws
-its own W and L, so those two terms fall by the square root of n.
+its own W and L, so those two terms fall by the square root of n. The legs
+share one gate, so every leg has the same VDSsat, and the width is chosen so
+that the VPC sink stays saturated at ss and 0 C, where VPC is 0.48 V.
 
 Unit matching
 -------------
@@ -48,12 +50,12 @@ lambda line is smaller than planned because each leg is 80 um long.
 ============================================== =======
 Contribution                                   Budget
 ============================================== =======
-NMOS mirror mismatch, 3 sigma                  0.82 %
-NMOS mirror ratio, lambda times VDS spread     0.14 %
+NMOS mirror mismatch, 3 sigma                  0.69 %
+NMOS mirror ratio, lambda times VDS spread     0.06 %
 PMOS replica to array ratio, 3 sigma           0.73 %
 gate tunnelling on VPB, ff and 70 C            0.25 %
-1 GOhm shunt of the reference                  0.03 %
-margin                                         2.03 %
+1 GOhm shunt of the reference                  0.04 %
+margin                                         2.22 %
 ============================================== =======
 
 Headroom at ss, 0 C and 1.08 V
