@@ -9,7 +9,9 @@ foreach name {D0 D1 D2 D3 D4 D5 IBIAS} {
     port $name class input
 }
 port IOUT class output
+port VDD class inout
 port VDD use power
+port VSS class inout
 port VSS use ground
 
 lef write build/layout/dac6.lef -hide
