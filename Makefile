@@ -13,7 +13,7 @@ UNIT8_W := 2e-6
 UNIT8_L := 10e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all deps tables array sizing layout lef layout-png kit-lvs kit-rules results check test \
+.PHONY: all deps tables array sizing layout lef layout-png kit-lvs kit-rules kit-antenna results check test \
 	signoff crossings runtimes model-records datasheet-runs reference-range plots clean
 
 all: array tables sizing layout
@@ -90,6 +90,16 @@ kit-rules: layout
 		echo "== kit rules on $$cell"; \
 		$(PYTHON) -m bectil.kit_rules build/layout/$$cell.gds --cell $$cell || exit 1; \
 	done
+
+# the kit's antenna rules on the macro, whose code inputs reach only gates
+KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+kit-antenna: layout
+	rm -rf build/kit_antenna
+	$(PYTHON_EXE) $(KIT_DRC) --path=build/layout/dac6.gds --topcell=dac6 --mp=1 --antenna_only \
+		--run_dir=build/kit_antenna > build/kit_antenna.log 2>&1 || { tail -20 build/kit_antenna.log; exit 1; }
+	@grep -q 'DRC Check Passed' build/kit_antenna.log \
+		|| { tail -20 build/kit_antenna.log; echo "kit antenna rules: no pass in build/kit_antenna.log"; exit 1; }
+	@echo "kit antenna rules on dac6: no violation"
 
 # typical-corner figures of the whole DAC
 results: all
