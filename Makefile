@@ -146,10 +146,13 @@ datasheet-runs: all
 # the macro at the ends of the reference range, run outside CI
 REFERENCES := iref=0.5u,2u
 RANGE_OUT := build/signoff/reference-range
+# The rows hold the figures of a 1 uA reference, so signoff reports full
+# scale as missed here and exits non-zero. Read the printed figures, where a
+# failed run shows as not measured.
 reference-range: all
-	$(SIGNOFF) sim $(CONFIG) fullscale step --at $(REFERENCES) --out $(RANGE_OUT)/corners -j 3
-	$(SIGNOFF) sim $(CONFIG) compliance --corner ss_cold --at $(REFERENCES) --out $(RANGE_OUT)/compliance -j 2
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 5 --at $(REFERENCES) --out $(RANGE_OUT)/linearity -j 3
+	-$(SIGNOFF) sim $(CONFIG) fullscale step --at $(REFERENCES) --out $(RANGE_OUT)/corners -j 3
+	-$(SIGNOFF) sim $(CONFIG) compliance --corner ss_cold --at $(REFERENCES) --out $(RANGE_OUT)/compliance -j 2
+	-$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 5 --at $(REFERENCES) --out $(RANGE_OUT)/linearity -j 3
 
 # datasheet plots from the signoff run of signoff/bectil.toml and the runs above
 plots:
