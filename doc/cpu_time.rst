@@ -2,53 +2,60 @@ CPU time
 ========
 
 The plan's CPU estimates are set beside the measured run times below. The
-measured times are from ``python3 scripts/runtimes.py`` after the whole
-``signoff run`` of both configurations in the ``.ci/run`` of a clean clone of
-commit fdb3d89, on an 8-core machine. A run's time is taken from its deck (or
-a command bench's command line file) and its log, so it counts ngspice, the
-post script and a command bench's own work. Every run is single-threaded, so
-these are CPU times. The faults and the drawn-core checks are timed by
-signoff's own report (``build/signoff/*/report.json``).
+measured times are from ``python3 scripts/runtimes.py`` after ``make
+signoff`` (``signoff run`` of every configuration, as ``.ci/run`` runs it) on
+a clean clone of commit c7b546f, on an 8-core machine. In
+``signoff/bectil.toml`` every 6-bit deck simulates the whole macro extracted
+flat. A run's time is taken from its deck (or a command bench's command line
+file) and its log, so it counts ngspice, the post script and a command
+bench's own work. Every run is single-threaded, so these are CPU times. The
+faults and the layout checks are timed by signoff's own report
+(``build/signoff/*/report.json``).
 
 ========================================== ============ ==================================
 Run                                        Estimate     Measured
 ========================================== ============ ==================================
-linearity, 64 codes, extracted core        5 min        28 min 4 s (46 to 72 s a seed,
-                                                        30 seeds, sharing the cores with
+linearity, 64 codes, whole macro           5 min        29 min 54 s (up to 66 s a seed,
+extracted                                               30 seeds, sharing the cores with
                                                         the model run)
-model, one sweep a seed, extracted core    6 min        24 min 36 s (44 to 55 s a seed,
-                                                        30 seeds)
-ramp transient, 3 corners                  3 min with   35.1 s, 33.4 s, 34.3 s
+model, one sweep a seed, whole macro       6 min        35 min 17 s (up to 91 s a seed,
+extracted                                               30 seeds)
+ramp transient, 3 corners                  3 min with   37.3 s, 37.3 s, 40.7 s
                                            step         (tt, ss_cold, ff_hot)
-step transient, 3 corners                               10.6 s, 11.3 s, 12.1 s
-powerup transient, 3 corners               2 min for    7.9 s, 7.0 s, 7.1 s
-fullscale, 3 corners                       the other    1.0 to 1.4 s each
-compliance, 3 corners                      decks,       1.5 to 1.9 s each
-leakage, ff_hot                            core.toml    1.1 s
-power, tt                                  and          2.9 s
-noise, 3 corners                           model_fit    1.3 to 1.5 s each
-model_fit, 3 corners                                    0.7 s each
-core.toml, fullscale at 3 corners                       1.0 to 1.3 s each
-circuit faults (headroom_cascode row at    1 min        3 s for the three faults of
-ss_cold, model_full_scale row at 3                      signoff/bectil.toml
-corners) and the logic fault
-layout fault (LVS of the core)             2 min        1 s
-drawn core, DRC, LVS and extraction, kit   5 min        DRC 4 s, LVS and extraction 1 s
-KLayout LVS                                             each, kit LVS about 5 s
-OpenROAD flow of the serial load register  5 min        43.8 s (2 cores)
+step transient, 3 corners                               13.3 s, 13.5 s, 12.9 s
+powerup transient, 3 corners               2 min for    11.3 s, 10.7 s, 12.3 s
+standby transient, 3 corners               the other    43.8 s, 37.3 s, 18.1 s
+supply, 3 corners                          decks        5.1 s, 5.5 s, 3.3 s
+fullscale, compliance, noise, 3 corners                 1.4 to 6.5 s each
+leakage, ff_hot, and power, tt                          1.4 s and 2.8 s
+model_fit, 3 corners                                    1.0 to 1.3 s each
+one block drawn alone (core, cascode_bias,              0.9 to 1.6 s a run, 3 corners
+input_mirror, dump)                                     each
+macro ramp, signoff/dac6.toml, 3 corners                35.0 s, 34.0 s, 36.7 s
+circuit faults (headroom_cascode row at    1 min        6 s for the three faults of
+ss_cold, model_full_scale row at 3                      signoff/bectil.toml, with the
+corners) and the logic fault                            redraw of a block and the macro
+layout faults (LVS of the core and of the  2 min        1 s each
+macro), mirror fault of input_mirror.toml               2 s
+DRC, LVS and extraction of each drawn      5 min        DRC 5 s, LVS and extraction
+block and of the macro                                  1 s or less each
+kit LVS, kit rules and kit antenna rules                16 s, 1.3 s and 2.6 s (wall
+(make kit-lvs, kit-rules, kit-antenna)                  time, all five layouts)
+OpenROAD flow of the serial load register  5 min        54.6 s (2 cores)
 logic bench and reset test                 in the       0.1 s and under 0.1 s
                                            logic fault
-8-bit serial-load bench, 3 corners         6 min        48.8 s, 46.0 s, 47.8 s
+8-bit serial-load bench, 3 corners         6 min        53.9 s, 51.1 s, 51.9 s
 ========================================== ============ ==================================
 
-The bench runs add up to 58 min 45 s. The linearity and model runs are the
-longest chains in CI, at 72 s and 55 s for their slowest seeds while they
-share the cores. Their sweeps did not become faster, as the section below
-explains, so each costs about five times its estimate.
-
-The whole ``.ci/run`` on a clean clone with an empty HOME took 8 min 8 s of
-wall time, against the 30-minute aim. The run of the commit before it, with
-the same benches but for the glitch lines of the step deck, took 7 min 36 s.
+The three kit targets were timed on their own with ``time make TARGET``,
+on the same layouts. The bench runs of ``signoff/bectil.toml`` add up to 74 min 17 s, and those
+of the other five configurations to 2 min 0 s. The linearity and model runs
+are the longest chains, at 66 s and 91 s for their slowest seeds while they
+share the cores. With the whole macro extracted instead of the core alone,
+the model run grew from 24 min 36 s (commit fdb3d89) to 35 min 17 s and the
+linearity run from 28 min 4 s to 29 min 54 s. ``make signoff`` took 10 min 53 s
+of wall time, of which the specification rows of ``signoff/bectil.toml``
+took 9 min 41 s.
 
 Linearity as one DC sweep
 -------------------------

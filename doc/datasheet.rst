@@ -7,26 +7,31 @@ a single 1.08 to 1.32 V supply over 0 to 70 C, in IHP SG13G2 sg13_lv MOS. A
 1 uA reference sets the scale, and the code is applied on six static pins.
 Each of the 63 unit sources is a PMOS cascode held just inside saturation by
 a high-swing cascode bias, so the output stays linear up to 0.6 V at the
-lowest supply. An 8-bit segmented version keeps the same range at 12.5 nA a
-step and takes its code through a serial load register.
+lowest supply. The 6-bit DAC is delivered as one hard macro, dac6, with its
+layout, LEF abstract and netlists. An 8-bit segmented version keeps the same
+range at 12.5 nA a step and takes its code through a serial load register.
 
 Features
 --------
 
 - 0 to 3.15 uA in 63 steps of 50 nA, or 0 to 3.19 uA in 255 steps of 12.5 nA
   (8-bit version)
-- DNL 0.15 LSB and INL 0.10 LSB, worst of 30 mismatch seeds, untrimmed
-- Output compliance 0 to 0.6 V at 1.08 V, full-scale shift 0.015 LSB at most
+- DNL 0.14 LSB and INL 0.11 LSB, worst of 30 mismatch seeds, untrimmed
+- Output compliance 0 to 0.6 V at 1.08 V, full-scale shift 0.015 LSB at most,
+  and within 0.1 LSB up to 0.885 V
 - Full scale within 2 % of nominal over process, supply and temperature
+- Full-scale supply sensitivity 2.4 %/V at most, PSRR 31 dB at 1 kHz
 - 6.8 uW at full scale and 1.2 V, reference included
-- Settles to 0.5 LSB in 0.39 us into 100 kOhm and 5 pF
-- Output noise 4.1 pA/rtHz at 1 kHz
+- Settles to 0.5 LSB in 0.37 us into 100 kOhm and 5 pF
+- Output noise 3.8 pA/rtHz at 1 kHz
+- Standby with the reference at zero, 6.7 nA of supply current at 1.2 V
 - No clock and no logic in the 6-bit version. A 4-wire serial port
   (SCLK, SDI, CSN, RSTN) in the 8-bit version
-- Drawn core, 44.7 um by 150.3 um, with common-centroid units inside a dummy ring
+- Hard macro of 108.1 um by 155.1 um with a LEF abstract, every block drawn,
+  common-centroid units inside dummy rings, antenna diodes on the code inputs
 
 Each figure in this list comes from the tables below, which name its run.
-The core's size is the bounding box that ``python3 layout/core.py`` prints.
+The macro's size is the bounding box that ``python3 layout/dac6.py`` prints.
 
 Block diagram
 -------------
@@ -63,8 +68,9 @@ Ports
      - ground and substrate
    * - IBIAS
      - input
-     - 1 uA reference current into the pin, which sits one NMOS VGS above
-       VSS (0.54 V at tt, 27 C, in the model_fit bench of the CI run)
+     - 1 uA reference current into the pin, which sits at 0.76 V at tt,
+       27 C and 0.77 V at ss, 0 C (``model_fit`` bench of run E), so the
+       reference source keeps at least 0.31 V at 1.08 V
    * - D0 to D5
      - input
      - code, static CMOS levels, D5 is the MSB
@@ -84,15 +90,19 @@ over 30 fixed mismatch seeds at tt where the row says so. The reference is
 
 The Source column names the run and the netlist that gave each figure:
 
-- **E**: the CI run, ``.ci/run`` on a clean clone of commit fdb3d89, with the
-  core extracted from its layout (capacitance only) and the bias blocks and
-  dump as schematics with estimated wire loads.
-- **D**: ``make datasheet-runs`` at commit fdb3d89, the same netlists as E, at
+- **E**: ``make signoff`` on a clean clone of commit c7b546f, which is
+  ``signoff run`` of every configuration in ``signoff/``, as CI runs it. In
+  ``signoff/bectil.toml`` every 6-bit deck simulates the whole macro
+  extracted flat from its layout (capacitance only), the straps between the
+  blocks included.
+- **D**: ``make datasheet-runs`` at commit c7b546f, the same netlists as E, at
   8 temperatures from 0 to 70 C and 5 supplies from 1.08 to 1.32 V at each
   process corner.
-- **S**: the CI run, all blocks as schematics with estimated wire loads.
-- **M**: the model (``bectil/model.py``), fitted in the CI run (``model_fit``)
-  or by ``make model-records`` at commit fdb3d89.
+- **R**: ``make reference-range`` at commit c7b546f, the same netlists as E,
+  with references of 0.5 and 2 uA.
+- **S**: run E, all blocks as schematics.
+- **M**: the model (``bectil/model.py``), fitted in run E (``model_fit``)
+  or by ``make model-records`` at commit c7b546f.
 
 .. list-table:: 6-bit version
    :header-rows: 1
@@ -121,44 +131,58 @@ The Source column names the run and the netlist that gave each figure:
      -
    * - Full-scale current
      - code 63, three corners
-     - 3.160
-     - 3.187
-     - 3.203
+     - 3.109
+     - 3.151
+     - 3.151
      - uA
      - E
    * - Full-scale current
      - code 63, 0 to 70 C, 1.08 to 1.32 V, each corner
-     - 3.160
+     - 3.093
      -
-     - 3.212
+     - 3.166
      - uA
      - D
    * - Full-scale current
      - code 63, 30 mismatch seeds, tt
-     - 3.160
-     - 3.188
-     - 3.220
+     - 3.130
+     - 3.151
+     - 3.179
      - uA
      - E
    * - Full-scale supply sensitivity
-     - tt, 1.08 to 1.32 V
-     -
-     - 0.12
-     -
-     - uA/V
-     - D
+     - code 63, 1.08 to 1.32 V, three corners
+     - 2.03
+     - 2.22
+     - 2.44
+     - %/V
+     - E
+   * - Supply rejection
+     - code 63, ripple on VDD at 1 kHz, three corners
+     - 30.9
+     - 33.1
+     - 35.0
+     - dB
+     - E
+   * - Supply rejection
+     - code 63, ripple on VDD at 100 kHz, three corners
+     - 25.6
+     - 27.6
+     - 28.3
+     - dB
+     - E
    * - DNL
      - worst code of each of 30 seeds, tt
-     - 0.024
-     - 0.069
-     - 0.150
+     - 0.025
+     - 0.064
+     - 0.143
      - LSB
      - E
    * - Endpoint INL
      - worst code of each of 30 seeds, tt
-     - 0.019
+     - 0.027
      - 0.053
-     - 0.099
+     - 0.106
      - LSB
      - E
    * - Monotonicity
@@ -171,71 +195,99 @@ The Source column names the run and the netlist that gave each figure:
    * - Code-0 current
      - tt / ff, 1.32 V, 70 C
      -
-     - 0.043
+     - 0.065
      - 0.44
      - nA
      - E
    * - Full-scale shift
      - IOUT forced 0 to 0.6 V, three corners
-     - 0.0020
-     - 0.0037
+     - 0.0019
+     - 0.0036
      - 0.0154
      - LSB
      - E
+   * - Output voltage range
+     - full scale within 0.1 LSB of its value at 0 V, three corners
+     - 0.885
+     - 0.985
+     - 0.990
+     - V
+     - E
    * - Unit output resistance
-     - from the same sweep, three corners
+     - from the 0 to 0.6 V sweep, three corners
      - 49
-     - 206
-     -
+     - 208
+     - 389
      - GOhm
      - E
    * - Source VSD above VDSsat
      - code 63, IOUT at 0.6 V, ss, 1.08 V, 0 C
-     - 68
+     - 70
      -
      -
      - mV
      - E
    * - Cascode VSD above VDSsat
      - code 63, IOUT at 0.6 V, ss, 1.08 V, 0 C
-     - 196
+     - 194
      -
      -
      - mV
      - E
    * - Settling time
      - code 31 to 32, to 0.5 LSB, three corners
-     - 0.385
-     - 0.386
-     - 0.390
+     - 0.357
+     - 0.366
+     - 0.369
      - us
      - E
    * - Glitch charge
      - code 31 to 32, positive and negative lobes, three corners
      - -11.0
-     - +7.8 / -10.4
-     - +8.7
+     - +8.5 / -10.5
+     - +9.2
      - fC
      - E
    * - Power-up time
      - supply and reference ramped in 10 us, to 0.5 LSB
-     - 2.12
-     - 2.22
-     - 2.40
+     - 2.86
+     - 3.10
+     - 3.43
      - us
+     - E
+   * - Wake-up time
+     - reference back from 0 to 1 uA, to 0.5 LSB, three corners
+     - 5.74
+     - 6.08
+     - 6.62
+     - us
+     - E
+   * - Standby supply current
+     - reference at 0, code 63, shunt included, three corners
+     - 5.1
+     - 6.7
+     - 23.3
+     - nA
+     - E
+   * - Standby output current
+     - reference at 0, code 63, three corners
+     - 2.9
+     - 3.5
+     - 6.3
+     - nA
      - E
    * - Output noise
      - 1 kHz, code 63, from .noise, three corners
-     - 3.96
-     - 4.05
-     - 4.12
+     - 3.62
+     - 3.72
+     - 3.79
      - pA/rtHz
      - E
    * - Supply power
      - code 63, reference included, tt
-     - 6.12
-     - 6.83
-     - 7.54
+     - 6.08
+     - 6.77
+     - 7.47
      - uW
      - E, D (1.08 and 1.32 V)
    * - Supply voltage
@@ -253,25 +305,148 @@ The Source column names the run and the netlist that gave each figure:
      - C
      -
 
-Every row of the specification holds in the CI run, which ends SIGNOFF PASS
-for both configurations (``signoff run signoff/bectil.toml`` and
-``signoff run signoff/core.toml``). The glitch lobes are charges into IOUT
-over the 50 ns after the code edge, less the code step itself. Into the
-sensor's 5 pF, 10 fC is 2 mV, so the glitch is gone well within the load's
-own 0.53 us time constant. No specification row judges it.
+Every row of the specification holds in run E. Every configuration ends
+SIGNOFF PASS there except ``signoff/bectil.toml``, which ends SIGNOFF OPEN:
+its own wake-up row (5 us, the power-up time) is missed and stands in
+``signoff/pending`` (see Standby and wake-up). The glitch lobes are charges
+into IOUT over the 50 ns after the code edge, less the code step itself. Into
+the sensor's 5 pF, 10 fC is 2 mV, so the glitch is gone well within the
+load's own 0.5 us time constant. No specification row judges it.
+
+Supply rejection
+----------------
+
+The replica sink of the input mirror draws VPB's 1 uA at a drain that
+follows VDD, so its output resistance sets how full scale follows the supply.
+The cascoded array adds almost nothing. Each mirror leg is eight
+1.5 um by 10 um segments in series, which doubles that resistance against the
+first design's four segments. A plain mirror cannot reach the 0.41 %/V of a
+regulated reference at this current and area, so you should feed IBIAS from
+a reference that already rejects the supply if your sensor needs better.
+
+.. list-table:: Supply rejection at code 63 (run E, ``supply`` bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, 0 C
+     - ff, 1.32 V, 70 C
+   * - Sensitivity, 1.08 to 1.32 V, %/V of full scale
+     - 2.22
+     - 2.44
+     - 2.03
+   * - PSRR at 1 kHz, dB
+     - 33.1
+     - 30.9
+     - 35.0
+   * - PSRR at 100 kHz, dB
+     - 27.6
+     - 25.6
+     - 28.3
+
+The sensitivity is the change of full scale from 1.08 to 1.32 V over the full
+scale at the corner's supply. PSRR is -20 log10 of the output ripple, in
+parts of full scale, for 1 V of ripple on VDD, so 40 dB is 1 %/V. The
+reference is fed from the rippling supply through its 1 GOhm shunt, as in
+every bench.
+
+Standby and wake-up
+-------------------
+
+There is no standby pin. With the reference source at zero, only the
+1 GOhm shunt of the bench's reference feeds the mirror, about 1.1 nA, and the
+DAC runs at about 1/900 of its scale. Code 63 then sources 2.9 to 6.3 nA.
+
+.. list-table:: Standby at code 63 (run E, ``standby`` bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, 0 C
+     - ff, 1.32 V, 70 C
+   * - Supply current, reference at zero, nA
+     - 6.7
+     - 5.1
+     - 23.3
+   * - Output current, nA
+     - 3.5
+     - 2.9
+     - 6.3
+   * - Wake-up to 0.5 LSB after the reference returns, us
+     - 6.08
+     - 5.74
+     - 6.62
+
+Wake-up is timed as power-up is: until VPB and VPC stay within 0.38 mV and
+the output current within 0.5 LSB. It misses the 5 us of a code step at
+every corner. VPB slews the gates of 83 unit sources on the sink's 1 uA, and
+with a mirror that holds no gate charge the bench still gives 4.3 to 4.8 us,
+so wait 7 us after you restore the reference before you rely on the output.
+
+Reference range
+---------------
+
+The step scales with the reference, so 0.5 to 2 uA gives steps of 25 to
+100 nA. The figures below are run R (``make reference-range``), in LSB of
+the step that each reference gives.
+
+.. list-table:: Reference range
+   :header-rows: 1
+
+   * - Figure
+     - Conditions
+     - 0.5 uA
+     - 2 uA
+   * - Full-scale current, uA (nominal 1.575 and 6.3)
+     - code 63, tt / ss, 1.08 V, 0 C / ff, 1.32 V, 70 C
+     - 1.588 / 1.582 / 1.578
+     - 6.244 / 6.196 / 6.047
+   * - DNL, worst of 5 seeds, LSB
+     - tt
+     - 0.133
+     - 0.093
+   * - Endpoint INL, worst of 5 seeds, LSB
+     - tt
+     - 0.100
+     - 0.068
+   * - Full-scale shift, IOUT forced 0 to 0.6 V, LSB
+     - ss, 1.08 V, 0 C
+     - 0.0025
+     - 0.0019
+   * - Output voltage range to 0.1 LSB, V
+     - ss, 1.08 V, 0 C
+     - 0.91
+     - 0.85
+   * - Source and cascode VSD above VDSsat, mV
+     - code 63, IOUT at 0.6 V, ss, 1.08 V, 0 C
+     - 44 and 234
+     - 93 and 149
+   * - Settling time, code 31 to 32, to 0.5 LSB, us
+     - three corners
+     - 0.362 to 0.368
+     - 0.348 to 0.364
+
+Every code stays monotonic on the five seeds at either end. At 2 uA the
+triode device of the cascode bias drops more, so the output range at ss,
+1.08 V and 0 C shrinks to 0.85 V, still above the 0.63 V that full scale puts
+across 100 kOhm. At 0.5 uA the source keeps 44 mV above its VDSsat, under the
+50 mV of the design margin, while the full-scale shift stays at 0.0025 LSB.
+Full scale at 2 uA and ff, 70 C is 4.0 % below nominal, against 1.3 % at
+1 uA. Its cause was not looked into.
 
 Typical performance curves
 --------------------------
 
 .. figure:: figures/linearity.png
 
-   DNL and INL against code for the 30 mismatch seeds at tt, extracted core
-   (E, ``linearity`` bench).
+   DNL and INL against code for the 30 mismatch seeds at tt, whole macro
+   extracted (E, ``linearity`` bench).
 
 .. figure:: figures/compliance.png
 
-   Full-scale current against output voltage at the three corners, extracted
-   core (E, ``compliance`` bench).
+   Full-scale current against output voltage up to VDD at the three corners,
+   whole macro extracted, with the voltage up to which full scale stays
+   within 0.1 LSB of its value at 0 V (E, ``compliance`` bench).
 
 .. figure:: figures/step.png
 
@@ -311,40 +486,40 @@ of the 30 seeds.
      - ff, 1.32 V, 70 C
      - Source
    * - Model full scale, uA
-     - 3.187
-     - 3.159
-     - 3.201
-     - M (CI run)
+     - 3.151
+     - 3.146
+     - 3.106
+     - M (run E)
    * - Full scale of the transistors, uA
-     - 3.187
-     - 3.160
-     - 3.203
+     - 3.151
+     - 3.147
+     - 3.109
      - E
    * - Model noise at 1 kHz, pA/rtHz
-     - 4.05
-     - 4.12
-     - 3.96
-     - M (CI run)
+     - 3.72
+     - 3.79
+     - 3.62
+     - M (run E)
    * - Unit output resistance, formula over sweep
      - 0.97
      - 1.00
      - 0.99
-     - M, S (CI run)
+     - M, S (run E)
    * - Unit sigma sigma_u, %
-     - 0.94
+     - 0.95
      - 1.00
      - 0.87
-     - M (CI run)
+     - M (run E)
 
-The model's INL differs from the transistors' by 0.0017 LSB at most over the
+The model's INL differs from the transistors' by 0.0016 LSB at most over the
 30 seeds (limit 0.15 LSB). Over the same seeds the bit currents' deviation
-from their binary weights gives an RMS unit sigma of 0.91 %, against the
-model's 0.94 %.
+from their binary weights gives an RMS unit sigma of 0.93 %, against the
+model's 0.95 %.
 
 Over 10,000 model seeds (M, ``make model-records``), every seed of the 6-bit
 version meets DNL 0.5 LSB, the DNL stretch of 0.3 LSB and INL 0.75 LSB. The
-99 % points are 0.189 LSB of DNL and 0.113 LSB of INL, and the worst seeds
-0.289 and 0.170 LSB.
+99 % points are 0.190 LSB of DNL and 0.114 LSB of INL, and the worst seeds
+0.290 and 0.170 LSB.
 
 8-bit segmented version
 -----------------------
@@ -353,8 +528,8 @@ The 8-bit version uses a 12.5 nA unit (W/L 2 um/10 um source under a
 0.5 um/1 um cascode). The 5 LSBs are binary and the 3 MSBs drive 7
 thermometer segments of 32 units, so full scale is 3.1875 uA into the same
 sensor. The replica keeps 1 uA with 80 units, and the input mirror and dump
-are those of the 6-bit version. The 8-bit array is not drawn, so its figures
-are from schematics with estimated wire loads.
+are those of the 6-bit version. The 8-bit array, its bias and its switches
+are not drawn, so the 8-bit figures are from schematics.
 
 .. list-table::
    :header-rows: 1
@@ -399,25 +574,18 @@ constant.
      - Source
    * - Full-scale current
      - code 255 loaded through the port, three corners
-     - 3.206
-     - 3.232
-     - 3.247
+     - 3.149
+     - 3.192
+     - 3.192
      - uA
      - S
    * - Error of the loaded codes
      - 0, 1, powers of 2, 31, 127, 255, against the line through codes 0
        and 255, three corners
-     - 0.0003
-     - 0.0014
-     - 0.016
+     - 0.0004
+     - 0.0017
+     - 0.013
      - LSB
-     - S
-   * - Gate current on VPB
-     - sink less replica, three corners
-     - 0.34
-     - 0.63
-     - 1.41
-     - nA
      - S
    * - DNL, 10,000 seeds
      - 99 % point / worst seed
@@ -439,19 +607,19 @@ constant.
      -
      -
      - ns
-     - flow bench, CI run
+     - flow bench, run E
    * - Hold slack
      - fast Liberty corner, 5 % derate
      - 0.197
      -
      -
      - ns
-     - flow bench, CI run
+     - flow bench, run E
 
 The 8-bit model records (M, ``make model-records``) use the unit's gm/ID
 from the kit's tables at 12.5 nA (sigma_u 1.30 %) and leave out the
 output-resistance bow. All 10,000 seeds meet DNL 0.5 LSB and INL 0.75 LSB,
-and 98.2 % meet the 0.3 LSB DNL stretch. In the CI run the serial load
+and 98.2 % meet the 0.3 LSB DNL stretch. In run E the serial load
 register passes its register-transfer bench (673 checks over directed and
 600 random frames, no failure) and its reset test (no unknown output), and
 the kit's stock OpenROAD flow routes it with no route violation.
@@ -462,23 +630,86 @@ the kit's stock OpenROAD flow routes it with no route violation.
    through d_cosim and every analog block as transistors, and their error
    from the line through codes 0 and 255 (S, ``load8`` bench).
 
-Layout
-------
+Macro
+-----
 
-.. figure:: core_layout.png
+.. figure:: dac6_layout.png
 
-   The drawn core: 63 units and one dummy in an 8 by 8 common-centroid grid
-   inside a ring of 36 dummies, with the switch pairs and drivers below.
+   The dac6 macro: the core (source array with its switches and drivers) on
+   the right, the cascode bias with its replica grid at the top left, the
+   input mirror under it, the dump beside the core's DUMP line, and the
+   antenna diodes under the core.
 
-Each bit's units are placed point-symmetric about the grid's centre, so a
-linear gradient moves every bit by the same share. The core is clean in the
-kit's KLayout DRC deck and matches its schematic in the LVS of
-``signoff run signoff/core.toml`` and in the kit's own KLayout LVS deck.
+The macro is 108.09 um wide and 155.11 um high (16,766 um2), the bounding box
+that ``python3 layout/dac6.py`` prints and the SIZE of its LEF. Each block is
+drawn by its own script in ``layout/`` and checked alone in its own
+configuration, and ``layout/dac6.py`` places the four blocks and joins them.
+VPB, VPC, DUMP, VDD and VSS run between the blocks on Metal4 up and down and
+Metal5 across, and no block uses either layer. ``make lef`` writes the
+abstract, ``build/layout/dac6.lef``, with Magic, and covers all other metal
+as obstructions.
+
+.. list-table:: Pins, from the lower left corner of the macro
+   :header-rows: 1
+
+   * - Pin
+     - Side
+     - Layer
+     - Position (um)
+     - LEF direction
+     - Function
+   * - VDD
+     - left
+     - Metal5
+     - y 153.51 to 155.11
+     - INOUT, POWER
+     - supply, a 1.6 um rail along the top edge
+   * - VSS
+     - left
+     - Metal5
+     - y 4.75 to 6.35
+     - INOUT, GROUND
+     - ground and substrate, a 1.6 um rail along the bottom of the core
+   * - IBIAS
+     - left
+     - Metal4
+     - y 70.27 to 70.77
+     - INPUT
+     - 1 uA reference into the pin
+   * - IOUT
+     - right
+     - Metal4
+     - y 15.15 to 15.65
+     - OUTPUT
+     - output current
+   * - D0 to D5
+     - bottom
+     - Metal2
+     - x 66.18 (D0), 70.67, 76.94, 86.71, 103.53 (D4), 93.46 (D5), 0.3 wide
+     - INPUT
+     - code, each with a P+ antenna diode to VDD inside the macro
+
+The matched areas (the core's array and its dummy ring, the replica grid, and
+the mirror's interleaved segments) carry the kit's no-fill markers on every
+metal layer, so the chip's metal fill stays off them. Diffusion and poly carry
+none, since markers on those layers broke Magic's extraction of the core.
+
+In run E the macro is clean in the kit's KLayout DRC deck and matches its
+schematic in signoff's LVS, and ``signoff/dac6.toml`` holds a code ramp
+through every code on the macro extracted, 0.00013 LSB of step error at
+worst. CI also runs the kit's own KLayout LVS deck (``make kit-lvs``), the
+project's LU.b and wide-metal script (``make kit-rules``) and the kit's
+antenna rules (``make kit-antenna``) on the macro and on each drawn block.
+The antenna diodes protect the code inputs whatever the chip's routing to
+them. Each is a 0.78 by 0.78 um P+ diffusion in one NWell on VDD, the kit's
+dpantenna, because the model of the N+ diode stalls the transient at a 1 ns
+code edge.
 
 Limitations
 -----------
 
 The error figures are untrimmed. The noise figures come from .noise at code
 63. ngspice has no periodic noise analysis, and no switching noise is
-included. The 8-bit array, its bias and its switches are not drawn, and the
+included. Wake-up from standby takes up to 6.6 us, more than a code step's
+5 us. The 8-bit array, its bias and its switches are not drawn, and the
 8-bit version has no compliance, power-up or noise bench of its own.

@@ -5,17 +5,17 @@ The 30-seed linearity run of CI shows one sample of the linearity
 distribution. The yield over many more seeds comes from the model, which draws
 every unit on its own with the unit sigma of the fitted operating point and
 builds each code from the binary bits and thermometer segments it turns on.
-The records below were made at commit fdb3d89 with::
+The records below were made at commit c7b546f with::
 
     make model-records
 
 which runs ``signoff sim signoff/bectil.toml model_fit --corner tt`` for the
 model's parameters and then ``python3 -m bectil.model`` with 10,000 seeds
-(random seed 1) for each version. It took 16 s of wall time.
+(random seed 1) for each version. It took 20 s of wall time.
 
 The 6-bit version takes gm/ID of the unit source from the fitted operating
-point (18.66 at 50 nA, sigma_u 0.94 %) and bows each code by the fitted unit
-output resistance (214 GOhm). The 8-bit version takes gm/ID from the kit's
+point (18.72 at 50 nA, sigma_u 0.95 %) and bows each code by the fitted unit
+output resistance (221 GOhm). The 8-bit version takes gm/ID from the kit's
 tables at 12.5 nA for its W/L 2 um/10 um unit (25.97, sigma_u 1.30 %) and
 leaves out the bow, because its unit output resistance is not fitted.
 
@@ -38,7 +38,7 @@ leaves out the bow, because its unit output resistance is not fitted.
      - 100 % (no seed fails)
      - 100 % (no seed fails)
    * - worst DNL, median / 99 % point / worst seed (LSB)
-     - 0.070 / 0.189 / 0.289
+     - 0.070 / 0.190 / 0.290
      - 0.158 / 0.322 / 0.424
    * - worst INL, median / 99 % point / worst seed (LSB)
      - 0.052 / 0.113 / 0.170
@@ -47,8 +47,8 @@ leaves out the bow, because its unit output resistance is not fitted.
 The model draws unit mismatch only. Gradients across the array are left out,
 since the common-centroid placement cancels a linear one, and so are the
 ratio errors between bits, which the CI run's ``model`` bench bounds on each
-seed (its INL differs from the transistors' by 0.0017 LSB at most).
+seed (its INL differs from the transistors' by 0.0016 LSB at most).
 
-In the CI run at the same commit, the 30 seeds of the 6-bit version gave a
-worst DNL of 0.150 LSB and a worst INL of 0.099 LSB with the core extracted,
-inside the spread that the model predicts for 30 seeds.
+In ``make signoff`` at the same commit, the 30 seeds of the 6-bit version
+gave a worst DNL of 0.143 LSB and a worst INL of 0.106 LSB with the whole
+macro extracted, inside the spread that the model predicts for 30 seeds.

@@ -91,7 +91,7 @@ def compliance_plot(run, out):
         voltage, current = read_columns(folder / "curve_vdd.txt")
         reach = printed(folder / "run.log", "reach_v")
         axis.plot(voltage, [value * 1e6 for value in current], color=COLOURS[corner],
-                  label=f"{corner}, 0.1 LSB to {reach:.2f} V")
+                  label=f"{corner}, 0.1 LSB to {reach:.3f} V")
         axis.axvline(reach, color=COLOURS[corner], linestyle=":", linewidth=1)
     axis.set_xlabel("output voltage (V)")
     axis.set_ylabel("code 63 current (uA)")

@@ -6,8 +6,9 @@ sensor, from a 1.08 to 1.32 V supply over 0 to 70 C. A 1 uA reference enters
 the bias pin, the code arrives on six static pins, and there is no clock. Each
 of the 63 unit sources is a PMOS cascode, and a high-swing cascode bias holds
 every source device just inside saturation, so the output can rise to 0.6 V at
-1.08 V. An 8-bit segmented version keeps the same range at 12.5 nA a step and
-takes its code through a serial load register. The datasheet is
+1.08 V. The 6-bit DAC is delivered as one hard macro with its LEF abstract.
+An 8-bit segmented version keeps the same range at 12.5 nA a step and takes
+its code through a serial load register. The datasheet is
 `doc/datasheet.rst`.
 
 ## Block diagram
@@ -24,15 +25,15 @@ takes its code through a serial load register. The datasheet is
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground and substrate |
-| IBIAS | input | 1 uA into the pin, which sits one NMOS VGS above VSS |
+| IBIAS | input | 1 uA into the pin, which sits at about 0.76 V |
 | D0 to D5 | input | code, static CMOS levels, D5 is the MSB |
 | IOUT | output | code times 50 nA, into 0 to 0.6 V |
 
 Each block is one hand-written SPICE subcircuit in `circuits/`, except the
 63-unit array, which `circuits/gen_source_array.py` types out. The source
 array and the steering switches with their drivers form the drawn core,
-`circuits/core.spice`. The top level is `circuits/dac6.spice`, which also
-carries the estimated wire loads outside the core.
+`circuits/core.spice`. The top level is `circuits/dac6.spice`, the schematic
+of the drawn macro, which also carries the antenna diodes of the code inputs.
 
 The 8-bit version, `circuits/dac8.spice`, joins the same input mirror and
 dump with its own cascode bias (an 80-unit replica), a 255-unit array typed
@@ -53,116 +54,112 @@ noise. The `model_fit` bench fits it to block benches at each corner, and the
 
 ## Layout
 
-`layout/core.py` draws the core with gdstk (`make layout` writes
-`build/layout/core.gds`). The 63 units and one dummy fill an 8 by 8
-common-centroid grid inside a ring of 36 dummy cells, and every bit from bit 1
-up is point-symmetric about the grid's centre. The switch pairs and drivers
-sit below the array, and VPB and VPC run along every row, strapped at both
-ends. The core is 44.7 by 150.3 um, as `python3 layout/core.py` prints.
+The 6-bit DAC is one hard macro, dac6, 108.1 by 155.1 um, with its LEF
+abstract. Each block is drawn by a short gdstk script in `layout/` that takes
+its sizes from its netlist, and `layout/dac6.py` places the blocks and joins
+them on Metal4 and Metal5 (`make layout` writes every GDS under
+`build/layout/` and `make lef` the LEF, through Magic). The scripts share the
+layout primitives and the unit cell through `layout/draw.py`.
 
-![Core layout](doc/core_layout.png)
+![Macro layout](doc/dac6_layout.png)
 
-The core is checked three ways: `signoff run signoff/core.toml` (the kit's
-KLayout DRC deck, LVS by Magic and netgen, capacitance extraction, and full
-scale with the extracted core), `make kit-lvs` (the kit's own KLayout LVS
-deck), and `make kit-rules` (the project's own measurement of LU.b and the
-spacing beside wide metal, `bectil/kit_rules.py`).
+| Block | Script | Size (um) | Matching |
+|---|---|---|---|
+| core | `layout/core.py` | 44.7 x 150.4 | 63 units and one dummy in an 8 by 8 common-centroid grid inside 36 dummy cells, switch pairs and drivers below |
+| cascode_bias | `layout/cascode_bias.py` | 30.0 x 78.6 | the 20 replica units as the core's unit cell in a 5 by 4 grid inside 22 dummy cells, beside the VPC stack |
+| input_mirror | `layout/input_mirror.py` | 53.4 x 15.6 | diode and replica-sink segments interleaved in common centroid with a dummy at each end, the VPC sink's segments beyond them, one substrate tie ring |
+| dump | `layout/dump.py` | 2.5 x 2.0 | one NMOS strap with its substrate tie |
 
-`layout/cascode_bias.py` draws the cascode bias (`make layout` also writes
-`build/layout/cascode_bias.gds`, 30.0 by 78.6 um). The 20 replica units are
-the core's unit cell in a 5 by 4 grid inside a ring of 22 dummy cells, with
-the core's pitch, orientation, row ties, VDD rails and bias lines, so that
-each replica unit sees the surroundings of an array unit. Each replica drain
-rises on Metal3 to the VPB line of its own row. The VPC stack is placed left
-of the grid, XMT above the ten 1.5 um fingers of XMB, which lie in the
-cascode's orientation. The script takes every size from
-`circuits/cascode_bias.spice`. It stops with an error and removes any old
-GDS when a replica device is not the unit cell's size, or when a device or
-connection is one that it cannot draw, so a change to the netlist (the
-`vpc_stack_starved` fault among them) reaches the layout when you rerun it.
+| Pin | Side | Layer | Direction |
+|---|---|---|---|
+| VDD | left, rail along the top | Metal5 | INOUT, power |
+| VSS | left, rail along the bottom of the core | Metal5 | INOUT, ground |
+| IBIAS | left | Metal4 | input |
+| IOUT | right | Metal4 | output |
+| D0 to D5 | bottom | Metal2 | input, each with an antenna diode |
 
-The cell's origin is the lower left corner of the grid's first dummy cell,
-and its bounding box runs from (-4.5, -0.6) to (25.5, 78.0) um. Every pin
-is a 0.6 by 0.6 um Metal3 pad on the right edge (x from 24.9 to 25.5 um),
-which faces the core's bias straps in the macro. The block draws no Metal4.
-
-| Pin | Centre y (um) |
-|---|---|
-| VDD | 6.84 and 71.84 |
-| VPB | 32.84 |
-| VPC | 39.84 |
-
-`signoff run signoff/cascode_bias.toml` checks it with the other blocks as
-schematics. It ends SIGNOFF PASS with 42 devices matched, 93 fF of wiring,
-and a full scale of 3.187 uA at tt, 3.160 uA at ss_cold and 3.203 uA at
-ff_hot, within 0.1 nA of the figures with the schematic bias
-(`signoff sim signoff/bectil.toml fullscale --corner CORNER`). The dummy
-cells are not in the schematic, and both LVS runs drop them as devices with
-every terminal at VDD. `make kit-lvs` runs the kit's own KLayout LVS deck on
-the cascode bias as well as on the core, and both match.
+Each drawn block and the macro have a configuration of kind analog,
+`signoff/NAME.toml`, which runs the kit's KLayout DRC deck, LVS by Magic and
+netgen, capacitance extraction and the block's locked row with that block
+extracted and the rest as schematics. `make kit-lvs` runs the kit's own
+KLayout LVS deck on each of them, `make kit-rules` the project's own
+measurement of LU.b and the spacing beside wide metal
+(`bectil/kit_rules.py`), and `make kit-antenna` the kit's antenna rules on
+the macro.
 
 ## Results
 
-All figures are from `signoff run signoff/bectil.toml` and
-`signoff run signoff/core.toml` (signoff 1.6c) in the `.ci/run` of a clean
-clone of commit fdb3d89, which took 8 min 8 s and ended SIGNOFF PASS for
-both configurations. In the 6-bit decks the core is the netlist extracted
-from its layout (capacitance only), and the input mirror, cascode bias and
-dump are schematics with the estimated wire loads of `circuits/dac6.spice`.
-signoff's table words these rows "met on the schematic", while the cell
-netlist of each of these decks holds the core as extracted by Magic (read in
-`build/signoff/bectil/spec/*/*/cells.spice`), and the report notes only the
-other blocks as simulated from their SPICE netlists. The 8-bit rows are on
-schematics, and the model rows say so. The worst value over the row's
-corners or seeds is shown.
+All figures are from `make signoff`, which is `signoff run` of every
+configuration in `signoff/` as `.ci/run` runs it (signoff 1.6c), on a clean
+clone of commit c7b546f. Every 6-bit row of `signoff/bectil.toml` simulates
+the whole macro extracted flat from its layout (capacitance only), the straps
+between the blocks included. Its `cells.spice` holds the flat dac6. The
+model_fit and 8-bit rows are on schematics, as the table says. The worst
+value over the row's corners or seeds is shown.
+
+| Configuration | Drawn and extracted | Verdict |
+|---|---|---|
+| `signoff/bectil.toml` | the whole macro | SIGNOFF OPEN, the wake-up row is on the pending list |
+| `signoff/dac6.toml` | the whole macro | SIGNOFF PASS |
+| `signoff/core.toml` | core | SIGNOFF PASS |
+| `signoff/cascode_bias.toml` | cascode bias | SIGNOFF PASS |
+| `signoff/input_mirror.toml` | input mirror | SIGNOFF PASS |
+| `signoff/dump.toml` | dump | SIGNOFF PASS |
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| DNL, 30 mismatch seeds | at most 0.5 LSB | 0.150 LSB | tt, seed 9 | linearity |
-| DNL stretch, same run | at most 0.3 LSB | 0.150 LSB | tt, seed 9 | linearity |
-| endpoint INL, same run | at most 0.75 LSB | 0.099 LSB | tt, seed 7 | linearity |
-| full-scale current | 3.024 to 3.276 uA | 3.160 to 3.203 uA | ss_cold, ff_hot | fullscale |
-| full-scale current, 30 mismatch seeds | 3.024 to 3.276 uA | 3.160 to 3.220 uA | tt, seed 24 | linearity |
-| full-scale current, core.toml | 3.024 to 3.276 uA | 3.160 to 3.203 uA | ss_cold, ff_hot | fullscale |
-| full-scale shift, output 0 to 0.6 V | at most 0.5 LSB | 0.0020 LSB | ss_cold | compliance |
-| unit output resistance | at least 1.5 GOhm | 49.3 GOhm | ff_hot | compliance |
-| source headroom above VDSsat, output at 0.6 V | at least 50 mV | 68.3 mV | ss_cold | compliance |
-| cascode headroom above VDSsat, output at 0.6 V | at least 30 mV | 195.9 mV | ss_cold | compliance |
+| DNL, 30 mismatch seeds | at most 0.5 LSB | 0.143 LSB | tt, seed 19 | linearity |
+| DNL stretch, same run | at most 0.3 LSB | 0.143 LSB | tt, seed 19 | linearity |
+| endpoint INL, same run | at most 0.75 LSB | 0.106 LSB | tt, seed 19 | linearity |
+| full-scale current | 3.024 to 3.276 uA | 3.109 to 3.151 uA | ff_hot, tt | fullscale |
+| full-scale current, centred | 3.134 to 3.166 uA | 3.151 uA | tt | fullscale |
+| full-scale current, 30 mismatch seeds | 3.024 to 3.276 uA | 3.130 to 3.179 uA | tt, seed 18 | linearity |
+| full-scale current, each block drawn alone | 3.024 to 3.276 uA | 3.108 to 3.151 uA | ff_hot, tt | fullscale |
+| full-scale supply sensitivity, 1.08 to 1.32 V | at most 2.5 %/V | 2.44 %/V | ss_cold | supply |
+| PSRR at 1 kHz | at least 30.5 dB | 30.9 dB | ss_cold | supply |
+| full-scale shift, output 0 to 0.6 V | at most 0.5 LSB | 0.0019 LSB | ss_cold | compliance |
+| unit output resistance | at least 1.5 GOhm | 49.2 GOhm | ff_hot | compliance |
+| source headroom above VDSsat, output at 0.6 V | at least 50 mV | 70.2 mV | ss_cold | compliance |
+| cascode headroom above VDSsat, output at 0.6 V | at least 30 mV | 194.1 mV | ss_cold | compliance |
 | code-0 leakage | at most 0.25 LSB | 0.0088 LSB | ff_hot | leakage |
-| 31 to 32 settling | at most 5 us | 0.390 us | ss_cold | step |
-| full-scale power | at most 14 uW | 6.83 uW | tt | power |
-| noise at 1 kHz, from .noise (stretch) | at most 20 pA/rtHz | 4.12 pA/rtHz | ss_cold | noise |
-| code ramp, worst step error | at most 0.5 LSB | 0.00013 LSB | ff_hot (tt 0.00008) | ramp |
-| power-up settling after a 10 us ramp | at most 5 us | 2.40 us | ff_hot | powerup |
-| model INL against transistors, same seed | at most 0.15 LSB | 0.0017 LSB | tt, seed 24 | model |
-| model full scale | 3.024 to 3.276 uA | 3.159 to 3.201 uA | ss_cold, ff_hot | model_fit |
+| DUMP node at code 0, dump drawn | at most 5 mV | 2.77 mV | ss_cold | leakage |
+| 31 to 32 settling | at most 5 us | 0.369 us | ss_cold | step |
+| full-scale power | at most 14 uW | 6.77 uW | tt | power |
+| noise at 1 kHz, from .noise (stretch) | at most 20 pA/rtHz | 3.79 pA/rtHz | ss_cold | noise |
+| code ramp, worst step error, whole macro | at most 0.5 LSB | 0.00013 LSB | ff_hot | ramp |
+| power-up settling after a 10 us ramp | at most 5 us | 3.43 us | ff_hot | powerup |
+| standby supply current, reference at zero | at most 25 nA | 23.3 nA | ff_hot | standby |
+| standby output current, code 63 | at most 6.5 nA | 6.3 nA | ff_hot | standby |
+| wake-up after the reference returns | at most 5 us | 6.62 us, missed, pending | ff_hot | standby |
+| model INL against transistors, same seed | at most 0.15 LSB | 0.0016 LSB | tt, seed 18 | model |
+| model full scale (schematic blocks) | 3.024 to 3.276 uA | 3.106 to 3.151 uA | ff_hot, tt | model_fit |
 | unit output resistance, formula over sweep | 0.9 to 1.1 | 0.97 to 1.00 | tt, ss_cold | model_fit |
-| model noise at 1 kHz (stretch) | at most 20 pA/rtHz | 4.12 pA/rtHz | ss_cold | model_fit |
-| 8-bit loaded codes, error from the line | at most 0.5 LSB | 0.016 LSB | ff_hot (tt 0.0014) | load8 |
-| 8-bit full scale | 3.06 to 3.315 uA | 3.206 to 3.247 uA | ss_cold, ff_hot (tt 3.232) | load8 |
+| model noise at 1 kHz (stretch) | at most 20 pA/rtHz | 3.79 pA/rtHz | ss_cold | model_fit |
+| 8-bit loaded codes, error from the line (schematic) | at most 0.5 LSB | 0.013 LSB | ff_hot (tt 0.0017) | load8 |
+| 8-bit full scale (schematic) | 3.06 to 3.315 uA | 3.149 to 3.192 uA | ff_hot, tt | load8 |
 | logic bench failures | 0 | 0 | | logic |
 | unknown outputs after reset | 0 | 0 | | logic_reset |
 | setup slack, slow corner, 50 ns, 5 % derate | at least 0 ns | 14.28 ns | | flow |
 | hold slack, fast corner, 5 % derate | at least 0 ns | 0.197 ns | | flow |
 | route violations | 0 | 0 | | flow |
 
-The drawn core is clean in the kit's KLayout DRC deck and matches its
-schematic in signoff's LVS (236 devices) and in the kit's own KLayout LVS
-deck (162 devices, since that deck drops the dummy cells whose terminals are
-all at VDD). The project's own rule script finds the farthest N+ point 0.9 um
-from a substrate tie (LU.b allows 20 um) and no space under the wide-metal
-bars. All four planted faults are caught: a starved cascode bias by the
+The supply, centring and standby rows are the project's own, held at the
+figures reached. Every planted fault is caught: a starved cascode bias by the
 `headroom_cascode` row, an input mirror leg one segment short by the
-`model_full_scale` row, a serial clock count off by one by the logic bench,
-and a unit of bit 4 wired to the bit line of bit 5 by LVS.
+`model_full_scale` row (and by the drawn mirror's full-scale row), a serial
+clock count off by one by the logic bench, a unit of bit 4 wired to the bit
+line of bit 5 by the core's LVS, and the VPB and VPC straps swapped at the
+core by the macro's LVS. Both circuit faults reach the drawn layout, since
+each fault's build step redraws its block and the macro.
 
 The shortest benches were also run outside CI at the four range crossings
-that no CI corner holds, and every figure meets its row there
-(`doc/crossings.rst`). DNL and INL yield over 10,000 model seeds, for the
-6-bit and 8-bit versions, are in `doc/model_records.rst`.
+that no CI corner holds (`doc/crossings.rst`). DNL and INL yield over
+10,000 model seeds, for the 6-bit and 8-bit versions, are in
+`doc/model_records.rst`.
 
-`signoff/pending` lists what is not built or not met. It is empty, since
-every row and part of the specification is built and met.
+`signoff/pending` lists what is not built or not met: the wake-up row, whose
+limit is missed by 0.7 to 1.6 us at every corner, and the 8-bit core and
+8-bit cascode bias, which are not drawn yet.
 
 ## Running it
 
@@ -174,8 +171,8 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 is on the list in `signoff/pending`.
 
 On a fresh machine, run the main job, the typical-corner figures of the whole
-DAC with its core drawn and extracted (it installs the Python packages that
-it imports first):
+DAC with the whole macro drawn and extracted (it installs the Python packages
+that it imports first):
 
 ```
 make results
@@ -189,12 +186,14 @@ bench's figures):
 make check
 ```
 
-`make signoff` runs the whole sign-off of both configurations at every
-corner, and `.ci/run` does that after the tests, as continuous integration
-does. Outside CI, `make crossings` runs the shortest benches at the range
-crossings that no CI corner holds (`doc/crossings.rst`), `make model-records`
-the 10,000-seed yield of the model (`doc/model_records.rst`), and
-`make datasheet-runs` and `make plots` the datasheet's sweeps and figures.
+`make signoff` runs the whole sign-off of every configuration at every
+corner, and `.ci/run` does that after the tests and the kit's own checks, as
+continuous integration does. Outside CI, `make crossings` runs the shortest
+benches at the range crossings that no CI corner holds (`doc/crossings.rst`),
+`make model-records` the 10,000-seed yield of the model
+(`doc/model_records.rst`), `make reference-range` the macro at references of
+0.5 and 2 uA, and `make datasheet-runs` and `make plots` the datasheet's
+sweeps and figures.
 
 | Path | Contents |
 |---|---|
@@ -202,7 +201,7 @@ the 10,000-seed yield of the model (`doc/model_records.rst`), and
 | `benches/` | ngspice decks, one for each group of figures |
 | `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction, headroom margins, kit rule measurement, the model and its benches, the 8-bit load bench |
 | `rtl/`, `tb/`, `flow/` | the serial load register, its testbenches and its OpenROAD flow |
-| `layout/` | the layout scripts of the core and the cascode bias, their shared primitives, the core's picture and the flat CDL writer |
+| `layout/` | the layout scripts of the four blocks and the macro, their shared primitives, the LEF script, the layout pictures and the flat CDL writer |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet and its plots, design review, budgets, crossings, model records, run times and design notes |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
