@@ -28,18 +28,18 @@ Benches
 ============ ===============================================================
 Bench        Blocks and figures
 ============ ===============================================================
-fullscale    input mirror, cascode bias, array and dump: full scale and the
-             VPB balance
+fullscale    input mirror, cascode bias, array and dump: full scale
 compliance   headroom of the array and the bias: full-scale shift, unit
              output resistance, headroom margins
-leakage      steering switches in the off state: code-0 current
+leakage      steering switches in the off state and the dump: code-0
+             current and the DUMP node
 step         steering switches and drivers: code 31 to 32 settling
 powerup      whole DAC from a supply and reference ramp: bias and output
              settling
 model_fit    input mirror, cascode bias and one unit cell: the model's full
              scale and the unit output resistance, formula over sweep
 load8        8-bit version with its serial load register: loaded codes
-             against their line, full scale and the VPB balance
+             against their line and full scale
 ============ ===============================================================
 
 Running the crossings
@@ -63,37 +63,35 @@ temperature and the other corners, for example
 Results
 -------
 
-The figures below come from ``make crossings`` at commit fdb3d89, with the
-Makefile's bench list extended by model_fit and load8 as it is committed
-after it, in the column of each command. The core is extracted from its
-layout (``parasitics = "c"``), and the other blocks, the 8-bit ones among
-them, are schematics. The 6-bit figures are the same as those of the
-crossing run before the model and the 8-bit version existed. Every figure
-with a row meets it at every crossing.
+The figures below come from ``make crossings`` at commit c7b546f, in the
+column of each command. The 6-bit benches simulate the whole macro extracted
+from its layout (``parasitics = "c"``), and model_fit and load8 run on
+schematics. Every figure with a row meets it at every crossing.
 
 ============================ ================= ========= ========= ========= ========= =======
 Figure                       Limit             ss, hot   ff, low   ff, cold  ss, high  Verdict
 ============================ ================= ========= ========= ========= ========= =======
-fullscale.ifs_ua             3.024 to 3.276 uA 3.1608    3.1763    3.2123    3.1932    met
-fullscale.vpb_gate_na        no row            0.217     0.917     0.731     0.204
-compliance.ifs_shift_lsb     at most 0.5 LSB   0.0042    0.0172    0.0081    0.0013    met
-compliance.rout_unit_gohm    at least 1.5 GOhm 179.6     43.9      93.9      591.1     met
-compliance.margin_source_mv  at least 50 mV    78.2      77.2      69.6      69.3      met
-compliance.margin_cascode_mv at least 30 mV    138.3     141.3     435.7     433.6     met
-compliance.margin_switch_mv  no row            -120.2    -123.1    -99.2     -95.1
+fullscale.ifs_ua             3.024 to 3.276 uA 3.1407    3.0934    3.1518    3.1656    met
+compliance.ifs_shift_lsb     at most 0.5 LSB   0.0042    0.0171    0.0080    0.0011    met
+compliance.rout_unit_gohm    at least 1.5 GOhm 182.5     44.2      94.1      709.3     met
+compliance.margin_source_mv  at least 50 mV    78.0      77.1      70.1      71.1      met
+compliance.margin_cascode_mv at least 30 mV    138.7     142.0     435.7     432.0     met
+compliance.margin_switch_mv  no row            -120.2    -123.1    -99.1     -95.1
+compliance.reach_v           no row            0.850     0.835     1.070     1.120
 leakage.i_code0_lsb          at most 0.25 LSB  0.0021    0.0050    0.0030    0.0004    met
-step.settle_us               at most 5 us      0.390     0.386     0.386     0.387     met
-powerup.settle_us            at most 5 us      2.374     2.422     2.136     2.106     met
-powerup.vpb_settle_us        no row            1.617     1.642     1.246     1.221
-powerup.vpc_settle_us        no row            0.868     0.940     0.627     0.615
-powerup.iout_settle_us       no row            2.374     2.422     2.136     2.106
-model_fit.model_ifs_ua       3.024 to 3.276 uA 3.1595    3.1746    3.2115    3.1926    met
-model_fit.rout_ratio         0.9 to 1.1        0.995     0.983     0.984     0.971     met
-load8.code_error_lsb         at most 0.5 LSB   0.0006    0.0010    0.0041    0.0015    met
-load8.ifs_ua                 3.06 to 3.315 uA  3.2075    3.2216    3.2552    3.2376    met
-load8.vpb_gate_na            no row            0.303     1.390     1.190     0.311
+leakage.v_dump_mv            no row here       3.05      2.63      1.85      1.92
+step.settle_us               at most 5 us      0.370     0.358     0.363     0.367     met
+powerup.settle_us            at most 5 us      3.410     3.433     2.918     2.875     met
+powerup.vpb_settle_us        no row            2.806     2.812     2.125     2.081
+powerup.vpc_settle_us        no row            2.574     2.599     1.893     1.859
+powerup.iout_settle_us       no row            3.410     3.433     2.918     2.875
+model_fit.model_ifs_ua       3.024 to 3.276 uA 3.1348    3.0909    3.1511    3.1652    met
+model_fit.rout_ratio         0.9 to 1.1        0.995     0.984     0.984     0.971     met
+load8.code_error_lsb         at most 0.5 LSB   0.0004    0.0015    0.0055    0.0009    met
+load8.ifs_ua                 3.06 to 3.315 uA  3.1835    3.1343    3.1908    3.2064    met
 ============================ ================= ========= ========= ========= ========= =======
 
-The compliance bench also prints the VDSsat behind each margin, and the
-fullscale bench the sink and replica currents behind the VPB balance. You
-find them in each run's folder, in ``run.log`` and ``post.log``.
+The DUMP node stays within the 5 mV of the dump's own row at every
+crossing. The compliance bench also prints the VDSsat behind each margin, in
+each run's ``run.log`` and ``post.log``. The supply and standby benches were
+not run at the crossings.
