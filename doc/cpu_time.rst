@@ -55,7 +55,10 @@ share the cores. With the whole macro extracted instead of the core alone,
 the model run grew from 24 min 36 s (commit fdb3d89) to 35 min 17 s and the
 linearity run from 28 min 4 s to 29 min 54 s. ``make signoff`` took 10 min 53 s
 of wall time, of which the specification rows of ``signoff/bectil.toml``
-took 9 min 41 s.
+took 9 min 41 s. The whole ``.ci/run`` of commit e0d146e on a clean clone
+with an empty HOME took 12 min 10 s against the 30-minute aim, and its
+``values.csv`` of every configuration holds the same figures as the run
+above.
 
 Linearity as one DC sweep
 -------------------------

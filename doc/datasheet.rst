@@ -94,7 +94,8 @@ The Source column names the run and the netlist that gave each figure:
   ``signoff run`` of every configuration in ``signoff/``, as CI runs it. In
   ``signoff/bectil.toml`` every 6-bit deck simulates the whole macro
   extracted flat from its layout (capacitance only), the straps between the
-  blocks included.
+  blocks included. The ``.ci/run`` of commit e0d146e, whose design is the
+  same, gave the same figures in every configuration.
 - **D**: ``make datasheet-runs`` at commit c7b546f, the same netlists as E, at
   8 temperatures from 0 to 70 C and 5 supplies from 1.08 to 1.32 V at each
   process corner.

@@ -95,7 +95,8 @@ clone of commit c7b546f. Every 6-bit row of `signoff/bectil.toml` simulates
 the whole macro extracted flat from its layout (capacitance only), the straps
 between the blocks included. Its `cells.spice` holds the flat dac6. The
 model_fit and 8-bit rows are on schematics, as the table says. The worst
-value over the row's corners or seeds is shown.
+value over the row's corners or seeds is shown. The `.ci/run` of commit
+e0d146e on a clean clone took 12 min 10 s and gave the same figures.
 
 | Configuration | Drawn and extracted | Verdict |
 |---|---|---|
