@@ -4,7 +4,7 @@ import pathlib
 import re
 import sys
 
-from cdl import NetlistError, read_subcircuits
+from cdl import NetlistError, kit_devices
 from draw import PITCH_X, PITCH_Y, SLOT, UNIT_CASCODE, UNIT_SOURCE, Canvas
 
 NETLIST = pathlib.Path("circuits/cascode_bias.spice")
@@ -19,8 +19,6 @@ SIZE_X, SIZE_Y = COLUMNS + 2, ROWS + 2
 GAP = 0.5
 END = 0.34
 
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
-
 
 def fail(message):
     print(f"{CELL}: error: {message}", file=sys.stderr)
@@ -28,39 +26,22 @@ def fail(message):
     sys.exit(1)
 
 
-def microns(text, where):
-    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)[a-zA-Z]*", text)
-    if not match or match.group(2).lower() not in SCALE:
-        fail(f"{where}: cannot read the size {text}")
-    return round(float(match.group(1)) * SCALE[match.group(2).lower()], 6)
-
-
 def read_devices():
     try:
-        subcircuits = read_subcircuits(NETLIST)
+        ports, found = kit_devices(NETLIST, CELL)
     except NetlistError as error:
         fail(str(error))
-    if CELL not in subcircuits:
-        fail(f"{NETLIST}: no subcircuit {CELL}")
-    ports, lines = subcircuits[CELL]
     if ports != ["VDD", "VPB", "VPC"]:
         fail(f"{NETLIST}: ports {' '.join(ports)}, expected VDD VPB VPC")
 
     devices = {}
-    for where, fields in lines:
-        terminals = [field for field in fields[1:] if "=" not in field]
-        values = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
-        if len(terminals) != 5 or terminals[4] != "sg13_lv_pmos":
-            fail(f"{where}: {fields[0]} is not an sg13_lv_pmos with four terminals")
-        if set(values) - {"w", "l", "ng"} or not {"w", "l"} <= set(values):
-            fail(f"{where}: {fields[0]} needs w and l, and only ng besides")
-        fingers = values.get("ng", "1")
-        if not fingers.isdigit() or int(fingers) < 1:
-            fail(f"{where}: {fields[0]} has ng={fingers}")
-        devices[fields[0].upper()] = {
-            "where": where, "nets": dict(zip("dgsb", terminals[:4])),
-            "w": microns(values["w"], where), "l": microns(values["l"], where),
-            "ng": int(fingers)}
+    for device in found:
+        if device.model != "sg13_lv_pmos":
+            fail(f"{device.where}: {device.name} is not an sg13_lv_pmos with four terminals")
+        devices[device.name.upper()] = {
+            "where": device.where,
+            "nets": {"d": device.drain, "g": device.gate, "s": device.source, "b": device.body},
+            "w": device.w, "l": device.l, "ng": device.ng}
     return devices
 
 
