@@ -63,7 +63,7 @@ layout primitives and the unit cell through `layout/draw.py`.
 
 ![Macro layout](doc/dac6_layout.png)
 
-| Block | Script | Size (um) | Matching |
+| Block | Script | Size (um), as the script prints it | Matching |
 |---|---|---|---|
 | core | `layout/core.py` | 44.7 x 150.4 | 63 units and one dummy in an 8 by 8 common-centroid grid inside 36 dummy cells, switch pairs and drivers below |
 | cascode_bias | `layout/cascode_bias.py` | 30.0 x 78.6 | the 20 replica units as the core's unit cell in a 5 by 4 grid inside 22 dummy cells, beside the VPC stack |
