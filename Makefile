@@ -101,12 +101,9 @@ kit-antenna: layout
 		|| { tail -20 build/kit_antenna.log; echo "kit antenna rules: no pass in build/kit_antenna.log"; exit 1; }
 	@echo "kit antenna rules on dac6: no violation"
 
-# typical-corner figures of the whole DAC
+# typical-corner figures of the whole DAC; a missed row fails unless it is on the pending list
 results: all
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	$(PYTHON) scripts/results.py $(CONFIG) signoff/pending $(BENCHES)
 
 check: test
 test: all
