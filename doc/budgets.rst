@@ -39,6 +39,26 @@ it gives sigma_u = 0.95 %. Over 63 codes and 30 seeds the worst DNL then has
 a median of 0.18 LSB and a 90 % point of 0.24 LSB, and the worst endpoint INL
 a median of 0.11 LSB and a 99 % point of 0.17 LSB.
 
+Endpoint INL within 0.75 LSB
+----------------------------
+
+============================================== ========
+Contribution                                   Budget
+============================================== ========
+unit mismatch, 99 % point of 30 seeds          0.17 LSB
+bow from the finite output resistance          0.07 LSB
+ratio error between bits                       0.10 LSB
+code-dependent leakage of the off switches     0.05 LSB
+margin                                         0.36 LSB
+============================================== ========
+
+The bow line is 31.5^2 R_L/R_unit with the 100 kOhm sensor and a unit output
+resistance of 1.5 GOhm, the least that the ``unit_rout`` row allows. The
+compliance bench measures at least 49 GOhm a unit, which leaves a bow of
+0.002 LSB. The ratio line follows I2/I1 = (W2 L1/W1 L2)(1 + lambda VDS2)/(1 +
+lambda VDS1) with equal VDS by construction, since every switch pair runs at
+one current density.
+
 Full scale within 4 %
 ---------------------
 

@@ -45,8 +45,8 @@ on the pending list (``signoff/pending``).
        W 0.15 to 10 um a finger).
      - major
      - No device is longer than 10 um. Longer channels are series devices
-       (the input mirror uses four 10 um segments a leg). The gm/ID lookup
-       refuses a geometry outside the range.
+       (each input mirror leg is eight 10 um segments in series). The gm/ID
+       lookup refuses a geometry outside the range.
      - ``tests/test_gmid.py`` asks for L = 12 um and must get an error.
        ``make sizing`` prints gm/ID of the unit (W = 2 um, L = 10 um) at
        50 nA at tt and ss_cold.
@@ -57,8 +57,8 @@ on the pending list (``signoff/pending``).
        bow.
      - minor
      - Ceilings are 90 % points (sigma_u 2.0 % for 0.5 LSB, 1.2 % for
-       0.3 LSB), the target stays at 1.0 %, and the INL budget has a bow line
-       of 0.07 LSB.
+       0.3 LSB), the target stays at 1.0 %, and the INL budget in
+       ``doc/budgets.rst`` has a bow line of 0.07 LSB at 1.5 GOhm a unit.
      - ``linearity`` bench (rows ``dnl``, ``inl``), and row ``unit_rout``
        of ``signoff/bectil.toml``, which takes the unit output resistance
        that the bow line uses from the ``compliance`` bench at every corner
@@ -82,8 +82,8 @@ on the pending list (``signoff/pending``).
        fault on the 30-seed model row would cost about 12 minutes of CPU.
      - major
      - The circuit fault that must move a model figure is aimed at a short
-       model row without samples, at one corner. Each fault has its own line
-       in the CPU table.
+       model row without samples, which signoff reruns at its three corners.
+       The faults have their lines in the CPU table.
      - ``scripts/runtimes.py`` prints the run time of every bench, corner
        and seed after each ``signoff run`` in ``.ci/run``, which prints its
        own total. The figures are kept in ``doc/cpu_time.rst``, with the
@@ -106,8 +106,9 @@ on the pending list (``signoff/pending``).
        several percent in a one-sigma part.
      - major
      - A mirror-mismatch line in the full-scale budget. Each NMOS mirror leg
-       is four W = 2 um, L = 10 um devices in series (80 um2, gm/ID about 8),
-       so the pair's sigma is about 0.5 %.
+       is eight W = 1.5 um, L = 10 um devices in series (120 um2, gm/ID about
+       3.5), so the pair's VT mismatch is 0.18 % of full scale and its whole
+       sigma 0.23 % (``doc/budgets.rst``).
      - Row ``full_scale_mismatch`` of ``signoff/bectil.toml`` holds the
        code-63 current of every seed of the linearity run to 3.024 to
        3.276 uA.
@@ -157,8 +158,9 @@ on the pending list (``signoff/pending``).
      - minor
      - The linearity deck is one DC sweep of a code voltage, from which each
        bit is derived in the bench and fed through 1 kOhm.
-     - ``doc/cpu_time.rst`` records both decks on seeds 1 to 3 at tt with the
-       core extracted. They agree within 2.5e-5 LSB, but the sweep is not
+     - ``doc/cpu_time.rst`` records both decks on seeds 1 to 3 at tt, run
+       when the core alone was drawn and extracted, before the macro was
+       assembled. They agree within 2.5e-5 LSB, but the sweep is not
        faster (38.6 to 41.8 s a seed against 37.1 to 39.5 s), because Newton
        fails at every code change and ngspice restarts the point with gmin
        stepping (``doc/notes/linearity-sweep-not-faster.rst``).
