@@ -10,7 +10,7 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwel
           "via4": (66, 0), "diode": (99, 31)}
 PIN_LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67}
 NO_FILL = 23  # datatype that the kit's filler keeps clear
-FILL_LAYERS = ("m1", "m2", "m3", "m4", "m5", "tm1", "tm2")
+FILL_LAYERS = ("m1", "m2", "m3", "m4", "m5")
 
 BITS = 6
 PITCH_X, PITCH_Y = 3.2, 13.0
