@@ -27,7 +27,7 @@ Features
 - Standby with the reference at zero, 6.7 nA of supply current at 1.2 V
 - No clock and no logic in the 6-bit version. A 4-wire serial port
   (SCLK, SDI, CSN, RSTN) in the 8-bit version
-- Hard macro of 108.1 um by 155.1 um with a LEF abstract, every block drawn,
+- Hard macro of 81.6 um by 155.0 um with a LEF abstract, every block drawn,
   common-centroid units inside dummy rings, antenna diodes on the code inputs
 
 Each figure in this list comes from the tables below, which name its run.
@@ -638,11 +638,13 @@ Macro
 
    The dac6 macro: the core (source array with its switches and drivers) on
    the right, the cascode bias with its replica grid at the top left, the
-   input mirror under it, the dump beside the core's DUMP line, and the
-   antenna diodes under the core.
+   input mirror turned a quarter under it, the dump beside the core's DUMP
+   line, and the antenna diodes and code pins under the core.
 
-The macro is 108.09 um wide and 155.11 um high (16,766 um2), the bounding box
-that ``python3 layout/dac6.py`` prints and the SIZE of its LEF. Each block is
+The macro is 81.60 um wide and 154.98 um high (12,646 um2, 170 by 41 of the
+kit's CoreSite), the bounding box that ``python3 layout/dac6.py`` prints and
+the SIZE of its LEF. Its lower-left corner is the origin of both the GDS and
+the LEF (ORIGIN 0 0), and a prBoundary shape fixes the outline. Each block is
 drawn by its own script in ``layout/`` and checked alone in its own
 configuration, and ``layout/dac6.py`` places the four blocks and joins them.
 VPB, VPC, DUMP, VDD and VSS run between the blocks on Metal4 up and down and
@@ -660,51 +662,61 @@ as obstructions.
      - LEF direction
      - Function
    * - VDD
-     - left
+     - left to right
      - Metal5
-     - y 153.51 to 155.11
+     - y 153.38 to 154.98
      - INOUT, POWER
-     - supply, a 1.6 um rail along the top edge
+     - supply, a 1.6 um rail along the top edge, a pin over its whole length
    * - VSS
-     - left
+     - left to right
      - Metal5
-     - y 4.75 to 6.35
+     - y 4.62 to 6.22
      - INOUT, GROUND
-     - ground and substrate, a 1.6 um rail along the bottom of the core
+     - ground and substrate, a 1.6 um rail along the bottom of the core, a pin
+       over its whole length
    * - IBIAS
      - left
      - Metal4
-     - y 70.27 to 70.77
-     - INPUT
+     - y 71.72 to 72.22
+     - INPUT, ANALOG
      - 1 uA reference into the pin
    * - IOUT
      - right
      - Metal4
-     - y 15.15 to 15.65
-     - OUTPUT
+     - y 15.02 to 15.52
+     - OUTPUT, ANALOG
      - output current
    * - D0 to D5
      - bottom
      - Metal2
-     - x 66.18 (D0), 70.67, 76.94, 86.71, 103.53 (D4), 93.46 (D5), 0.3 wide
+     - centres at x 40.32 (D0), 43.68, 50.40, 60.48, 70.56, 73.92 (D5), 0.3 wide
      - INPUT
      - code, each with a P+ antenna diode to VDD inside the macro
 
-The matched areas (the core's array and its dummy ring, the replica grid, and
-the mirror's interleaved segments) carry the kit's no-fill markers on every
-metal layer, so the chip's metal fill stays off them. Diffusion and poly carry
-none, since markers on those layers broke Magic's extraction of the core.
+The code pins sit on multiples of 3.36 um from the origin, on both the kit
+LEF's 0.48 um and the flow's 0.42 um Metal2 track pitches. A chip's TopMetal1
+power straps can land their vias anywhere along the VDD and VSS rails.
 
-In run E the macro is clean in the kit's KLayout DRC deck and matches its
-schematic in signoff's LVS, and ``signoff/dac6.toml`` holds a code ramp
-through every code on the macro extracted, 0.00013 LSB of step error at
-worst. CI also runs the kit's own KLayout LVS deck (``make kit-lvs``), the
-project's LU.b and wide-metal script (``make kit-rules``) and the kit's
-antenna rules (``make kit-antenna``) on the macro and on each drawn block.
-The antenna diodes protect the code inputs whatever the chip's routing to
-them. Each is a 0.78 by 0.78 um P+ diffusion in one NWell on VDD, the kit's
-dpantenna, because the model of the N+ diode stalls the transient at a 1 ns
-code edge.
+The matched areas (the core's array and its dummy ring, the replica grid, and
+the mirror's interleaved segments) carry the kit's no-fill markers on Metal1
+to Metal5, so the chip's metal fill stays off them. Diffusion and poly carry
+none, since markers on those layers broke Magic's extraction of the core.
+TopMetal1 and TopMetal2 carry none either, because Magic writes a marker as an
+obstruction and the macro draws nothing on those layers, so the chip's grid
+and routes cross it there.
+
+In run E the first arrangement of the macro was clean in the kit's KLayout
+DRC deck and matched its schematic in signoff's LVS. The present arrangement
+passed every check of ``signoff run signoff/dac6.toml`` at commit e1a87cb,
+where the code ramp through every code on the macro extracted has 0.00013 LSB
+of step error at worst, as in run E. The other figures of this datasheet come
+from run E, on the first arrangement. CI also runs the kit's own KLayout LVS
+deck (``make kit-lvs``), the project's LU.b and wide-metal script (``make
+kit-rules``) and the kit's antenna rules (``make kit-antenna``) on the macro
+and on each drawn block. The antenna diodes protect the code inputs whatever
+the chip's routing to them. Each is a 0.78 by 0.78 um P+ diffusion in one
+NWell on VDD, the kit's dpantenna, because the model of the N+ diode stalls
+the transient at a 1 ns code edge.
 
 Limitations
 -----------

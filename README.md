@@ -54,12 +54,21 @@ noise. The `model_fit` bench fits it to block benches at each corner, and the
 
 ## Layout
 
-The 6-bit DAC is one hard macro, dac6, 108.1 by 155.1 um, with its LEF
-abstract. Each block is drawn by a short gdstk script in `layout/` that takes
-its sizes from its netlist, and `layout/dac6.py` places the blocks and joins
-them on Metal4 and Metal5 (`make layout` writes every GDS under
-`build/layout/` and `make lef` the LEF, through Magic). The scripts share the
-layout primitives and the unit cell through `layout/draw.py`.
+The 6-bit DAC is one hard macro, dac6, with its LEF abstract. Each block is
+drawn by a short gdstk script in `layout/` that takes its sizes from its
+netlist, and `layout/dac6.py` places the blocks and joins them on Metal4 and
+Metal5 (`make layout` writes every GDS under `build/layout/` and `make lef` the
+LEF, through Magic). The scripts share the layout primitives and the unit cell
+through `layout/draw.py`.
+
+The macro is 81.60 by 154.98 um as `layout/dac6.py` prints it at commit
+e6bdbda, which is 170 by 41 of the kit's CoreSite (0.48 by 3.78 um), and its
+12,646 um2 are 1.28 times the 9,918 um2 of its four blocks. Its lower-left corner is at the origin of the GDS, and a prBoundary
+shape (189/4) fixes the outline, so the LEF has ORIGIN 0 0 and the same size.
+The core sits on the right, with the cascode bias above the input mirror in a
+column to its left (the mirror is turned a quarter clockwise) and the dump
+beside the core's DUMP line. Every cell below the top cell carries the prefix
+`dac6_` (for example `dac6_core`), because a chip merges cells by name.
 
 ![Macro layout](doc/dac6_layout.png)
 
@@ -70,13 +79,24 @@ layout primitives and the unit cell through `layout/draw.py`.
 | input_mirror | `layout/input_mirror.py` | 53.4 x 15.6 | diode and replica-sink segments interleaved in common centroid with a dummy at each end, the VPC sink's segments beyond them, one substrate tie ring |
 | dump | `layout/dump.py` | 2.5 x 2.0 | one NMOS strap with its substrate tie |
 
-| Pin | Side | Layer | Direction |
-|---|---|---|---|
-| VDD | left, rail along the top | Metal5 | INOUT, power |
-| VSS | left, rail along the bottom of the core | Metal5 | INOUT, ground |
-| IBIAS | left | Metal4 | input |
-| IOUT | right | Metal4 | output |
-| D0 to D5 | bottom | Metal2 | input, each with an antenna diode |
+| Pin | Side | Layer | Direction | Centre (um) |
+|---|---|---|---|---|
+| VDD | rail along the top, the whole width | Metal5 | INOUT, power | y 154.18 |
+| VSS | rail along the bottom of the core, the whole width | Metal5 | INOUT, ground | y 5.42 |
+| IBIAS | left | Metal4 | INPUT, analog | y 71.97 |
+| IOUT | right | Metal4 | OUTPUT, analog | y 15.27 |
+| D0 to D5 | bottom, in bit order | Metal2 | INPUT, each with an antenna diode | x 40.32, 43.68, 50.40, 60.48, 70.56, 73.92 |
+
+The code pins sit on multiples of 3.36 um from the origin, so they meet both
+the kit LEF's 0.48 um and the flow's 0.42 um Metal2 tracks when the macro is
+placed on the site grid. The code lines leave the core in the order D0 D1 D2
+D3 D5 D4 and jog to their pins below it, on Metal3 or, for a jog under 0.5 um,
+on Metal2. Each supply rail is a pin over its whole length, so a TopMetal1
+strap of the chip's power grid meets it wherever it crosses. The no-fill
+markers cover Metal1 to Metal5 only, and the LEF has no obstruction on
+TopMetal1 or TopMetal2, so the chip's grid and routes cross the macro there.
+`tests/test_macro_lef.py` checks these properties on the LEF that `make lef`
+writes.
 
 Each drawn block and the macro have a configuration of kind analog,
 `signoff/NAME.toml`, which runs the kit's KLayout DRC deck, LVS by Magic and
