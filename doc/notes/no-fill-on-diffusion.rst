@@ -9,7 +9,10 @@ unmatched, and full scale near 0.4 nA at ss_cold. Magic's GDS input rules for
 the kit do not name datatype 23 of Activ or GatPoly, and where the markers
 entered the extraction was not traced.
 
-The markers now cover the metal layers only (Metal1 to Metal5, TopMetal1 and
-TopMetal2), through ``FILL_LAYERS`` in ``layout/draw.py``, and the core's
-LVS passed again at the next run. The chip's diffusion and poly fill must be
-kept off the matched areas by the chip's own fill settings.
+The markers then covered the metal layers only (Metal1 to Metal5, TopMetal1
+and TopMetal2), through ``FILL_LAYERS`` in ``layout/draw.py``, and the core's
+LVS passed again at the next run. They have since left TopMetal1 and
+TopMetal2 too, because Magic turns them into obstructions there and the macro
+draws neither layer, which blocked a chip's power grid over the macro. The
+chip's diffusion and poly fill must be kept off the matched areas by the
+chip's own fill settings.
