@@ -131,7 +131,7 @@ def centre(shape):
 blocks = {name: read_block(name) for name in BLOCKS}
 canvas = Canvas("dac6")
 
-# Place the core at the origin and the other blocks in a column to its left
+# Place the core at the drawing's origin and the other blocks in a column to its left
 core_cell = blocks["core"][0]
 (core_left, core_bottom), (core_right, core_top) = core_cell.bounding_box()
 core = place("core", (0, 0))
@@ -139,7 +139,7 @@ column_right = core_left - GAP
 
 # Put the cascode bias at the top on the array's row pitch, so that its
 # replica rows line up with the core's
-bias_left, bias_low, bias_right, bias_high = turned_box("cascode_bias")
+_, bias_low, bias_right, bias_high = turned_box("cascode_bias")
 bias_y = PITCH_Y * math.floor((core_top - bias_high) / PITCH_Y)
 bias = place("cascode_bias", (column_right - bias_right, bias_y))
 
@@ -197,8 +197,8 @@ for net, y in (("VDD", vdd_y), ("VSS", vss_y)):
     landings[net].append(y)
 
 # Code pin tracks in bit order, each on the nearest free multiple of the pin
-# pitch; D4 and D5 leave the core swapped, so they share the two tracks
-# nearest their midpoint
+# pitch. D4 and D5 leave the core swapped, so they take the two tracks
+# nearest their midpoint.
 lines = [pin_of(core, f"D{bit}", "core") for bit in range(6)]
 xs = [(x0 + x1) / 2 for _, x0, _, x1, _ in lines]
 tracks = []
@@ -264,6 +264,12 @@ via_up("m3", x, y, top="m4")
 canvas.box("m4", left, y - 0.25, x + 0.25, y + 0.25)
 canvas.pin("m4", "IBIAS", left, y - 0.25, left + 0.6, y + 0.25)
 
+# Check that nothing reaches past the outline
+(x_min, y_min), (x_max, y_max) = canvas.cell.bounding_box()
+if min(x_min - left, y_min - bottom, right - x_max, top - y_max) < -1e-6:
+    sys.exit(f"error: the drawing ({x_min:.3f}, {y_min:.3f}) to ({x_max:.3f}, {y_max:.3f}) "
+             f"reaches past the outline ({left:.3f}, {bottom:.3f}) to ({right:.3f}, {top:.3f})")
+
 # Move the lower-left corner to the origin, since a chip's merge puts the
 # GDS at the instance point whatever the LEF's ORIGIN says
 for polygon in canvas.cell.polygons:
@@ -282,6 +288,9 @@ library.add(canvas.cell, *canvas.cell.dependencies(True))
 FOLDER.mkdir(parents=True, exist_ok=True)
 library.write_gds(OUTPUT)
 (x_min, y_min), (x_max, y_max) = canvas.cell.bounding_box()
+area = (x_max - x_min) * (y_max - y_min)
+block_area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in map(turned_box, BLOCKS))
 print(f"wrote {OUTPUT}: {x_max - x_min:.2f} x {y_max - y_min:.2f} um ({columns} x {rows} sites), "
-      f"{(x_max - x_min) * (y_max - y_min):.0f} um2, lower left at ({x_min:.2f}, {y_min:.2f})")
+      f"{area:.0f} um2, {area / block_area:.3f} times the blocks' {block_area:.0f} um2, "
+      f"lower left at ({x_min:.2f}, {y_min:.2f})")
 print("code pins at x " + " ".join(f"{x - left:.2f}" for x in pin_xs) + " um")
