@@ -73,3 +73,34 @@ def test_block_without_its_pin_fails(built, tmp_path):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "dump has no pin DUMP" in result.stderr
+
+
+def test_frame_names_and_markers(built, tmp_path):
+    result, path = assemble(tmp_path, BLOCKS)
+    assert result.returncode == 0
+    library = gdstk.read_gds(path)
+    cell = [cell for cell in library.top_level() if cell.name == "dac6"][0]
+    (left, bottom), (right, top) = cell.bounding_box()
+    print(f"dac6 from ({left:.3f}, {bottom:.3f}) to ({right:.3f}, {top:.3f})")
+
+    # Lower left at the origin, outline on the site grid
+    assert (round(left, 6), round(bottom, 6)) == (0, 0)
+    for length, site in ((right, 0.48), (top, 3.78)):
+        assert abs(length / site - round(length / site)) < 1e-6
+    boundary = [polygon.bounding_box() for polygon in cell.polygons
+                if (polygon.layer, polygon.datatype) == (189, 4)]
+    assert [tuple(map(tuple, box)) for box in boundary] == [((0, 0), (right, top))]
+
+    # Area within 1.3 times the blocks' bounding boxes
+    blocks = 0
+    for name in BLOCKS:
+        block = gdstk.read_gds(ROOT / "build" / "layout" / f"{name}.gds").top_level()[0]
+        (x0, y0), (x1, y1) = block.bounding_box()
+        blocks += (x1 - x0) * (y1 - y0)
+    print(f"area {right * top:.0f} um2, {right * top / blocks:.3f} times the blocks")
+    assert right * top <= 1.3 * blocks
+
+    # Every subcell prefixed, and no marker on the top metals
+    assert sorted(other.name for other in cell.dependencies(True)) == sorted(f"dac6_{name}" for name in BLOCKS)
+    markers = {(polygon.layer, polygon.datatype) for polygon in cell.get_polygons() if polygon.datatype == 23}
+    assert markers == {(8, 23), (10, 23), (30, 23), (50, 23), (67, 23)}
