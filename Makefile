@@ -13,10 +13,10 @@ UNIT8_W := 2e-6
 UNIT8_L := 10e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all deps tables array sizing layout lef layout-png kit-lvs kit-rules kit-antenna results check test \
+.PHONY: all deps tables array sizing layout lef views layout-png kit-lvs kit-rules kit-antenna results check test \
 	signoff crossings runtimes model-records datasheet-runs reference-range plots clean
 
-all: array tables sizing layout
+all: array tables sizing layout views
 
 # Python packages that the scripts import
 deps: build/.deps
@@ -65,6 +65,27 @@ build/layout/dac6.lef: build/layout/dac6.gds layout/dac6_lef.tcl
 	@grep -q '^MACRO dac6' $@ 2>/dev/null || { rm -f $@; tail -20 build/layout/dac6_lef.log; \
 		echo "LEF: Magic wrote no MACRO dac6"; exit 1; }
 	@echo "wrote $@: $$(grep -c '^  PIN' $@) pins"
+
+# the macro's views for a chip's flow: layout, abstract, netlists, black box
+# and a Liberty at each corner with the code inputs' capacitance
+VIEW_CORNERS := tt ss_cold ff_hot
+SCHEMATICS := dac6 input_mirror cascode_bias core source_array steering dump
+views: build/views/.done
+build/views/.done: build/layout/dac6.gds build/layout/dac6.lef rtl/dac6.v bectil/liberty.py \
+		benches/pincap.sp layout/cdl.py $(SCHEMATICS:%=circuits/%.spice) signoff/bectil.toml
+	rm -rf build/views
+	mkdir -p build/views/spice
+	cp build/layout/dac6.gds build/layout/dac6.lef rtl/dac6.v build/views/
+	cp $(SCHEMATICS:%=circuits/%.spice) build/views/spice/
+	$(PYTHON) layout/cdl.py circuits/dac6.spice --top dac6 --out build/views/dac6.cdl
+	$(SIGNOFF) sim $(CONFIG) pincap --out build/views/pincap -j 2 > build/views/pincap.log 2>&1 \
+		|| { cat build/views/pincap.log; echo "views: the pincap bench failed"; exit 1; }
+	@grep '^pincap ' build/views/pincap.log
+	@for corner in $(VIEW_CORNERS); do \
+		$(PYTHON) -m bectil.liberty --lef build/views/dac6.lef --corner $$corner \
+			--capacitance build/views/pincap.log --out build/views/dac6_$$corner.lib || exit 1; \
+	done
+	touch $@
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
