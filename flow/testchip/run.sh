@@ -93,15 +93,28 @@ overlap=$(sed -nE 's/^overlap_um2 = ([0-9.]+)$/\1/p' merged.log)
 [ -n "$pins" ] && [ -n "$overlap" ] || fail "no pin or overlap figure in merged.log"
 
 # Count the warnings from reading the macro's Liberty and Verilog
-# They name the cell or its files, or are OpenROAD's note of a LEF master
-# with no Liberty cell.
-grep -h 'read_liberty.*dac6_ss_cold\.lib' "$logs"/2_1_floorplan.log >/dev/null \
+# They name the cell or one of its files, or are OpenROAD's note of a LEF
+# master with no Liberty cell. A folder named dac6 in a path is no warning.
+grep -q 'read_liberty.*dac6_ss_cold\.lib' "$logs/2_1_floorplan.log" \
     || fail "the flow did not read dac6_ss_cold.lib"
-grep -h 'read_liberty.*dac6_ff_hot\.lib' "$logs"/2_1_floorplan.log >/dev/null \
+grep -q 'read_liberty.*dac6_ff_hot\.lib' "$logs/2_1_floorplan.log" \
     || fail "the flow did not read dac6_ff_hot.lib"
-grep -h 'Liberty frontend: .*dac6_tt\.lib' "$logs"/1_1_yosys_canonicalize.log >/dev/null \
+grep -q 'Liberty frontend: .*dac6_tt\.lib' "$logs/1_1_yosys_canonicalize.log" \
     || fail "synthesis did not read dac6_tt.lib"
-warnings=$( { grep -hiE 'warn' "$logs"/*.log | grep -E 'dac6|ORD-2011' || true; } | tee view_warnings.log | wc -l)
+named='(^|[^/[:alnum:]_])dac6([^/[:alnum:]_]|$)|dac6(_tt|_ss_cold|_ff_hot)?\.(lib|v|lef|gds)|ORD-2011'
+warnings=$( { grep -hiE 'warn' "$logs"/*.log | grep -E "$named" || true; } | tee view_warnings.log | wc -l)
+
+# Compare the macro's ports in the netlist, the abstract and the black box
+netlist=${SIGNOFF_NETLIST:-$views/dac6.cdl}
+[ -s "$netlist" ] || fail "the netlist $netlist is missing"
+netlist_ports=$(awk 'tolower($1) == ".subckt" && $2 == "dac6" { take = 1; for (i = 3; i <= NF; i++) print $i; next }
+    take && /^\+/ { for (i = 2; i <= NF; i++) print $i; next } { take = 0 }' "$netlist" | sort | tr '\n' ' ')
+abstract_ports=$(awk '{ print $1 }' pins.txt | sort -u | tr '\n' ' ')
+verilog_ports=$(grep -oE '^\s*(input|output|inout)\s+\w+' "$views/dac6.v" | awk '{ print $2 }' | sort | tr '\n' ' ')
+echo "ports of dac6 in $netlist: $netlist_ports" >&2
+[ -n "$netlist_ports" ] || fail "$netlist has no subcircuit dac6"
+[ "$netlist_ports" = "$abstract_ports" ] || fail "the abstract's pins ($abstract_ports) differ from the netlist's"
+[ "$netlist_ports" = "$verilog_ports" ] || fail "the black box's ports ($verilog_ports) differ from the netlist's"
 
 # Report
 sed -n 's/^/  /p' merged.log >&2
