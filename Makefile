@@ -13,7 +13,7 @@ UNIT8_W := 2e-6
 UNIT8_L := 10e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all deps tables array sizing layout lef views layout-png kit-lvs kit-rules kit-antenna results check test \
+.PHONY: all deps tables array sizing layout lef views testchip testchip-png layout-png kit-lvs kit-rules kit-antenna results check test \
 	signoff crossings runtimes model-records datasheet-runs reference-range plots clean
 
 all: array tables sizing layout views
@@ -86,6 +86,14 @@ build/views/.done: build/layout/dac6.gds build/layout/dac6.lef rtl/dac6.v bectil
 			--capacitance build/views/pincap.log --out build/views/dac6_$$corner.lib || exit 1; \
 	done
 	touch $@
+
+# the macro in a small chip through the kit's flow, and its picture
+TESTCHIP_RUN ?= build/testchip
+testchip: views
+	SIGNOFF_DIR=$(TESTCHIP_RUN) bash flow/testchip/run.sh
+testchip-png:
+	$(PYTHON_EXE) flow/testchip/render.py $(TESTCHIP_RUN)/results/ihp-sg13g2/testchip/base/6_final.gds \
+		doc/testchip_layout.png
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
