@@ -40,6 +40,15 @@ foreach iterm [$macro getITerms] {
 }
 close $out
 
+# Require the macro's supply pins on the supply nets
+foreach pin {VDD VSS} {
+  set iterm [$macro findITerm $pin]
+  if { $iterm == "NULL" || [$iterm getNet] == "NULL" || [[$iterm getNet] getName] != $pin } {
+    puts "testchip: error: macro pin $pin is not on net $pin"
+    exit 1
+  }
+}
+
 # Check each supply net, which lists every instance pin left off the grid
 foreach net {VDD VSS} {
   if { [catch { check_power_grid -net $net } message] } {
