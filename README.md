@@ -87,6 +87,53 @@ measurement of LU.b and the spacing beside wide metal
 (`bectil/kit_rules.py`), and `make kit-antenna` the kit's antenna rules on
 the macro.
 
+## Views and test chip
+
+`make views` (part of `make all`) writes the views that a chip's flow takes
+to `build/views/`.
+
+| File | View |
+|---|---|
+| `dac6.gds`, `dac6.lef` | layout and LEF abstract, copied from `build/layout/` |
+| `spice/dac6.spice` and its block files | schematic netlist |
+| `dac6.cdl` | flat CDL for the chip's LVS, from `layout/cdl.py` |
+| `dac6.v` | Verilog black box, from `rtl/dac6.v` |
+| `dac6_tt.lib`, `dac6_ss_cold.lib`, `dac6_ff_hot.lib` | Liberty at each corner, from `bectil/liberty.py` |
+
+Each Liberty holds the area of the LEF's SIZE, VDD and VSS as pg_pins, IBIAS
+and IOUT as analog pins, the capacitance of D0 to D5 and no timing arcs. The
+capacitance is measured by `benches/pincap.sp` on the extracted macro at each
+corner: every code input is ramped from 0 to VDD in 0.5 ns and back, the
+source's current is integrated over 29.5 ns from each edge, and the larger of
+the rising and falling charge over the swing is taken. The rows
+code_input_capacitance_d0 to _d5 of `signoff/bectil.toml` hold it to 50 fF.
+In the `make views` run on commit 248023e's bench it was 2.92 to 2.96 fF at
+ss_cold, 3.00 to 3.01 fF at tt and 3.05 to 3.08 fF at ff_hot.
+
+`flow/testchip/run.sh` (`make testchip`, and the bench testchip of
+`signoff/dac6.toml`) places the macro in a 240 by 260 um die through the kit's
+OpenROAD flow, with a buffer on each code input, IBIAS and IOUT wired
+straight to their pads and marked dont-touch before placement, the kit's
+power grid with a macro grid of TopMetal1 straps on VDD and VSS, routing,
+check_antennas and the flow's GDS merge. It reads the ss_cold Liberty beside
+the kit's slow standard cells and the ff_hot one beside the fast ones. Each
+figure below is held at 0 by a row of `signoff/dac6.toml`. The figures are
+from `signoff run signoff/dac6.toml` (signoff 1.6c) on commit 70965ac, where
+the macro's GDS origin still lies inside it and its LEF carries obstructions
+on the top metals, so three rows stand in `signoff/pending`.
+
+| Figure | What it counts | Value |
+|---|---|---|
+| route_violations | detailed-route violations | 0 |
+| antenna_violations | nets that check_antennas flags | 0 |
+| macro_supply_unconnected | macro supply pins that check_power_grid finds off the grid | 2 |
+| macro_pins_unmet | code and analog pins whose route misses the merged pin's metal | 8 |
+| macro_overlap_um2 | merged macro metal under the chip's own metal, other than a route on its own pin | 138.3 |
+| analog_net_cells | standard cells on the IBIAS and IOUT nets | 0 |
+| view_warnings | warnings from reading the macro's Liberty and Verilog | 0 |
+
+![Test chip, merged](doc/testchip_layout.png)
+
 ## Results
 
 All figures are from `make signoff`, which is `signoff run` of every
