@@ -26,7 +26,7 @@ Rload load 0 100k
 
 .control
 * start every node from zero
-save v(xdut.vpb) v(xdut.vpc) i(vsense)
+save v(ibias) v(xdut.vpb) v(xdut.vpc) i(vsense)
 tran 10n 40u 0 20n uic
 
 * time base and settling bands
@@ -41,13 +41,14 @@ let points = length(time)
 let index = vector(points)
 
 * find the last excursion beyond each band
+* IBIAS is printed beside the others and does not enter the row's figure.
 * The final value is only trusted after 5 us inside the band, so a later
 * crossing is reported as unmeasured. A signal already inside its band when
 * the ramp ends counts as settled at 0 us.
 let slowest = 0
 let failures = 0
 let k = 0
-while k < 3
+while k < 4
   if k = 0
     let signal = v(xdut.vpb)
     let band = 0.38m
@@ -62,6 +63,11 @@ while k < 3
     let signal = i(vsense)
     let band = 25n
     set figure = iout_settle_us
+  end
+  if k = 3
+    let signal = v(ibias)
+    let band = 0.38m
+    set figure = ibias_settle_us
   end
   let final = signal[points - 1]
   let error = abs(signal - final)
@@ -84,8 +90,10 @@ while k < 3
         let settle = 0
       end
       echo "$figure = $&settle"
-      if settle > slowest
-        let slowest = settle
+      if k < 3
+        if settle > slowest
+          let slowest = settle
+        end
       end
     end
   end

@@ -25,7 +25,7 @@ Rload load 0 100k
 
 .control
 * start from the standby operating point
-save v(xdut.vpb) v(xdut.vpc) i(vsense) i(vdd)
+save v(ibias) v(xdut.vpb) v(xdut.vpc) i(vsense) i(vdd)
 tran 10n 40u 0 20n
 
 * standby currents over the last 2 us before the return
@@ -45,10 +45,11 @@ let points = length(time)
 let index = vector(points)
 
 * find the last excursion beyond each band
+* IBIAS is printed beside the others and does not enter the row's figure.
 let slowest = 0
 let failures = 0
 let k = 0
-while k < 3
+while k < 4
   if k = 0
     let signal = v(xdut.vpb)
     let band = 0.38m
@@ -63,6 +64,11 @@ while k < 3
     let signal = i(vsense)
     let band = 25n
     set figure = iout_wake_us
+  end
+  if k = 3
+    let signal = v(ibias)
+    let band = 0.38m
+    set figure = ibias_wake_us
   end
   let final = signal[points - 1]
   let error = abs(signal - final)
@@ -82,8 +88,10 @@ while k < 3
       let crossing = t1 + (e1 - band) * (t2 - t1) / (e1 - e2)
       let settle = (crossing - wake) * 1e6
       echo "$figure = $&settle"
-      if settle > slowest
-        let slowest = settle
+      if k < 3
+        if settle > slowest
+          let slowest = settle
+        end
       end
     end
   end
