@@ -36,6 +36,11 @@ let i_output = output * 1e9
 echo "i_supply_standby_na = $&i_supply"
 echo "iout_standby_na = $&i_output"
 
+* reference pin voltage once awake, against the chip's reference headroom
+meas tran pin avg v(ibias) from=38u to=40u > /dev/null
+let v_pin = pin * 1e3
+echo "v_ibias_mv = $&v_pin"
+
 * time base and settling bands
 * The bands are those of the power-up bench: 0.38 mV on VPB and VPC
 * and 0.5 LSB (25 nA) on the output current.
