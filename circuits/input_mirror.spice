@@ -1,11 +1,12 @@
 * Bectil input mirror
 
-* Each leg is eight 1.5 um x 10 um segments in series. The 80 um stack
-* nearly doubles the replica sink's output resistance, which sets the supply
-* sensitivity of full scale. At gm/ID 3.5 the pair's VT mismatch is 0.18 % of
-* full scale and its whole sigma 0.23 %, since the W and L sigmas of the
-* segments average over the eight. The 1.5 um width holds every leg's VDSsat
-* to 0.42 V at ss 0 C, below VPC (0.48 V) there, and IBIAS near 0.76 V.
+* The diode and the replica sink are eight 1.5 um x 10 um segments each. The
+* 80 um stack nearly doubles the replica sink's output resistance, which
+* sets the supply sensitivity of full scale. At gm/ID 3.5 the pair's VT
+* mismatch is 0.18 % of full scale and its whole sigma 0.23 %, since the W
+* and L sigmas of the segments average over the eight. The 1.5 um width
+* holds every leg's VDSsat to 0.42 V at ss 0 C, below VPC (0.48 V) there,
+* and IBIAS near 0.76 V.
 .subckt input_mirror IBIAS VPB VPC VSS
 
 * reference diode, 1 uA, gm/ID 3.5 in the tt table at 5.3 uA/um a segment
@@ -29,14 +30,14 @@ XMB6 nb5 IBIAS nb6 VSS sg13_lv_nmos w=1.5u l=10u ng=1
 XMB7 nb6 IBIAS nb7 VSS sg13_lv_nmos w=1.5u l=10u ng=1
 XMB8 nb7 IBIAS VSS VSS sg13_lv_nmos w=1.5u l=10u ng=1
 
-* cascode gate sink, 0.5 uA into VPC (half the replica sink's width)
-XMC1 VPC IBIAS nc1 VSS sg13_lv_nmos w=0.75u l=10u ng=1
-XMC2 nc1 IBIAS nc2 VSS sg13_lv_nmos w=0.75u l=10u ng=1
-XMC3 nc2 IBIAS nc3 VSS sg13_lv_nmos w=0.75u l=10u ng=1
-XMC4 nc3 IBIAS nc4 VSS sg13_lv_nmos w=0.75u l=10u ng=1
-XMC5 nc4 IBIAS nc5 VSS sg13_lv_nmos w=0.75u l=10u ng=1
-XMC6 nc5 IBIAS nc6 VSS sg13_lv_nmos w=0.75u l=10u ng=1
-XMC7 nc6 IBIAS nc7 VSS sg13_lv_nmos w=0.75u l=10u ng=1
-XMC8 nc7 IBIAS VSS VSS sg13_lv_nmos w=0.75u l=10u ng=1
+* cascode gate sink, 0.5 uA into VPC
+* Four short segments hold its gate area on IBIAS to 16 um2, which shortens
+* wake-up. At 0.39 um, the narrowest that the row draws, a segment carries
+* less current per square, so W/L is 4 % above half the replica sink's. That
+* keeps the current at ss 0 C, where it sets XMT's drop for the headroom.
+XMC1 VPC IBIAS nc1 VSS sg13_lv_nmos w=0.39u l=10u ng=1
+XMC2 nc1 IBIAS nc2 VSS sg13_lv_nmos w=0.39u l=10u ng=1
+XMC3 nc2 IBIAS nc3 VSS sg13_lv_nmos w=0.39u l=10u ng=1
+XMC4 nc3 IBIAS VSS VSS sg13_lv_nmos w=0.39u l=10u ng=1
 
 .ends input_mirror

@@ -35,11 +35,11 @@ def follow_legs(ports, devices):
     if len({device.l for device in devices}) != 1:
         raise NetlistError(f"{NETLIST}: segments of different lengths share one gate row")
 
-    # Leave room for the gate line between the contact rows, and Metal1 area on a row
+    # Leave room for the gate line between the contact rows, and the kit's 0.09 um2 of Metal1 on a row
     for device in devices:
-        if device.l < 1.0 or device.w < 0.4:
+        if device.l < 1.0 or device.w < 0.39:
             raise NetlistError(f"{device.where}: {device.name} is w={device.w:g}u l={device.l:g}u, "
-                               "below 0.4u by 1u")
+                               "below 0.39u by 1u")
 
     # Walk each chain through nets that join exactly two segments
     legs, used = {}, set()

@@ -90,6 +90,7 @@ def test_mirror_replica_leg_one_short(tmp_path):
                               "XMB2 nb1 IBIAS nb2 VSS sg13_lv_nmos w=2u l=5u"), "different lengths"),
     (mirror_netlist().replace("XMD3 nd2 IBIAS", "XMD3 nd2 VPB"), "with gate IBIAS"),
     (mirror_netlist().replace("w=1u", "w=1.0025u"), "5 nm grid"),
+    (mirror_netlist().replace("w=1u", "w=0.385u"), "below 0.39u"),
 ])
 def test_mirror_refuses(tmp_path, netlist, message):
     result, gds = draw(tmp_path, "input_mirror", netlist)
