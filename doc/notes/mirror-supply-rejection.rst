@@ -91,3 +91,10 @@ plus the load's own 0.5 us time constant, so the mirror may add at most
 mirror of six 0.75 um segments still took about 5.4 us at ff_hot in a
 scratch deck while giving up part of the supply rejection. You should
 therefore look for the remaining time in the VPB node and not in the mirror.
+
+The waveforms on the extracted macro later showed that IBIAS's own settling
+sets the tail that VPB and the output follow, so the mirror's gate charge
+matters after all. The cascode gate sink is now four 0.39 um x 10 um
+segments, which took 0.29 to 0.40 us off wake-up, and the row is out of reach
+after three recorded attempts (``doc/notes/wake-up-attempt-1.rst`` to
+``doc/notes/wake-up-attempt-3.rst``).

@@ -53,6 +53,12 @@ standby output (``iout_standby_na``)     3.55    2.91    6.34
 IBIAS settles 0.6 to 0.8 us sooner and the output 0.25 to 0.33 us sooner,
 so the row is still missed by 0.5 to 1.3 us. The standby rows held.
 
+The tail of the waveforms shows why IBIAS matters. In the scratch deck of
+attempt 2, run on this macro at tt with nothing added, the errors of IBIAS
+and VPB both fell sixfold for each microsecond from 3 to 5 us after the
+return, a time constant of 0.56 us, so VPB settles no faster than the
+IBIAS node that drives its sink.
+
 Other rows
 ----------
 
