@@ -27,7 +27,7 @@ Features
 - Standby with the reference at zero, 6.7 nA of supply current at 1.2 V
 - No clock and no logic in the 6-bit version. A 4-wire serial port
   (SCLK, SDI, CSN, RSTN) in the 8-bit version
-- Hard macro of 108.1 um by 155.1 um with a LEF abstract, every block drawn,
+- Hard macro of 101.3 um by 155.1 um with a LEF abstract, every block drawn,
   common-centroid units inside dummy rings, antenna diodes on the code inputs
 
 Each figure in this list comes from the tables below, which name its run.
@@ -641,7 +641,7 @@ Macro
    input mirror under it, the dump beside the core's DUMP line, and the
    antenna diodes under the core.
 
-The macro is 108.09 um wide and 155.11 um high (16,766 um2), the bounding box
+The macro is 101.25 um wide and 155.11 um high (15,705 um2), the bounding box
 that ``python3 layout/dac6.py`` prints and the SIZE of its LEF. Each block is
 drawn by its own script in ``layout/`` and checked alone in its own
 configuration, and ``layout/dac6.py`` places the four blocks and joins them.
@@ -686,7 +686,7 @@ as obstructions.
    * - D0 to D5
      - bottom
      - Metal2
-     - x 66.18 (D0), 70.67, 76.94, 86.71, 103.53 (D4), 93.46 (D5), 0.3 wide
+     - x 59.34 (D0), 63.83, 70.10, 79.87, 96.69 (D4), 86.62 (D5), 0.3 wide
      - INPUT
      - code, each with a P+ antenna diode to VDD inside the macro
 

@@ -54,7 +54,7 @@ noise. The `model_fit` bench fits it to block benches at each corner, and the
 
 ## Layout
 
-The 6-bit DAC is one hard macro, dac6, 108.1 by 155.1 um, with its LEF
+The 6-bit DAC is one hard macro, dac6, 101.3 by 155.1 um, with its LEF
 abstract. Each block is drawn by a short gdstk script in `layout/` that takes
 its sizes from its netlist, and `layout/dac6.py` places the blocks and joins
 them on Metal4 and Metal5 (`make layout` writes every GDS under
@@ -67,7 +67,7 @@ layout primitives and the unit cell through `layout/draw.py`.
 |---|---|---|---|
 | core | `layout/core.py` | 44.7 x 150.4 | 63 units and one dummy in an 8 by 8 common-centroid grid inside 36 dummy cells, switch pairs and drivers below |
 | cascode_bias | `layout/cascode_bias.py` | 30.0 x 78.6 | the 20 replica units as the core's unit cell in a 5 by 4 grid inside 22 dummy cells, beside the VPC stack |
-| input_mirror | `layout/input_mirror.py` | 53.4 x 15.6 | diode and replica-sink segments interleaved in common centroid with a dummy at each end, the VPC sink's segments beyond them, one substrate tie ring |
+| input_mirror | `layout/input_mirror.py` | 46.6 x 15.6 | diode and replica-sink segments interleaved in common centroid with a dummy at each end, the VPC sink's segments beyond them, one substrate tie ring |
 | dump | `layout/dump.py` | 2.5 x 2.0 | one NMOS strap with its substrate tie |
 
 | Pin | Side | Layer | Direction |
