@@ -237,6 +237,30 @@ on the pending list (``signoff/pending``).
        with project rows at every corner. The longer mirror keeps its gate
        area.
      - Rows ``standby_supply``, ``standby_output`` and ``wake_up``. *Open*:
-       wake-up takes 5.5 to 6.2 us, and 4.3 to 4.8 us with a mirror of no
-       gate charge, because VPB slews its gates on 1 uA
-       (``doc/notes/mirror-supply-rejection.rst``).
+       ``wake_up`` is out of reach after three recorded attempts, at 5.45 to
+       6.22 us (``doc/notes/wake-up-attempt-3.rst``).
+   * - R21
+     - The wake-up reason named only VPB's slew. The waveforms show every
+       node settling with the IBIAS node's pole after that slew.
+     - major
+     - The ``standby`` and ``powerup`` benches print IBIAS's settling time
+       beside VPB's and VPC's, and the pending reason names both causes.
+     - ``standby.ibias_wake_us`` and ``powerup.ibias_settle_us``, and the
+       three attempts' records.
+   * - R23
+     - Narrower mirror segments put every leg's VDSsat above VPC at ss_cold,
+       let ``vpc_stack_starved`` escape and raise IBIAS to 0.89 V.
+     - major
+     - The diode and the replica sink keep 1.5 um segments. Only the cascode
+       gate sink is shortened, to four 0.39 um segments that carry its old
+       current at ss_cold, and the mirror fault's patch is regenerated.
+     - Both circuit faults caught, and ``standby.v_ibias_mv`` at ss_cold.
+   * - R24
+     - A boost on VPB keyed to VPB's level stays on through standby, where
+       every nA taken from VPB appears 3.15 times at IOUT.
+     - major
+     - Only boosts keyed on the reference's return were tried. Built from
+       sg13_lv_nmos they leak more than standby allows at ff_hot, so none
+       is kept (``doc/notes/wake-up-boost-leakage.rst``).
+     - Rows ``standby_supply`` and ``standby_output``, with the boost's
+       standby current in the attempts' records.
