@@ -158,9 +158,11 @@ that no CI corner holds (`doc/crossings.rst`). DNL and INL yield over
 10,000 model seeds, for the 6-bit and 8-bit versions, are in
 `doc/model_records.rst`.
 
-`signoff/pending` lists what is not built or not met: the wake-up row, whose
-limit is missed by 0.7 to 1.6 us at every corner, and the 8-bit core and
-8-bit cascode bias, which are not drawn yet.
+`signoff/pending` lists what is not built or not met: the wake-up row, which
+is out of reach after three recorded attempts and still misses its limit by
+0.45 to 1.22 us with the shorter cascode gate sink
+(`doc/notes/wake-up-attempt-3.rst`), and the 8-bit core and 8-bit cascode
+bias, which are not drawn yet.
 
 ## Running it
 
