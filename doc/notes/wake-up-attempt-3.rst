@@ -75,7 +75,7 @@ Other rows
 
 The rows below come from ``signoff sim signoff/bectil.toml fullscale
 supply powerup step --corner tt,ss_cold,ff_hot -j 3`` on the kept design,
-and every one is met.
+and every row is met at the corners that it names.
 
 =================================================== ======= ======= =======
 Other rows, four 0.39 um segments                   tt      ss_cold ff_hot
@@ -89,7 +89,8 @@ IBIAS at power-up (``powerup.ibias_settle_us``, us) 1.95    1.68    2.38
 =================================================== ======= ======= =======
 
 Full scale at tt, 3.1534 uA, is inside the centred row's 3.134 to
-3.166 uA. At ss_cold the compliance bench gave a 0.0019 LSB shift, 70.7 mV
+3.166 uA. The benches below were run the same way at the corners of their
+rows. At ss_cold the compliance bench gave a 0.0019 LSB shift, 70.7 mV
 of source headroom and 193.7 mV of cascode headroom, and IBIAS sits at
 772.6 mV, which leaves the chip's reference 0.31 V at 1.08 V. The leakage
 bench at ff_hot gave 0.0088 LSB and a DUMP node at 2.10 mV, the power bench
