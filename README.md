@@ -76,7 +76,7 @@ beside the core's DUMP line. Every cell below the top cell carries the prefix
 |---|---|---|---|
 | core | `layout/core.py` | 44.7 x 150.4 | 63 units and one dummy in an 8 by 8 common-centroid grid inside 36 dummy cells, switch pairs and drivers below |
 | cascode_bias | `layout/cascode_bias.py` | 30.0 x 78.6 | the 20 replica units as the core's unit cell in a 5 by 4 grid inside 22 dummy cells, beside the VPC stack |
-| input_mirror | `layout/input_mirror.py` | 53.4 x 15.6 | diode and replica-sink segments interleaved in common centroid with a dummy at each end, the VPC sink's segments beyond them, one substrate tie ring |
+| input_mirror | `layout/input_mirror.py` | 46.6 x 15.6 | diode and replica-sink segments interleaved in common centroid with a dummy at each end, the VPC sink's segments beyond them, one substrate tie ring |
 | dump | `layout/dump.py` | 2.5 x 2.0 | one NMOS strap with its substrate tie |
 
 | Pin | Side | Layer | Direction | Centre (um) |
@@ -225,9 +225,11 @@ that no CI corner holds (`doc/crossings.rst`). DNL and INL yield over
 10,000 model seeds, for the 6-bit and 8-bit versions, are in
 `doc/model_records.rst`.
 
-`signoff/pending` lists what is not built or not met: the wake-up row, whose
-limit is missed by 0.7 to 1.6 us at every corner, and the 8-bit core and
-8-bit cascode bias, which are not drawn yet.
+`signoff/pending` lists what is not built or not met: the wake-up row, which
+is out of reach after three recorded attempts and still misses its limit by
+0.45 to 1.22 us with the shorter cascode gate sink
+(`doc/notes/wake-up-attempt-3.rst`), and the 8-bit core and 8-bit cascode
+bias, which are not drawn yet.
 
 ## Running it
 
