@@ -33,13 +33,14 @@ on the pending list (``signoff/pending``).
        configuration of kind models simulates a cell from its schematic
        unless the cell has a layout key.
      - major
-     - The drawn core is a ``[[cell]]`` with its layout and
-       ``parasitics = "c"`` in ``signoff/bectil.toml``. The estimated loads
-       of the bit lines went with it, and those on VPB, VPC and DUMP were cut
-       to the part outside the core.
-     - ``signoff run signoff/bectil.toml``: the report has no note that core
+     - The drawn macro dac6 is a ``[[cell]]`` with its layout and
+       ``parasitics = "c"`` in ``signoff/bectil.toml``, so every 6-bit deck
+       simulates the whole macro extracted flat. The estimated wire loads
+       left ``circuits/dac6.spice`` once the blocks and their straps were
+       drawn.
+     - ``signoff run signoff/bectil.toml``: the report has no note that dac6
        is simulated from its SPICE netlist, and the ``compliance`` deck reads
-       ``xarray_m0_0``, a net that only the extracted core has.
+       ``xcore_xarray_m0_0``, a net that only the extracted macro has.
    * - R3
      - A source of L = 8 to 16 um exceeds the models' range (L 0.13 to 10 um,
        W 0.15 to 10 um a finger).
@@ -204,8 +205,8 @@ on the pending list (``signoff/pending``).
      - major
      - ``signoff/bectil.toml`` lists dac6 with its layout, and the
        compliance deck reads the flat names ``xcore_xarray_m0_0`` and
-       ``xcore_a0``. A compliance run at ss_cold on the macro confirmed them
-       before the other rows moved over.
+       ``xcore_a0``. A compliance run at ss_cold on the compacted macro,
+       whose subcells carry the prefix ``dac6_``, read the same names.
      - Rows ``compliance``, ``unit_rout``, ``headroom_source`` and
        ``headroom_cascode`` on the whole macro extracted, and the fault
        ``vpc_stack_starved`` caught there.
@@ -216,7 +217,8 @@ on the pending list (``signoff/pending``).
      - major
      - Each block script takes its sizes from its netlist, and each circuit
        fault has a build step that redraws its block and the macro. The
-       mirror's fault is rewritten for the eight-segment legs.
+       mirror's fault patch is regenerated after every mirror change, last
+       for the four-segment cascode gate sink.
      - The faults check of ``signoff/bectil.toml`` catches
        ``vpc_stack_starved`` and ``mirror_leg_seven_segments`` with the
        blocks drawn, and ``signoff/input_mirror.toml`` catches the second
@@ -228,7 +230,10 @@ on the pending list (``signoff/pending``).
      - The dump's own row holds the DUMP node at code 0 within 5 mV, its own
        budget, at every corner.
      - Row ``dump_voltage`` of ``signoff/dump.toml`` from
-       ``leakage.v_dump_mv``.
+       ``leakage.v_dump_mv``, with the dump drawn and the other blocks as
+       schematics, at every corner. The ``leakage`` bench of
+       ``signoff/bectil.toml`` prints the same node on the whole macro at
+       ff_hot.
    * - R16
      - With the reference at zero only the 1 GOhm shunt feeds the mirror, and
        wake-up from that standby was near 5 us. A longer mirror leg adds gate
@@ -236,11 +241,53 @@ on the pending list (``signoff/pending``).
      - minor
      - Standby is the reference at zero beside its shunt. The ``standby``
        bench prints the supply and output currents and the wake-up time,
-       with project rows at every corner. The longer mirror keeps its gate
-       area.
+       with project rows at every corner. The cascode gate sink gives up
+       gate area (R23), and the diode and replica sink keep theirs.
      - Rows ``standby_supply``, ``standby_output`` and ``wake_up``. *Open*:
        ``wake_up`` is out of reach after three recorded attempts, at 5.45 to
        6.22 us (``doc/notes/wake-up-attempt-3.rst``).
+   * - R17
+     - The macro's GDS origin sat inside it while its LEF carried ORIGIN
+       64.91 25. The flow's merge put the layout at the instance point, 125
+       um2 of Metal1 on the chip's cells and no code route on its pin.
+     - blocker
+     - ``layout/dac6.py`` moves the assembly so that its lower-left corner is
+       the origin, and a prBoundary shape fixes the outline, so the LEF has
+       ORIGIN 0 0.
+     - ``tests/test_macro_lef.py`` and ``tests/test_macro_layout.py`` read
+       the origin. Rows ``testchip_pins`` and ``testchip_overlap`` of
+       ``signoff/dac6.toml`` hold the merged test chip at 0, and the planted
+       fault ``macro_not_at_origin`` is caught by ``testchip_pins``.
+   * - R18
+     - No-fill markers on TopMetal1 and TopMetal2 became obstructions over
+       the VDD pin, so the chip's power grid stopped with PDN-0006.
+     - blocker
+     - The markers cover Metal1 to Metal5 only, and each supply rail is a
+       Metal5 pin over the macro's whole width.
+     - ``tests/test_macro_lef.py`` (no top-metal obstruction) and row
+       ``testchip_supply`` (macro supply pins left unconnected, 0).
+   * - R19
+     - D0 to D5 sat 4.50 to 10.08 um apart, out of bit order, so the placer
+       aligned 1 of 8 pins and D2 met no track.
+     - major
+     - The code lines jog below the core to pins in bit order, centred on
+       multiples of 3.36 um from the origin, and the macro is 170 by 41
+       CoreSites.
+     - ``tests/test_macro_lef.py`` (pitches, order, site grid) and row
+       ``testchip_route`` (route violations, 0).
+   * - R20
+     - The macro had no Liberty and no Verilog view, so OpenROAD warned
+       ORD-2011 and synthesis had no black box.
+     - major
+     - ``make views`` writes the GDS, LEF, schematic, flat CDL, a Verilog
+       black box and a Liberty at each of the DAC's corners, with the input
+       capacitance of D0 to D5 from the ``pincap`` bench on the extracted
+       macro.
+     - Row ``testchip_view_warnings`` (0) and ``tests/test_liberty.py``.
+       signoff's liberty check cannot run here, since the locked
+       ``signoff/bectil.limits.toml`` sets ``models.no_liberty``. *Open* as
+       ``dac6_liberty`` in ``signoff/pending``, with the test chip standing
+       in.
    * - R21
      - The wake-up reason named only VPB's slew. The waveforms show every
        node settling with the IBIAS node's pole after that slew.
@@ -249,6 +296,17 @@ on the pending list (``signoff/pending``).
        beside VPB's and VPC's, and the pending reason names both causes.
      - ``standby.ibias_wake_us`` and ``powerup.ibias_settle_us``, and the
        three attempts' records.
+   * - R22
+     - The glitch was referred to the current at 5.06 us, which on the
+       full-scale edges is still tens of nA from its final value, and the
+       slow part from the macro's own output capacitance was missed.
+     - minor
+     - The ``step`` bench integrates the current that leaves the macro
+       against the mean over the last 2 us before the next edge, from the
+       edge to 60 ns after it (the switching glitch) and from 60 ns to 5 us
+       (the slow part), on the 31 to 32, 0 to 63 and 63 to 0 edges.
+     - ``step.glitch_31_32_fc``, ``glitch_0_63_fc``, ``glitch_63_0_fc`` and
+       their ``slow_*`` figures at every corner, stated in the datasheet.
    * - R23
      - Narrower mirror segments put every leg's VDSsat above VPC at ss_cold,
        let ``vpc_stack_starved`` escape and raise IBIAS to 0.89 V.
@@ -266,3 +324,21 @@ on the pending list (``signoff/pending``).
        is kept (``doc/notes/wake-up-boost-leakage.rst``).
      - Rows ``standby_supply`` and ``standby_output``, with the boost's
        standby current in the attempts' records.
+   * - R25
+     - A Liberty named for the kit's standard-cell corners (125 C, 25 C,
+       -40 C) claims temperatures at which the DAC is not specified or
+       simulated.
+     - major
+     - The Liberty files are characterised at the DAC's own three corners,
+       and the datasheet says which file goes beside which standard-cell
+       corner.
+     - Row ``testchip_view_warnings``, and the pending ``dac6_liberty`` row
+       for signoff's liberty check.
+   * - R26
+     - The flow buffers every port net unless told otherwise, so IBIAS and
+       IOUT would each get a digital buffer in series while every other test
+       chip figure reads 0.
+     - major
+     - The test chip marks IBIAS and IOUT dont-touch before placement and
+       counts the standard cells on those nets.
+     - Row ``testchip_analog_cells`` (0).
