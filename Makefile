@@ -92,8 +92,8 @@ TESTCHIP_RUN ?= build/testchip
 testchip: views
 	SIGNOFF_DIR=$(TESTCHIP_RUN) bash flow/testchip/run.sh
 testchip-png:
-	$(PYTHON_EXE) flow/testchip/render.py $(TESTCHIP_RUN)/results/ihp-sg13g2/testchip/base/6_final.gds \
-		doc/testchip_layout.png
+	$(PYTHON_EXE) layout/render.py --gds $(TESTCHIP_RUN)/results/ihp-sg13g2/testchip/base/6_final.gds \
+		--out doc/testchip_layout.png --height 800
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
