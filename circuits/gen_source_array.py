@@ -38,5 +38,10 @@ def netlist():
 
 if __name__ == "__main__":
     target = Path(__file__).with_name("source_array.spice")
-    target.write_text(netlist())
-    print(f"wrote {target}")
+    # Leave an unchanged netlist untouched, so make does not rebuild what reads it
+    text = netlist()
+    if target.exists() and target.read_text() == text:
+        print(f"{target} is up to date")
+    else:
+        target.write_text(text)
+        print(f"wrote {target}")

@@ -127,8 +127,8 @@ corner: every code input is ramped from 0 to VDD in 0.5 ns and back, the
 source's current is integrated over 29.5 ns from each edge, and the larger of
 the rising and falling charge over the swing is taken. The rows
 code_input_capacitance_d0 to _d5 of `signoff/bectil.toml` hold it to 50 fF.
-In the `make views` run on commit 248023e's bench it was 2.92 to 2.96 fF at
-ss_cold, 3.00 to 3.01 fF at tt and 3.05 to 3.08 fF at ff_hot.
+In run E it was 2.99 to 4.18 fF at ss_cold, 3.03 to 4.23 fF at tt and 3.09
+to 4.29 fF at ff_hot, the most on D4 and D5, whose lines are the longest.
 
 `flow/testchip/run.sh` (`make testchip`, and the bench testchip of
 `signoff/dac6.toml`) places the macro in a 240 by 260 um die through the kit's
@@ -137,38 +137,44 @@ straight to their pads and marked dont-touch before placement, the kit's
 power grid with a macro grid of TopMetal1 straps on VDD and VSS, routing,
 check_antennas and the flow's GDS merge. It reads the ss_cold Liberty beside
 the kit's slow standard cells and the ff_hot one beside the fast ones. Each
-figure below is held at 0 by a row of `signoff/dac6.toml`. The figures are
-from `signoff run signoff/dac6.toml` (signoff 1.6c) on commit 70965ac, where
-the macro's GDS origin still lies inside it and its LEF carries obstructions
-on the top metals, so three rows stand in `signoff/pending`.
+figure below is held at 0 by a row of `signoff/dac6.toml`, and all were 0 in
+run E.
 
-| Figure | What it counts | Value |
+| Figure | What it counts | Run E |
 |---|---|---|
 | route_violations | detailed-route violations | 0 |
 | antenna_violations | nets that check_antennas flags | 0 |
-| macro_supply_unconnected | macro supply pins that check_power_grid finds off the grid | 2 |
-| macro_pins_unmet | code and analog pins whose route misses the merged pin's metal | 8 |
-| macro_overlap_um2 | merged macro metal under the chip's own metal, other than a route on its own pin | 138.3 |
+| macro_supply_unconnected | macro supply pins that check_power_grid finds off the grid | 0 |
+| macro_pins_unmet | code and analog pins whose route misses the merged pin's metal | 0 |
+| macro_overlap_um2 | merged macro metal under the chip's own metal, other than a route on its own pin | 0 |
 | analog_net_cells | standard cells on the IBIAS and IOUT nets | 0 |
 | view_warnings | warnings from reading the macro's Liberty and Verilog | 0 |
+
+On the first macro, whose GDS origin lay inside it and whose LEF obstructed
+the top metals, the same script gave 2 unconnected supply pins, 8 unmet pins
+and 138.3 um2 of overlap in `signoff run signoff/dac6.toml` at commit 70965ac
+(`doc/notes/testchip-first-runs.rst`). The planted
+fault `macro_not_at_origin` brings that offset back, and the pin row catches
+it. To integrate the macro in your own chip, follow the datasheet's section
+on the macro: mark IBIAS and IOUT dont-touch, give VDD and VSS a macro grid,
+and pair each Liberty with its standard-cell corner.
 
 ![Test chip, merged](doc/testchip_layout.png)
 
 ## Results
 
-All figures are from `make signoff`, which is `signoff run` of every
-configuration in `signoff/` as `.ci/run` runs it (signoff 1.6c), on a clean
-clone of commit c7b546f. Every 6-bit row of `signoff/bectil.toml` simulates
-the whole macro extracted flat from its layout (capacitance only), the straps
-between the blocks included. Its `cells.spice` holds the flat dac6. The
+All figures are from run E, the `.ci/run` of commit ffb1794 on a clean clone
+with an empty HOME, which ran `signoff run` on every configuration in
+`signoff/` (signoff 1.6c) and took 777 s. Every 6-bit row of
+`signoff/bectil.toml` simulates the whole macro extracted flat from its
+layout (capacitance only), the straps between the blocks included. The
 model_fit and 8-bit rows are on schematics, as the table says. The worst
-value over the row's corners or seeds is shown. The `.ci/run` of commit
-e0d146e on a clean clone took 12 min 10 s and gave the same figures.
+value over the row's corners or seeds is shown.
 
-| Configuration | Drawn and extracted | Verdict |
+| Configuration | Drawn and extracted | Verdict in run E |
 |---|---|---|
-| `signoff/bectil.toml` | the whole macro | SIGNOFF OPEN, the wake-up row is on the pending list |
-| `signoff/dac6.toml` | the whole macro | SIGNOFF PASS |
+| `signoff/bectil.toml` | the whole macro | SIGNOFF OPEN, only the wake-up row fails, and it is on the pending list as out of reach |
+| `signoff/dac6.toml` | the whole macro, and the test chip | SIGNOFF PASS |
 | `signoff/core.toml` | core | SIGNOFF PASS |
 | `signoff/cascode_bias.toml` | cascode bias | SIGNOFF PASS |
 | `signoff/input_mirror.toml` | input mirror | SIGNOFF PASS |
@@ -176,60 +182,64 @@ e0d146e on a clean clone took 12 min 10 s and gave the same figures.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| DNL, 30 mismatch seeds | at most 0.5 LSB | 0.143 LSB | tt, seed 19 | linearity |
-| DNL stretch, same run | at most 0.3 LSB | 0.143 LSB | tt, seed 19 | linearity |
-| endpoint INL, same run | at most 0.75 LSB | 0.106 LSB | tt, seed 19 | linearity |
-| full-scale current | 3.024 to 3.276 uA | 3.109 to 3.151 uA | ff_hot, tt | fullscale |
-| full-scale current, centred | 3.134 to 3.166 uA | 3.151 uA | tt | fullscale |
-| full-scale current, 30 mismatch seeds | 3.024 to 3.276 uA | 3.130 to 3.179 uA | tt, seed 18 | linearity |
-| full-scale current, each block drawn alone | 3.024 to 3.276 uA | 3.108 to 3.151 uA | ff_hot, tt | fullscale |
-| full-scale supply sensitivity, 1.08 to 1.32 V | at most 2.5 %/V | 2.44 %/V | ss_cold | supply |
+| DNL, 30 mismatch seeds | at most 0.5 LSB | 0.195 LSB | tt, seed 29 | linearity |
+| DNL stretch, same run | at most 0.3 LSB | 0.195 LSB | tt, seed 29 | linearity |
+| endpoint INL, same run | at most 0.75 LSB | 0.141 LSB | tt, seed 17 | linearity |
+| full-scale current | 3.024 to 3.276 uA | 3.118 to 3.153 uA | ff_hot, tt | fullscale |
+| full-scale current, centred | 3.134 to 3.166 uA | 3.153 uA | tt | fullscale |
+| full-scale current, 30 mismatch seeds | 3.024 to 3.276 uA | 3.136 to 3.175 uA | tt, seeds 29 and 25 | linearity |
+| full-scale current, each block drawn alone | 3.024 to 3.276 uA | 3.118 to 3.153 uA | ff_hot, tt | fullscale |
+| full-scale supply sensitivity, 1.08 to 1.32 V | at most 2.5 %/V | 2.43 %/V | ss_cold | supply |
 | PSRR at 1 kHz | at least 30.5 dB | 30.9 dB | ss_cold | supply |
 | full-scale shift, output 0 to 0.6 V | at most 0.5 LSB | 0.0019 LSB | ss_cold | compliance |
-| unit output resistance | at least 1.5 GOhm | 49.2 GOhm | ff_hot | compliance |
-| source headroom above VDSsat, output at 0.6 V | at least 50 mV | 70.2 mV | ss_cold | compliance |
-| cascode headroom above VDSsat, output at 0.6 V | at least 30 mV | 194.1 mV | ss_cold | compliance |
+| unit output resistance | at least 1.5 GOhm | 49.3 GOhm | ff_hot | compliance |
+| source headroom above VDSsat, output at 0.6 V | at least 50 mV | 70.7 mV | ss_cold | compliance |
+| cascode headroom above VDSsat, output at 0.6 V | at least 30 mV | 193.7 mV | ss_cold | compliance |
 | code-0 leakage | at most 0.25 LSB | 0.0088 LSB | ff_hot | leakage |
 | DUMP node at code 0, dump drawn | at most 5 mV | 2.77 mV | ss_cold | leakage |
 | 31 to 32 settling | at most 5 us | 0.369 us | ss_cold | step |
-| full-scale power | at most 14 uW | 6.77 uW | tt | power |
+| full-scale power | at most 14 uW | 6.81 uW | tt | power |
 | noise at 1 kHz, from .noise (stretch) | at most 20 pA/rtHz | 3.79 pA/rtHz | ss_cold | noise |
 | code ramp, worst step error, whole macro | at most 0.5 LSB | 0.00013 LSB | ff_hot | ramp |
-| power-up settling after a 10 us ramp | at most 5 us | 3.43 us | ff_hot | powerup |
-| standby supply current, reference at zero | at most 25 nA | 23.3 nA | ff_hot | standby |
+| power-up settling after a 10 us ramp | at most 5 us | 3.12 us | ff_hot | powerup |
+| standby supply current, reference at zero | at most 25 nA | 23.7 nA | ff_hot | standby |
 | standby output current, code 63 | at most 6.5 nA | 6.3 nA | ff_hot | standby |
-| wake-up after the reference returns | at most 5 us | 6.62 us, missed, pending | ff_hot | standby |
-| model INL against transistors, same seed | at most 0.15 LSB | 0.0016 LSB | tt, seed 18 | model |
-| model full scale (schematic blocks) | 3.024 to 3.276 uA | 3.106 to 3.151 uA | ff_hot, tt | model_fit |
+| wake-up after the reference returns | at most 5 us | 6.23 us, missed, out of reach | ff_hot | standby |
+| input capacitance of D0 to D5 | at most 50 fF | 4.29 fF | ff_hot, D4 | pincap |
+| model INL against transistors, same seed | at most 0.15 LSB | 0.0016 LSB | tt, seed 13 | model |
+| model full scale (schematic blocks) | 3.024 to 3.276 uA | 3.117 to 3.153 uA | ff_hot, tt | model_fit |
 | unit output resistance, formula over sweep | 0.9 to 1.1 | 0.97 to 1.00 | tt, ss_cold | model_fit |
 | model noise at 1 kHz (stretch) | at most 20 pA/rtHz | 3.79 pA/rtHz | ss_cold | model_fit |
-| 8-bit loaded codes, error from the line (schematic) | at most 0.5 LSB | 0.013 LSB | ff_hot (tt 0.0017) | load8 |
-| 8-bit full scale (schematic) | 3.06 to 3.315 uA | 3.149 to 3.192 uA | ff_hot, tt | load8 |
+| 8-bit loaded codes, error from the line (schematic) | at most 0.5 LSB | 0.013 LSB | ff_hot (tt 0.0025) | load8 |
+| 8-bit full scale (schematic) | 3.06 to 3.315 uA | 3.159 to 3.194 uA | ff_hot, tt | load8 |
 | logic bench failures | 0 | 0 | | logic |
 | unknown outputs after reset | 0 | 0 | | logic_reset |
 | setup slack, slow corner, 50 ns, 5 % derate | at least 0 ns | 14.28 ns | | flow |
 | hold slack, fast corner, 5 % derate | at least 0 ns | 0.197 ns | | flow |
 | route violations | 0 | 0 | | flow |
+| test chip: route violations, antenna violations, unconnected macro supply pins, unmet macro pins, merged metal overlap, cells on IBIAS and IOUT, view warnings | 0 each | 0 each | | testchip |
 
-The supply, centring and standby rows are the project's own, held at the
-figures reached. Every planted fault is caught: a starved cascode bias by the
-`headroom_cascode` row, an input mirror leg one segment short by the
-`model_full_scale` row (and by the drawn mirror's full-scale row), a serial
-clock count off by one by the logic bench, a unit of bit 4 wired to the bit
-line of bit 5 by the core's LVS, and the VPB and VPC straps swapped at the
-core by the macro's LVS. Both circuit faults reach the drawn layout, since
-each fault's build step redraws its block and the macro.
+The supply, centring, standby, wake-up, input capacitance and test chip rows
+are the project's own, held at the figures reached. Every planted fault is
+caught: a starved cascode bias by the `headroom_cascode` row, an input
+mirror leg one segment short by the `model_full_scale` row (and by the drawn
+mirror's full-scale row), a serial clock count off by one by the logic
+bench, a unit of bit 4 wired to the bit line of bit 5 by the core's LVS, the
+VPB and VPC straps swapped at the core by the macro's LVS, and the macro
+left off the origin by the test chip's pin row. Both circuit faults reach the
+drawn layout, since each fault's build step redraws its block and the macro.
 
 The shortest benches were also run outside CI at the four range crossings
 that no CI corner holds (`doc/crossings.rst`). DNL and INL yield over
 10,000 model seeds, for the 6-bit and 8-bit versions, are in
 `doc/model_records.rst`.
 
-`signoff/pending` lists what is not built or not met: the wake-up row, which
-is out of reach after three recorded attempts and still misses its limit by
-0.45 to 1.22 us with the shorter cascode gate sink
-(`doc/notes/wake-up-attempt-3.rst`), and the 8-bit core and 8-bit cascode
-bias, which are not drawn yet.
+`signoff/pending` lists what is not built or not met. The wake-up row misses
+its 5 us by 0.45 to 1.23 us and is out of reach after three recorded
+attempts (`doc/notes/wake-up-attempt-1.rst` to `-3.rst`), because the IBIAS
+node's pole and VPB's slew act in series. signoff's liberty check cannot run
+on the macro's Liberty (a `tool:` row), and the 8-bit core and 8-bit cascode
+bias are not drawn yet.
 
 ## Running it
 
@@ -247,6 +257,11 @@ that it imports first):
 ```
 make results
 ```
+
+It runs every bench of `signoff/bectil.toml` at tt through `signoff sim`,
+prints every figure, and ends by naming each row that is missed or not
+measured. It exits 0 only when each of those rows is on `signoff/pending`,
+as `signoff run` does. At commit ffb1794 the one such row is wake_up.
 
 Run the tests (gm/ID tables, sizing, INL/DNL extraction, the headroom
 margins, the flat CDL, the rule measurement, the model and the 8-bit load
