@@ -2,63 +2,64 @@ CPU time
 ========
 
 The plan's CPU estimates are set beside the measured run times below. The
-measured times are from ``python3 scripts/runtimes.py`` after ``make
-signoff`` (``signoff run`` of every configuration, as ``.ci/run`` runs it) on
-a clean clone of commit c7b546f, on an 8-core machine. In
-``signoff/bectil.toml`` every 6-bit deck simulates the whole macro extracted
-flat. A run's time is taken from its deck (or a command bench's command line
-file) and its log, so it counts ngspice, the post script and a command
-bench's own work. Every run is single-threaded, so these are CPU times. The
-faults and the layout checks are timed by signoff's own report
+measured times are from ``python3 scripts/runtimes.py``, which ``.ci/run``
+calls after ``signoff run`` of every configuration. They come from run E,
+the ``.ci/run`` of commit ffb1794 on a clean clone with an empty HOME, on an
+8-core machine. In ``signoff/bectil.toml`` every 6-bit deck simulates the
+whole macro extracted flat. A run's time is taken from its deck (or a command
+bench's command line file) and its log, so it counts ngspice, the post script
+and a command bench's own work. Every run is single-threaded, so these are
+CPU times. The faults and the layout checks are timed by signoff's own report
 (``build/signoff/*/report.json``).
 
 ========================================== ============ ==================================
 Run                                        Estimate     Measured
 ========================================== ============ ==================================
-linearity, 64 codes, whole macro           5 min        29 min 54 s (up to 66 s a seed,
+linearity, 64 codes, whole macro           5 min        30 min 24 s (up to 71 s a seed,
 extracted                                               30 seeds, sharing the cores with
                                                         the model run)
-model, one sweep a seed, whole macro       6 min        35 min 17 s (up to 91 s a seed,
+model, one sweep a seed, whole macro       6 min        29 min 54 s (up to 69 s a seed,
 extracted                                               30 seeds)
-ramp transient, 3 corners                  3 min with   37.3 s, 37.3 s, 40.7 s
+ramp transient, 3 corners                  3 min with   39.0 s, 35.4 s, 37.8 s
                                            step         (tt, ss_cold, ff_hot)
-step transient, 3 corners                               13.3 s, 13.5 s, 12.9 s
-powerup transient, 3 corners               2 min for    11.3 s, 10.7 s, 12.3 s
-standby transient, 3 corners               the other    43.8 s, 37.3 s, 18.1 s
-supply, 3 corners                          decks        5.1 s, 5.5 s, 3.3 s
-fullscale, compliance, noise, 3 corners                 1.4 to 6.5 s each
-leakage, ff_hot, and power, tt                          1.4 s and 2.8 s
-model_fit, 3 corners                                    1.0 to 1.3 s each
-one block drawn alone (core, cascode_bias,              0.9 to 1.6 s a run, 3 corners
+step transient, three edges, 3 corners                  24.7 s, 26.9 s, 22.0 s
+powerup transient, 3 corners               2 min for    10.7 s, 10.1 s, 9.5 s
+standby transient, 3 corners               the other    17.4 s, 19.5 s, 24.6 s
+supply, 3 corners                          decks        2.8 s, 4.2 s, 2.4 s
+fullscale, compliance, noise, 3 corners                 1.4 to 4.2 s each
+leakage, ff_hot, and power, tt                          1.6 s and 3.0 s
+model_fit, 3 corners                                    0.9 to 1.2 s each
+input capacitance (pincap), 3 corners      2 min        33.9 s, 36.5 s, 33.8 s, and the
+                                                        same again in ``make views``
+one block drawn alone (core, cascode_bias,              0.9 to 2.0 s a run, 3 corners
 input_mirror, dump)                                     each
-macro ramp, signoff/dac6.toml, 3 corners                35.0 s, 34.0 s, 36.7 s
-circuit faults (headroom_cascode row at    1 min        6 s for the three faults of
+macro ramp, signoff/dac6.toml, 3 corners                35.6 s, 34.4 s, 38.5 s
+test chip: place, power grid, route,       1 min        40.7 s
+antenna check and GDS merge
+circuit faults (headroom_cascode row at    1 min        7 s for the three faults of
 ss_cold, model_full_scale row at 3                      signoff/bectil.toml, with the
 corners) and the logic fault                            redraw of a block and the macro
-layout faults (LVS of the core and of the  2 min        1 s each
-macro), mirror fault of input_mirror.toml               2 s
-DRC, LVS and extraction of each drawn      5 min        DRC 5 s, LVS and extraction
+layout faults: LVS of the core and of the  2 min        1 s for the core; 42 s for the two
+macro, and the macro off its origin                     of the macro, most of it the test
+caught by the test chip                                 chip; 3 s for the mirror fault of
+                                                        input_mirror.toml
+DRC, LVS and extraction of each drawn      5 min        DRC 5 to 6 s, LVS and extraction
 block and of the macro                                  1 s or less each
-kit LVS, kit rules and kit antenna rules                16 s, 1.3 s and 2.6 s (wall
+kit LVS, kit rules and kit antenna rules                18 s, 1.7 s and 3.1 s (wall
 (make kit-lvs, kit-rules, kit-antenna)                  time, all five layouts)
-OpenROAD flow of the serial load register  5 min        54.6 s (2 cores)
+OpenROAD flow of the serial load register  5 min        51.0 s (2 cores)
 logic bench and reset test                 in the       0.1 s and under 0.1 s
                                            logic fault
-8-bit serial-load bench, 3 corners         6 min        53.9 s, 51.1 s, 51.9 s
+8-bit serial-load bench, 3 corners         6 min        52.4 s, 51.3 s, 51.6 s
 ========================================== ============ ==================================
 
-The three kit targets were timed on their own with ``time make TARGET``,
-on the same layouts. The bench runs of ``signoff/bectil.toml`` add up to 74 min 17 s, and those
-of the other five configurations to 2 min 0 s. The linearity and model runs
-are the longest chains, at 66 s and 91 s for their slowest seeds while they
-share the cores. With the whole macro extracted instead of the core alone,
-the model run grew from 24 min 36 s (commit fdb3d89) to 35 min 17 s and the
-linearity run from 28 min 4 s to 29 min 54 s. ``make signoff`` took 10 min 53 s
-of wall time, of which the specification rows of ``signoff/bectil.toml``
-took 9 min 41 s. The whole ``.ci/run`` of commit e0d146e on a clean clone
-with an empty HOME took 12 min 10 s against the 30-minute aim, and its
-``values.csv`` of every configuration holds the same figures as the run
-above.
+The three kit targets were timed on their own with ``/usr/bin/time make
+TARGET`` on the layouts of commit ffb1794 after run E. The bench runs of
+``signoff/bectil.toml`` add up to 70 min 45 s, and those of the other five
+configurations to 2 min 45 s. The linearity and model runs are the longest
+chains, at 71 s and 69 s for their slowest seeds while they share the cores.
+The specification rows of ``signoff/bectil.toml`` took 9 min 11 s of wall
+time, and the whole ``.ci/run`` 12 min 57 s against the 30-minute aim.
 
 Linearity as one DC sweep
 -------------------------

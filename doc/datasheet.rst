@@ -16,7 +16,7 @@ Features
 
 - 0 to 3.15 uA in 63 steps of 50 nA, or 0 to 3.19 uA in 255 steps of 12.5 nA
   (8-bit version)
-- DNL 0.14 LSB and INL 0.11 LSB, worst of 30 mismatch seeds, untrimmed
+- DNL 0.20 LSB and INL 0.14 LSB, worst of 30 mismatch seeds, untrimmed
 - Output compliance 0 to 0.6 V at 1.08 V, full-scale shift 0.015 LSB at most,
   and within 0.1 LSB up to 0.885 V
 - Full scale within 2 % of nominal over process, supply and temperature
@@ -24,11 +24,12 @@ Features
 - 6.8 uW at full scale and 1.2 V, reference included
 - Settles to 0.5 LSB in 0.37 us into 100 kOhm and 5 pF
 - Output noise 3.8 pA/rtHz at 1 kHz
-- Standby with the reference at zero, 6.7 nA of supply current at 1.2 V
+- Standby with the reference at zero, 6.8 nA of supply current at 1.2 V
 - No clock and no logic in the 6-bit version. A 4-wire serial port
   (SCLK, SDI, CSN, RSTN) in the 8-bit version
-- Hard macro of 81.6 um by 155.0 um with a LEF abstract, every block drawn,
-  common-centroid units inside dummy rings, antenna diodes on the code inputs
+- Hard macro of 81.6 um by 155.0 um on the standard-cell site grid, with
+  LEF, Liberty, Verilog and CDL views, every block drawn, common-centroid
+  units inside dummy rings, antenna diodes on the code inputs
 
 Each figure in this list comes from the tables below, which name its run.
 The macro's size is the bounding box that ``python3 layout/dac6.py`` prints.
@@ -69,8 +70,8 @@ Ports
    * - IBIAS
      - input
      - 1 uA reference current into the pin, which sits at 0.76 V at tt,
-       27 C and 0.77 V at ss, 0 C (``model_fit`` bench of run E), so the
-       reference source keeps at least 0.31 V at 1.08 V
+       27 C and 0.77 V at ss, 0 C (``standby`` bench of run E, once awake),
+       so the reference source keeps at least 0.31 V at 1.08 V
    * - D0 to D5
      - input
      - code, static CMOS levels, D5 is the MSB
@@ -90,20 +91,19 @@ over 30 fixed mismatch seeds at tt where the row says so. The reference is
 
 The Source column names the run and the netlist that gave each figure:
 
-- **E**: ``make signoff`` on a clean clone of commit c7b546f, which is
-  ``signoff run`` of every configuration in ``signoff/``, as CI runs it. In
+- **E**: ``.ci/run`` on a clean clone of commit ffb1794 with an empty HOME,
+  which runs ``signoff run`` on every configuration in ``signoff/``. In
   ``signoff/bectil.toml`` every 6-bit deck simulates the whole macro
   extracted flat from its layout (capacitance only), the straps between the
-  blocks included. The ``.ci/run`` of commit e0d146e, whose design is the
-  same, gave the same figures in every configuration.
-- **D**: ``make datasheet-runs`` at commit c7b546f, the same netlists as E, at
-  8 temperatures from 0 to 70 C and 5 supplies from 1.08 to 1.32 V at each
-  process corner.
-- **R**: ``make reference-range`` at commit c7b546f, the same netlists as E,
-  with references of 0.5 and 2 uA.
+  blocks included.
+- **D**: ``make datasheet-runs`` on a clean clone of commit ffb1794, the same
+  netlists as E, at 8 temperatures from 0 to 70 C and 5 supplies from 1.08
+  to 1.32 V at each process corner.
+- **R**: ``make reference-range`` on a clean clone of commit ffb1794, the
+  same netlists as E, with references of 0.5 and 2 uA.
 - **S**: run E, all blocks as schematics.
 - **M**: the model (``bectil/model.py``), fitted in run E (``model_fit``)
-  or by ``make model-records`` at commit c7b546f.
+  or by ``make model-records`` on a clean clone of commit ffb1794.
 
 .. list-table:: 6-bit version
    :header-rows: 1
@@ -132,30 +132,30 @@ The Source column names the run and the netlist that gave each figure:
      -
    * - Full-scale current
      - code 63, three corners
-     - 3.109
-     - 3.151
-     - 3.151
+     - 3.118
+     - 3.153
+     - 3.153
      - uA
      - E
    * - Full-scale current
      - code 63, 0 to 70 C, 1.08 to 1.32 V, each corner
-     - 3.093
+     - 3.103
      -
      - 3.166
      - uA
      - D
    * - Full-scale current
      - code 63, 30 mismatch seeds, tt
-     - 3.130
-     - 3.151
-     - 3.179
+     - 3.136
+     - 3.149
+     - 3.175
      - uA
      - E
    * - Full-scale supply sensitivity
      - code 63, 1.08 to 1.32 V, three corners
      - 2.03
      - 2.22
-     - 2.44
+     - 2.43
      - %/V
      - E
    * - Supply rejection
@@ -167,23 +167,23 @@ The Source column names the run and the netlist that gave each figure:
      - E
    * - Supply rejection
      - code 63, ripple on VDD at 100 kHz, three corners
-     - 25.6
-     - 27.6
+     - 26.9
      - 28.3
+     - 29.0
      - dB
      - E
    * - DNL
      - worst code of each of 30 seeds, tt
-     - 0.025
+     - 0.033
      - 0.064
-     - 0.143
+     - 0.195
      - LSB
      - E
    * - Endpoint INL
      - worst code of each of 30 seeds, tt
-     - 0.027
-     - 0.053
-     - 0.106
+     - 0.028
+     - 0.051
+     - 0.141
      - LSB
      - E
    * - Monotonicity
@@ -194,16 +194,17 @@ The Source column names the run and the netlist that gave each figure:
      -
      - E
    * - Code-0 current
-     - tt / ff, 1.32 V, 70 C
+     - whole macro, ``ramp`` bench at tt / ``leakage`` bench at ff, 1.32 V,
+       70 C
      -
-     - 0.065
+     - 0.043
      - 0.44
      - nA
      - E
    * - Full-scale shift
      - IOUT forced 0 to 0.6 V, three corners
      - 0.0019
-     - 0.0036
+     - 0.0037
      - 0.0154
      - LSB
      - E
@@ -217,13 +218,13 @@ The Source column names the run and the netlist that gave each figure:
    * - Unit output resistance
      - from the 0 to 0.6 V sweep, three corners
      - 49
-     - 208
-     - 389
+     - 206
+     - 408
      - GOhm
      - E
    * - Source VSD above VDSsat
      - code 63, IOUT at 0.6 V, ss, 1.08 V, 0 C
-     - 70
+     - 71
      -
      -
      - mV
@@ -237,43 +238,58 @@ The Source column names the run and the netlist that gave each figure:
      - E
    * - Settling time
      - code 31 to 32, to 0.5 LSB, three corners
-     - 0.357
+     - 0.359
      - 0.366
      - 0.369
      - us
      - E
    * - Glitch charge
-     - code 31 to 32, positive and negative lobes, three corners
-     - -11.0
+     - code 31 to 32, positive and negative lobes, edge to 60 ns, three
+       corners
+     - -11.1
      - +8.5 / -10.5
-     - +9.2
+     - +9.3
+     - fC
+     - E
+   * - Glitch charge
+     - code 0 to 63 / 63 to 0, edge to 60 ns, three corners
+     - -35.9
+     - -33.5 / +32.1
+     - +34.6
+     - fC
+     - E
+   * - Slow charge after the glitch
+     - code 0 to 63 / 63 to 0, 60 ns to 5 us, three corners
+     - -12.7
+     - -11.9 / +14.8
+     - +15.2
      - fC
      - E
    * - Power-up time
      - supply and reference ramped in 10 us, to 0.5 LSB
-     - 2.86
-     - 3.10
-     - 3.43
+     - 2.65
+     - 2.84
+     - 3.12
      - us
      - E
    * - Wake-up time
      - reference back from 0 to 1 uA, to 0.5 LSB, three corners
-     - 5.74
-     - 6.08
-     - 6.62
+     - 5.45
+     - 5.75
+     - 6.23
      - us
      - E
    * - Standby supply current
      - reference at 0, code 63, shunt included, three corners
      - 5.1
-     - 6.7
-     - 23.3
+     - 6.8
+     - 23.7
      - nA
      - E
    * - Standby output current
      - reference at 0, code 63, three corners
      - 2.9
-     - 3.5
+     - 3.6
      - 6.3
      - nA
      - E
@@ -286,11 +302,18 @@ The Source column names the run and the netlist that gave each figure:
      - E
    * - Supply power
      - code 63, reference included, tt
-     - 6.08
-     - 6.77
-     - 7.47
+     - 6.11
+     - 6.81
+     - 7.50
      - uW
      - E, D (1.08 and 1.32 V)
+   * - Code input capacitance
+     - D0 to D5, charge over swing, whole macro, three corners
+     - 2.99
+     - 3.03 to 4.23
+     - 4.29
+     - fF
+     - E
    * - Supply voltage
      -
      - 1.08
@@ -309,19 +332,30 @@ The Source column names the run and the netlist that gave each figure:
 Every row of the specification holds in run E. Every configuration ends
 SIGNOFF PASS there except ``signoff/bectil.toml``, which ends SIGNOFF OPEN:
 its own wake-up row (5 us, the power-up time) is missed and stands in
-``signoff/pending`` (see Standby and wake-up). The glitch lobes are charges
-into IOUT over the 50 ns after the code edge, less the code step itself. Into
-the sensor's 5 pF, 10 fC is 2 mV, so the glitch is gone well within the
-load's own 0.5 us time constant. No specification row judges it.
+``signoff/pending`` as out of reach (see Standby and wake-up).
+
+The glitch charges are those of the current that leaves IOUT, integrated
+against the step's final current, which is the mean over the last 2 us
+before the next code edge. The switching glitch runs from the edge to 60 ns
+after it. On the 31 to 32 step it is a pair of lobes from the 1 ns swing of
+the switches' gates, whose net charge is only -1.8 to -2.4 fC, since the
+gates of bits 0 to 4 and of bit 5 swing in opposite directions. On the
+full-scale edges every output switch's gate swings the same way, so their
+gate-drain charges add to about 30 to 36 fC instead of cancelling. The slow
+charge, from 60 ns to 5 us, is the macro's own output capacitance
+following the sensor's voltage with the load's 0.5 us pole, about 12 to
+15 fC on a 0.315 V full-scale swing, and 0.2 fC on the 31 to 32 step. Into
+the sensor's 5 pF, 10 fC is 2 mV of output voltage. No specification row
+judges either charge.
 
 Supply rejection
 ----------------
 
 The replica sink of the input mirror draws VPB's 1 uA at a drain that
 follows VDD, so its output resistance sets how full scale follows the supply.
-The cascoded array adds almost nothing. Each mirror leg is eight
-1.5 um by 10 um segments in series, which doubles that resistance against the
-first design's four segments. A plain mirror cannot reach the 0.41 %/V of a
+The cascoded array adds almost nothing. The diode and the replica sink are
+each eight 1.5 um by 10 um segments in series, which doubles that resistance
+against the first design's four segments. A plain mirror cannot reach the 0.41 %/V of a
 regulated reference at this current and area, so you should feed IBIAS from
 a reference that already rejects the supply if your sensor needs better.
 
@@ -334,16 +368,16 @@ a reference that already rejects the supply if your sensor needs better.
      - ff, 1.32 V, 70 C
    * - Sensitivity, 1.08 to 1.32 V, %/V of full scale
      - 2.22
-     - 2.44
+     - 2.43
      - 2.03
    * - PSRR at 1 kHz, dB
      - 33.1
      - 30.9
      - 35.0
    * - PSRR at 100 kHz, dB
-     - 27.6
-     - 25.6
      - 28.3
+     - 26.9
+     - 29.0
 
 The sensitivity is the change of full scale from 1.08 to 1.32 V over the full
 scale at the corner's supply. PSRR is -20 log10 of the output ripple, in
@@ -366,23 +400,45 @@ DAC runs at about 1/900 of its scale. Code 63 then sources 2.9 to 6.3 nA.
      - ss, 1.08 V, 0 C
      - ff, 1.32 V, 70 C
    * - Supply current, reference at zero, nA
-     - 6.7
+     - 6.8
      - 5.1
-     - 23.3
+     - 23.7
    * - Output current, nA
-     - 3.5
+     - 3.6
      - 2.9
      - 6.3
    * - Wake-up to 0.5 LSB after the reference returns, us
-     - 6.08
-     - 5.74
-     - 6.62
+     - 5.75
+     - 5.45
+     - 6.23
+   * - IBIAS within 0.38 mV, us
+     - 4.17
+     - 3.76
+     - 4.81
+   * - VPB within 0.38 mV, us
+     - 4.82
+     - 4.45
+     - 5.41
+   * - VPC within 0.38 mV, us
+     - 3.96
+     - 3.61
+     - 4.51
 
 Wake-up is timed as power-up is: until VPB and VPC stay within 0.38 mV and
 the output current within 0.5 LSB. It misses the 5 us of a code step at
-every corner. VPB slews the gates of 83 unit sources on the sink's 1 uA, and
-with a mirror that holds no gate charge the bench still gives 4.3 to 4.8 us,
-so wait 7 us after you restore the reference before you rely on the output.
+every corner, so wait 6.5 us after you restore the reference before you rely
+on the output. Two causes act in series. The IBIAS node holds the gates of
+all three mirror legs (about 2.8 pF) on the diode's gm of about 4 uS, and
+VPB, VPC and the output inherit its settling. VPB starts to fall only once
+IBIAS passes the sinks' threshold, and then slews the gates of 83 unit
+sources on a net discharge current near 0.7 uA. The sensor's own 0.5 us pole
+follows. The cascode gate sink was shortened to four 0.39 um by 10 um
+segments to take gate area off IBIAS, which gained 0.3 to 0.4 us. A boost on
+VPB keyed to the reference's return was tried and dropped, because an
+sg13_lv_nmos strong enough to help leaks more than the standby rows allow at
+ff, 70 C. The three attempts are recorded in ``doc/notes/wake-up-attempt-1.rst``
+to ``-3.rst``, and the wake-up row stands in ``signoff/pending`` as out of
+reach.
 
 Reference range
 ---------------
@@ -487,14 +543,14 @@ of the 30 seeds.
      - ff, 1.32 V, 70 C
      - Source
    * - Model full scale, uA
-     - 3.151
-     - 3.146
-     - 3.106
+     - 3.153
+     - 3.147
+     - 3.117
      - M (run E)
    * - Full scale of the transistors, uA
-     - 3.151
-     - 3.147
-     - 3.109
+     - 3.153
+     - 3.148
+     - 3.118
      - E
    * - Model noise at 1 kHz, pA/rtHz
      - 3.72
@@ -514,7 +570,7 @@ of the 30 seeds.
 
 The model's INL differs from the transistors' by 0.0016 LSB at most over the
 30 seeds (limit 0.15 LSB). Over the same seeds the bit currents' deviation
-from their binary weights gives an RMS unit sigma of 0.93 %, against the
+from their binary weights gives an RMS unit sigma of 0.97 %, against the
 model's 0.95 %.
 
 Over 10,000 model seeds (M, ``make model-records``), every seed of the 6-bit
@@ -575,16 +631,16 @@ constant.
      - Source
    * - Full-scale current
      - code 255 loaded through the port, three corners
-     - 3.149
-     - 3.192
-     - 3.192
+     - 3.159
+     - 3.194
+     - 3.194
      - uA
      - S
    * - Error of the loaded codes
      - 0, 1, powers of 2, 31, 127, 255, against the line through codes 0
        and 255, three corners
-     - 0.0004
-     - 0.0017
+     - 0.0006
+     - 0.0025
      - 0.013
      - LSB
      - S
@@ -705,24 +761,127 @@ TopMetal1 and TopMetal2 carry none either, because Magic writes a marker as an
 obstruction and the macro draws nothing on those layers, so the chip's grid
 and routes cross it there.
 
-In run E the first arrangement of the macro was clean in the kit's KLayout
-DRC deck and matched its schematic in signoff's LVS. The present arrangement
-passed every check of ``signoff run signoff/dac6.toml`` at commit e1a87cb,
-where the code ramp through every code on the macro extracted has 0.00013 LSB
-of step error at worst, as in run E. The other figures of this datasheet come
-from run E, on the first arrangement. CI also runs the kit's own KLayout LVS
-deck (``make kit-lvs``), the project's LU.b and wide-metal script (``make
-kit-rules``) and the kit's antenna rules (``make kit-antenna``) on the macro
-and on each drawn block. The antenna diodes protect the code inputs whatever
-the chip's routing to them. Each is a 0.78 by 0.78 um P+ diffusion in one
-NWell on VDD, the kit's dpantenna, because the model of the N+ diode stalls
-the transient at a 1 ns code edge.
+In run E the macro is clean in the kit's KLayout DRC deck, matches its
+schematic in signoff's LVS, and runs a code ramp through every code with
+0.00013 LSB of step error at worst on the macro extracted. CI also runs the
+kit's own KLayout LVS deck (``make kit-lvs``) and the project's LU.b and
+wide-metal script (``make kit-rules``) on the macro and on each drawn block,
+and the kit's antenna rules (``make kit-antenna``) on the macro alone. The
+antenna diodes protect the code inputs whatever the chip's routing to them.
+Each is a 0.78 by 0.78 um P+ diffusion in one NWell on VDD, the kit's
+dpantenna, because the model of the N+ diode stalls the transient at a 1 ns
+code edge.
+
+Views
+~~~~~
+
+``make views`` writes every view that a chip's flow takes to
+``build/views/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - View
+   * - ``dac6.gds``
+     - layout, lower-left corner at the origin, every subcell named
+       ``dac6_*``
+   * - ``dac6.lef``
+     - abstract from Magic: CLASS BLOCK, ORIGIN 0 0, SIZE 81.6 by 154.98,
+       IBIAS and IOUT with USE ANALOG
+   * - ``spice/dac6.spice`` and its block files
+     - schematic netlist
+   * - ``dac6.cdl``
+     - flat CDL for the chip's LVS
+   * - ``dac6.v``
+     - Verilog black box with the ports and their directions
+   * - ``dac6_tt.lib``, ``dac6_ss_cold.lib``, ``dac6_ff_hot.lib``
+     - Liberty at each of the DAC's corners: area, pin directions, VDD and
+       VSS as pg_pins, IBIAS and IOUT as analog pins, and the input
+       capacitance of D0 to D5, with no timing arcs
+
+The input capacitance comes from the ``pincap`` bench on the extracted macro
+at each corner (charge over swing of a 0.5 ns ramp from 0 to VDD, the larger
+of the rising and falling edge). In run E it was 2.99 to 3.09 fF on D0,
+3.08 to 3.21 fF on D1, 3.06 to 3.20 fF on D2, 3.00 to 3.13 fF on D3, 4.18
+to 4.29 fF on D4 and 4.08 to 4.20 fF on D5, whose lines are the longest.
+signoff's own Liberty check does not run on these files, because the DAC's
+configuration of kind models has no Liberty by its locked limits. That check
+stands in ``signoff/pending`` as a tool item, and the test chip below reads
+the files through the kit's flow instead.
+
+Integrating the macro
+~~~~~~~~~~~~~~~~~~~~~
+
+Place dac6 from its LEF on the standard-cell site grid, so that D0 to D5 fall
+on the Metal2 tracks. Mark the IBIAS and IOUT nets dont-touch before
+placement, because the flow otherwise buffers every port net and would put a
+digital buffer in series with the reference and the output. Give VDD and VSS
+a macro grid of TopMetal1 straps across the Metal5 supply rails (in
+OpenROAD, ``add_pdn_connect -layers {Metal5 TopMetal1}``), joined to the core
+grid. Merge the macro's GDS at the placed instance point.
+
+The DAC is specified from 0 to 70 C only, so its Liberty files are
+characterised at its own corners. Read each beside the standard-cell corner
+below. The files hold no arcs, and the input capacitance moves by about 4 %
+between them, so using them at the standard cells' temperatures changes
+nothing that timing sees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Standard-cell Liberty
+     - dac6 Liberty
+     - DAC corner
+   * - ``sg13g2_stdcell_slow_1p08V_125C``
+     - ``dac6_ss_cold.lib``
+     - ss, 1.08 V, 0 C
+   * - ``sg13g2_stdcell_typ_1p20V_25C``
+     - ``dac6_tt.lib``
+     - tt, 1.2 V, 27 C
+   * - ``sg13g2_stdcell_fast_1p32V_m40C``
+     - ``dac6_ff_hot.lib``
+     - ff, 1.32 V, 70 C
+
+Test chip
+~~~~~~~~~
+
+``flow/testchip/run.sh`` repeats that integration on every CI run. It places
+the macro in a 240 by 260 um die with one kit buffer on each code input,
+builds the kit's power grid with the macro grid, routes, runs
+check_antennas, and merges the macro's GDS as the flow's final stage does.
+Each figure below is held at 0 by a row of ``signoff/dac6.toml``.
+
+.. list-table:: Test chip (run E, ``testchip`` bench)
+   :header-rows: 1
+
+   * - Figure
+     - Run E
+   * - Route violations
+     - 0
+   * - Antenna violations after routing
+     - 0
+   * - Macro supply pins left off the power grid
+     - 0
+   * - Code and analog pins that no route meets in the merged GDS
+     - 0
+   * - Merged macro metal under the chip's own metal, um2
+     - 0
+   * - Standard cells on the IBIAS and IOUT nets
+     - 0
+   * - Warnings from reading the macro's Liberty and Verilog
+     - 0
+
+.. figure:: testchip_layout.png
+
+   The test chip after the flow's GDS merge, with the macro near its centre
+   and the TopMetal1 straps of the power grid crossing it.
 
 Limitations
 -----------
 
 The error figures are untrimmed. The noise figures come from .noise at code
 63. ngspice has no periodic noise analysis, and no switching noise is
-included. Wake-up from standby takes up to 6.6 us, more than a code step's
+included. Wake-up from standby takes up to 6.23 us, more than a code step's
 5 us. The 8-bit array, its bias and its switches are not drawn, and the
 8-bit version has no compliance, power-up or noise bench of its own.
