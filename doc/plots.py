@@ -105,7 +105,9 @@ def step_plot(run, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         time, current = read_columns(run / f"spec/step/{corner}/step.txt")
-        axis.plot([(value - 5e-6) * 1e6 for value in time], [value * 1e6 for value in current],
+        # Keep the first edge only, since the deck runs the full-scale edges after it
+        window = [(t, i) for t, i in zip(time, current) if 4e-6 <= t <= 11e-6]
+        axis.plot([(t - 5e-6) * 1e6 for t, _ in window], [i * 1e6 for _, i in window],
                   color=COLOURS[corner], label=corner, linewidth=0.9)
     axis.set_xlim(-1, 6)
     axis.set_xlabel("time after the code edge (us)")
