@@ -63,35 +63,43 @@ temperature and the other corners, for example
 Results
 -------
 
-The figures below come from ``make crossings`` at commit c7b546f, in the
-column of each command. The 6-bit benches simulate the whole macro extracted
-from its layout (``parasitics = "c"``), and model_fit and load8 run on
-schematics. Every figure with a row meets it at every crossing.
+The figures below come from ``make crossings`` on a clean clone of commit
+ffb1794, in the column of each command. The 6-bit benches simulate the whole
+macro extracted from its layout (``parasitics = "c"``), and model_fit and
+load8 run on schematics. Every figure with a row meets it at every crossing.
 
 ============================ ================= ========= ========= ========= ========= =======
 Figure                       Limit             ss, hot   ff, low   ff, cold  ss, high  Verdict
 ============================ ================= ========= ========= ========= ========= =======
-fullscale.ifs_ua             3.024 to 3.276 uA 3.1407    3.0934    3.1518    3.1656    met
-compliance.ifs_shift_lsb     at most 0.5 LSB   0.0042    0.0171    0.0080    0.0011    met
-compliance.rout_unit_gohm    at least 1.5 GOhm 182.5     44.2      94.1      709.3     met
-compliance.margin_source_mv  at least 50 mV    78.0      77.1      70.1      71.1      met
-compliance.margin_cascode_mv at least 30 mV    138.7     142.0     435.7     432.0     met
+fullscale.ifs_ua             3.024 to 3.276 uA 3.1419    3.1031    3.1558    3.1661    met
+compliance.ifs_shift_lsb     at most 0.5 LSB   0.0042    0.0170    0.0080    0.0012    met
+compliance.rout_unit_gohm    at least 1.5 GOhm 179.6     44.5      96.0      643.8     met
+compliance.margin_source_mv  at least 50 mV    80.5      85.4      77.2      71.7      met
+compliance.margin_cascode_mv at least 30 mV    136.1     133.6     428.7     431.4     met
 compliance.margin_switch_mv  no row            -120.2    -123.1    -99.1     -95.1
-compliance.reach_v           no row            0.850     0.835     1.070     1.120
+compliance.reach_v           no row            0.850     0.830     1.070     1.120
 leakage.i_code0_lsb          at most 0.25 LSB  0.0021    0.0050    0.0030    0.0004    met
 leakage.v_dump_mv            no row here       3.05      2.63      1.85      1.92
-step.settle_us               at most 5 us      0.370     0.358     0.363     0.367     met
-powerup.settle_us            at most 5 us      3.410     3.433     2.918     2.875     met
-powerup.vpb_settle_us        no row            2.806     2.812     2.125     2.081
-powerup.vpc_settle_us        no row            2.574     2.599     1.893     1.859
-powerup.iout_settle_us       no row            3.410     3.433     2.918     2.875
-model_fit.model_ifs_ua       3.024 to 3.276 uA 3.1348    3.0909    3.1511    3.1652    met
+step.settle_us               at most 5 us      0.370     0.360     0.364     0.367     met
+powerup.settle_us            at most 5 us      3.099     3.130     2.688     2.650     met
+powerup.vpb_settle_us        no row            2.445     2.466     1.870     1.830
+powerup.vpc_settle_us        no row            1.928     2.011     1.446     1.425
+powerup.iout_settle_us       no row            3.099     3.130     2.688     2.650
+model_fit.model_ifs_ua       3.024 to 3.276 uA 3.1360    3.1014    3.1552    3.1657    met
 model_fit.rout_ratio         0.9 to 1.1        0.995     0.984     0.984     0.971     met
-load8.code_error_lsb         at most 0.5 LSB   0.0004    0.0015    0.0055    0.0009    met
-load8.ifs_ua                 3.06 to 3.315 uA  3.1835    3.1343    3.1908    3.2064    met
+load8.code_error_lsb         at most 0.5 LSB   0.0010    0.0012    0.0054    0.0020    met
+load8.ifs_ua                 3.06 to 3.315 uA  3.1847    3.1443    3.1951    3.2069    met
 ============================ ================= ========= ========= ========= ========= =======
 
-The DUMP node stays within the 5 mV of the dump's own row at every
-crossing. The compliance bench also prints the VDSsat behind each margin, in
-each run's ``run.log`` and ``post.log``. The supply and standby benches were
-not run at the crossings.
+``signoff sim`` also reports the project row ``full_scale_centred`` as
+missed at ff, low (3.1031 uA) and ss, high (3.1661 uA). That row centres full
+scale at the typical corner alone and is not judged elsewhere, so it does not
+count here, and ``make crossings`` exits with 1 for it. The DUMP node stays
+within the 5 mV of the dump's own row at every crossing. The compliance bench
+also prints the VDSsat behind each margin, in each run's ``run.log`` and
+``post.log``. The supply and standby benches were not run at the crossings.
+
+The widest full-scale shift and the lowest output range of any corner or
+crossing are those of ff, low: 0.0170 LSB, and full scale within 0.1 LSB of
+its value at 0 V up to 0.83 V. ``make crossings`` took 5 min 3 s of wall
+time.

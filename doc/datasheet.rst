@@ -17,8 +17,8 @@ Features
 - 0 to 3.15 uA in 63 steps of 50 nA, or 0 to 3.19 uA in 255 steps of 12.5 nA
   (8-bit version)
 - DNL 0.20 LSB and INL 0.14 LSB, worst of 30 mismatch seeds, untrimmed
-- Output compliance 0 to 0.6 V at 1.08 V, full-scale shift 0.015 LSB at most,
-  and within 0.1 LSB up to 0.885 V
+- Output compliance 0 to 0.6 V at 1.08 V, full-scale shift 0.017 LSB at most,
+  and within 0.1 LSB up to 0.83 V, over the corners and their crossings
 - Full scale within 2 % of nominal over process, supply and temperature
 - Full-scale supply sensitivity 2.4 %/V at most, PSRR 31 dB at 1 kHz
 - 6.8 uW at full scale and 1.2 V, reference included
@@ -31,8 +31,10 @@ Features
   LEF, Liberty, Verilog and CDL views, every block drawn, common-centroid
   units inside dummy rings, antenna diodes on the code inputs
 
-Each figure in this list comes from the tables below, which name its run.
-The macro's size is the bounding box that ``python3 layout/dac6.py`` prints.
+Each figure in this list comes from the tables below, which name its run,
+except the compliance figures, which are the worst of run E and of ``make
+crossings`` at the same commit (``doc/crossings.rst``). The macro's size is
+the bounding box that ``python3 layout/dac6.py`` prints.
 
 Block diagram
 -------------

@@ -62,9 +62,10 @@ LEF, through Magic). The scripts share the layout primitives and the unit cell
 through `layout/draw.py`.
 
 The macro is 81.60 by 154.98 um as `layout/dac6.py` prints it at commit
-e6bdbda, which is 170 by 41 of the kit's CoreSite (0.48 by 3.78 um), and its
-12,646 um2 are 1.28 times the 9,918 um2 of its four blocks. Its lower-left corner is at the origin of the GDS, and a prBoundary
-shape (189/4) fixes the outline, so the LEF has ORIGIN 0 0 and the same size.
+ffb1794, which is 170 by 41 of the kit's CoreSite (0.48 by 3.78 um), and its
+12,646 um2 are 1.29 times the 9,811 um2 of its four blocks. Its lower-left
+corner is at the origin of the GDS, and a prBoundary shape (189/4) fixes the
+outline, so the LEF has ORIGIN 0 0 and the same size.
 The core sits on the right, with the cascode bias above the input mirror in a
 column to its left (the mirror is turned a quarter clockwise) and the dump
 beside the core's DUMP line. Every cell below the top cell carries the prefix
