@@ -17,12 +17,18 @@ unit source         2      10     1        50      18.8  sigma_u at or below 1.0
 unit cascode        1.5    1      1        50      28.3  weak inversion, VDSsat 0.11 V
 unit switch         1      0.5    1        50      28.3  same density in every pair
 input mirror leg    1.5    10     8        1000    3.5   pair sigma 0.23 %, VDSsat 0.42 V at ss 0 C
+cascode gate sink   0.39   10     4        500     3.5   same density as the legs, 16 um2 on IBIAS
 VPC stack bottom    15     1      1        500     28.3  cascode density, length and body
 VPC stack top       1      4      1        500     8.2   triode drop, set from bias operating points
 =================== ====== ====== ======== ======= ===== ============================================
 
-The input mirror legs are eight devices in series, since the models end at
-L = 10 um. A stack of n equal devices is looked up as one segment of width W/n.
+The diode and the replica sink are eight devices in series, since the models
+end at L = 10 um. The cascode gate sink has half their W/L (4 % more, because
+its narrow segments carry less current per square) in four segments of
+0.39 um, the narrowest that the mirror's row draws, to keep its gate area off
+IBIAS for wake-up. The sizing script does not print that row. It was set in
+the wake-up attempts (``doc/notes/wake-up-attempt-3.rst``), and its gm/ID is
+that of the legs at the same current density. A stack of n equal devices is looked up as one segment of width W/n.
 Its VT and beta sigmas follow the whole gate area, while each segment draws
 its own W and L, so those two terms fall by the square root of n. The legs
 share one gate, so every leg has the same VDSsat, and the width is chosen so
