@@ -265,8 +265,8 @@ measured. It exits 0 only when each of those rows is on `signoff/pending`,
 as `signoff run` does. At commit ffb1794 the one such row is wake_up.
 
 Run the tests (gm/ID tables, sizing, INL/DNL extraction, the headroom
-margins, the flat CDL, the rule measurement, the model and the 8-bit load
-bench's figures):
+margins, the flat CDL, the rule measurement, the model, the 8-bit load
+bench's figures, the macro's layout and LEF, and the Liberty writer):
 
 ```
 make check
@@ -274,7 +274,9 @@ make check
 
 `make signoff` runs the whole sign-off of every configuration at every
 corner, and `.ci/run` does that after the tests and the kit's own checks, as
-continuous integration does. Outside CI, `make crossings` runs the shortest
+continuous integration does. `make views` writes the macro's views for a
+chip's flow, and `make testchip` places, powers, routes and merges the macro
+in the test chip. Outside CI, `make crossings` runs the shortest
 benches at the range crossings that no CI corner holds (`doc/crossings.rst`),
 `make model-records` the 10,000-seed yield of the model
 (`doc/model_records.rst`), `make reference-range` the macro at references of
