@@ -36,12 +36,14 @@ def netlist():
     return "\n".join(lines)
 
 
-if __name__ == "__main__":
-    target = Path(__file__).with_name("source_array.spice")
-    # Leave an unchanged netlist untouched, so make does not rebuild what reads it
-    text = netlist()
+def write(target, text):
+    """Write a netlist, leaving an unchanged one untouched so that make rebuilds nothing that reads it."""
     if target.exists() and target.read_text() == text:
         print(f"{target} is up to date")
     else:
         target.write_text(text)
         print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    write(Path(__file__).with_name("source_array.spice"), netlist())

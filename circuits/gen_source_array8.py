@@ -2,6 +2,8 @@
 """Write circuits/source_array8.spice, the 255-unit segmented PMOS cascode array."""
 from pathlib import Path
 
+from gen_source_array import write
+
 BINARY_BITS = 5
 SEGMENTS = 7
 SEGMENT_UNITS = 32
@@ -51,11 +53,4 @@ def netlist():
 
 
 if __name__ == "__main__":
-    target = Path(__file__).with_name("source_array8.spice")
-    # Leave an unchanged netlist untouched, so make does not rebuild what reads it
-    text = netlist()
-    if target.exists() and target.read_text() == text:
-        print(f"{target} is up to date")
-    else:
-        target.write_text(text)
-        print(f"wrote {target}")
+    write(Path(__file__).with_name("source_array8.spice"), netlist())
