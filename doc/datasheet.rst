@@ -458,40 +458,42 @@ the step that each reference gives.
      - 2 uA
    * - Full-scale current, uA (nominal 1.575 and 6.3)
      - code 63, tt / ss, 1.08 V, 0 C / ff, 1.32 V, 70 C
-     - 1.588 / 1.582 / 1.578
-     - 6.244 / 6.196 / 6.047
+     - 1.588 / 1.583 / 1.581
+     - 6.252 / 6.197 / 6.084
    * - DNL, worst of 5 seeds, LSB
      - tt
-     - 0.133
-     - 0.093
+     - 0.142
+     - 0.105
    * - Endpoint INL, worst of 5 seeds, LSB
      - tt
-     - 0.100
-     - 0.068
+     - 0.090
+     - 0.063
    * - Full-scale shift, IOUT forced 0 to 0.6 V, LSB
      - ss, 1.08 V, 0 C
-     - 0.0025
-     - 0.0019
+     - 0.0026
+     - 0.0018
    * - Output voltage range to 0.1 LSB, V
      - ss, 1.08 V, 0 C
      - 0.91
      - 0.85
    * - Source and cascode VSD above VDSsat, mV
      - code 63, IOUT at 0.6 V, ss, 1.08 V, 0 C
-     - 44 and 234
-     - 93 and 149
+     - 44.5 and 233
+     - 94 and 148
    * - Settling time, code 31 to 32, to 0.5 LSB, us
      - three corners
-     - 0.362 to 0.368
-     - 0.348 to 0.364
+     - 0.363 to 0.368
+     - 0.351 to 0.365
 
 Every code stays monotonic on the five seeds at either end. At 2 uA the
 triode device of the cascode bias drops more, so the output range at ss,
 1.08 V and 0 C shrinks to 0.85 V, still above the 0.63 V that full scale puts
-across 100 kOhm. At 0.5 uA the source keeps 44 mV above its VDSsat, under the
-50 mV of the design margin, while the full-scale shift stays at 0.0025 LSB.
-Full scale at 2 uA and ff, 70 C is 4.0 % below nominal, against 1.3 % at
-1 uA. Its cause was not looked into.
+across 100 kOhm. At 0.5 uA the source keeps 44.5 mV above its VDSsat, under
+the 50 mV of the design margin, while the full-scale shift stays at
+0.0026 LSB. Full scale at 2 uA and ff, 70 C is 3.4 % below nominal, against
+1.0 % at 1 uA. Its cause was not looked into. ``make reference-range`` runs
+its three ``signoff sim`` commands one after the other and goes on when one
+reports the 1 uA rows as missed, so every figure above comes from one run.
 
 Typical performance curves
 --------------------------
