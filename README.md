@@ -262,7 +262,8 @@ make results
 It runs every bench of `signoff/bectil.toml` at tt through `signoff sim`,
 prints every figure, and ends by naming each row that is missed or not
 measured. It exits 0 only when each of those rows is on `signoff/pending`,
-as `signoff run` does. At commit ffb1794 the one such row is wake_up.
+as `signoff run` does. On a clean clone of commit bf98625 with an empty
+HOME it took 9 min 16 s on 8 cores, and the one such row was wake_up.
 
 Run the tests (gm/ID tables, sizing, INL/DNL extraction, the headroom
 margins, the flat CDL, the rule measurement, the model, the 8-bit load
