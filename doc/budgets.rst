@@ -60,7 +60,8 @@ margin                                         0.36 LSB
 
 The bow line is 31.5^2 R_L/R_unit with the 100 kOhm sensor and a unit output
 resistance of 1.5 GOhm, the least that the ``unit_rout`` row allows. The
-compliance bench measures at least 49 GOhm a unit, which leaves a bow of
+compliance bench measured at least 49 GOhm a unit in run E (the ``.ci/run``
+of commit ffb1794), which leaves a bow of
 0.002 LSB. The ratio line follows I2/I1 = (W2 L1/W1 L2)(1 + lambda VDS2)/(1 +
 lambda VDS1) with equal VDS by construction, since every switch pair runs at
 one current density.
@@ -98,9 +99,9 @@ spare                                          0.137 V
 ============================================== =======
 
 The VPC stack sets the source VSD a little higher than this stack asks. In
-the CI run of ``signoff run signoff/bectil.toml`` with the core extracted,
-the compliance bench at ss_cold puts a unit's source 68.3 mV and its cascode
-195.9 mV above VDSsat with the output at 0.6 V, from node voltages and the
+run E (the ``.ci/run`` of commit ffb1794), with the whole macro extracted,
+the compliance bench at ss_cold puts a unit's source 70.7 mV and its cascode
+193.7 mV above VDSsat with the output at 0.6 V, from node voltages and the
 VDSsat of the gm/ID tables. Rows ``headroom_source`` and
 ``headroom_cascode`` hold them to the 50 mV and 30 mV margins above. The top device of the stack is not derived by the
 sizing script. It was chosen from operating points of the bias blocks with

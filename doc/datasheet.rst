@@ -702,8 +702,8 @@ Macro
    line, and the antenna diodes and code pins under the core.
 
 The macro is 81.60 um wide and 154.98 um high (12,646 um2, 170 by 41 of the
-kit's CoreSite), the bounding box that ``python3 layout/dac6.py`` prints and
-the SIZE of its LEF. Its lower-left corner is the origin of both the GDS and
+kit's CoreSite), the bounding box that ``python3 layout/dac6.py`` prints at
+commit ffb1794 and the SIZE of its LEF. Its lower-left corner is the origin of both the GDS and
 the LEF (ORIGIN 0 0), and a prBoundary shape fixes the outline. Each block is
 drawn by its own script in ``layout/`` and checked alone in its own
 configuration, and ``layout/dac6.py`` places the four blocks and joins them.
