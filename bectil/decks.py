@@ -42,8 +42,16 @@ def top_level(netlist, source, target):
             block = Path(source).parent / match.group(1)
             if not block.exists():
                 raise DeckError(f"{source} includes {match.group(1)}, which does not exist")
-            print(f"note: {block.stem} is not a listed cell, taken from {block}", file=sys.stderr)
-            line = f".include {block}"
+            if any(INCLUDE.match(inner) for inner in block.read_text().splitlines()):
+                # Copy a level that includes blocks of its own beside the target, filtered alike
+                nested = Path(target).parent / block.name
+                if nested.resolve() == Path(source).resolve():
+                    raise DeckError(f"{source} includes itself")
+                top_level(netlist, block, nested)
+                line = f".include {nested}"
+            else:
+                print(f"note: {block.stem} is not a listed cell, taken from {block}", file=sys.stderr)
+                line = f".include {block}"
         kept.append(line)
     Path(target).write_text("\n".join(kept) + "\n")
 

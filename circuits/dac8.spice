@@ -1,12 +1,6 @@
 * Bectil 8-bit segmented DAC top level
 
-* A configuration that lists a block as a cell drops its include here and
-* supplies the block itself.
-.include input_mirror.spice
-.include cascode_bias8.spice
-.include source_array8.spice
-.include steering8.spice
-.include dump.spice
+.include dac8_analog.spice
 
 .subckt dac8 VDD VSS IBIAS SCLK SDI CSN RSTN IOUT
 
@@ -39,40 +33,9 @@ RT5 t5_o T5 1k
 RT6 t6_o T6 1k
 
 * analog blocks
-XMIRROR IBIAS VPB VPC VSS input_mirror
-XBIAS VDD VPB VPC cascode_bias8
-XARRAY VDD VPB VPC A0 A1 A2 A3 A4 S0 S1 S2 S3 S4 S5 S6 source_array8
-XSTEER VDD VSS D0 D1 D2 D3 D4 T0 T1 T2 T3 T4 T5 T6
-+ A0 A1 A2 A3 A4 S0 S1 S2 S3 S4 S5 S6 IOUT DUMP steering8
-XDUMP DUMP VDD VSS dump
+XANALOG VDD VSS IBIAS D0 D1 D2 D3 D4 T0 T1 T2 T3 T4 T5 T6 IOUT dac8_analog
 
-* estimated wire loads
-* The 8-bit array is not drawn. Its 16 by 16 grid of units is taken as about
-* 80 by 240 um inside a ring of dummies, with Metal2 at about 0.1 fF/um.
-* VPB and VPC run along all 18 rows, about 1.4 mm each.
-CVPB VPB VSS 140f
-CVPC VPC VSS 140f
-
-* Each bit and segment line gathers its units from points spread over the
-* grid to the switch row below it, about 300 um.
-CA0 A0 VSS 30f
-CA1 A1 VSS 30f
-CA2 A2 VSS 30f
-CA3 A3 VSS 30f
-CA4 A4 VSS 30f
-CS0 S0 VSS 30f
-CS1 S1 VSS 30f
-CS2 S2 VSS 30f
-CS3 S3 VSS 30f
-CS4 S4 VSS 30f
-CS5 S5 VSS 30f
-CS6 S6 VSS 30f
-
-* IOUT runs along the switch row and on to the sensor pin, DUMP along the
-* switch row to the dump strap, and each drive line about 50 um from the
-* logic to its driver.
-CIOUT IOUT VSS 50f
-CDUMP DUMP VSS 20f
+* drive lines, about 50 um each from the logic to its driver
 CD0 D0 VSS 5f
 CD1 D1 VSS 5f
 CD2 D2 VSS 5f

@@ -95,15 +95,15 @@ class Canvas:
             box(layer, left, bottom, left + side, top)
             box(layer, right - side, bottom, right, top)
 
-    def unit(self, x, y, bit):
-        """Source 2/10 above a cascode 1.5/1 on one diffusion; bit None is a dummy.
+    def unit(self, x, y, bit, cascode_width=UNIT_CASCODE[0]):
+        """Source 2/10 above a cascode 1.5/1 (or cascode_width/1) on one diffusion; bit None is a dummy.
 
         The source gate lands on Metal2 at y + 6.84 and the cascode gate at
         y + 0.84. A numbered bit takes the drain up to Metal2 and over to
         Via2 at its bit line slot; bit "drain" stops at the Via1 on the drain.
         """
         box, cut = self.box, self.cut
-        box("activ", x, y, x + 1.5, y + 1.5)
+        box("activ", x, y, x + cascode_width, y + 1.5)
         box("activ", x, y + 1.5, x + 2.0, y + 12.18)
         box("poly", x - 0.18, y + 0.34, x + 1.87, y + 1.34)
         box("poly", x - 0.18, y + 1.84, x + 2.37, y + 11.84)
@@ -111,7 +111,7 @@ class Canvas:
 
         # Contact the middle node in every cell, so that a dummy can tie it to VDD
         # as its schematic does.
-        self.contact_row(x, x + 1.5, y + 0.07)
+        self.contact_row(x, x + cascode_width, y + 0.07)
         box("m1", x + 0.11, y + 0.03, x + 1.39, y + 0.27)
         self.contact_row(x, x + 2.0, y + 1.57)
         box("m1", x + 0.02, y + 1.53, x + 1.98, y + 1.77)

@@ -187,6 +187,24 @@ def test_top_level_drops_supplied_blocks(tmp_path):
         decks.top_level(netlist, source, tmp_path / "out.spice")
 
 
+def test_top_level_filters_a_nested_level(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core8 A\n.ends core8\n")
+    circuits = tmp_path / "circuits"
+    run = tmp_path / "run"
+    circuits.mkdir()
+    run.mkdir()
+    (circuits / "bias.spice").write_text(".subckt bias A\n.ends\n")
+    (circuits / "analog.spice").write_text(".include core8.spice\n.include bias.spice\n"
+                                           ".subckt analog A\n.ends analog\n")
+    (circuits / "top.spice").write_text(".include analog.spice\n.subckt top A\n.ends top\n")
+    decks.top_level(netlist, circuits / "top.spice", run / "top.spice")
+    assert f".include {run / 'analog.spice'}" in (run / "top.spice").read_text()
+    nested = (run / "analog.spice").read_text()
+    assert "core8" not in nested
+    assert f".include {circuits / 'bias.spice'}" in nested
+
+
 def test_top_level_left_out_when_the_macro_is_supplied(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt dac6 VDD VSS\nM1 a b c d sg13_lv_nmos\n.ends dac6\n")
