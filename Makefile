@@ -9,8 +9,8 @@ BENCHES := fullscale linearity compliance leakage step power noise ramp powerup 
 PACKAGES := gdstk matplotlib pytest numpy klayout
 CROSSING_BENCHES := fullscale compliance leakage step powerup model_fit load8
 PLOT_RUN ?= build/signoff/bectil
-UNIT8_W := 2e-6
-UNIT8_L := 10e-6
+UNIT8_W := 1.5e-6
+UNIT8_L := 7.5e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all deps tables array sizing layout lef views testchip testchip-png layout-png kit-lvs kit-rules kit-antenna results check test \

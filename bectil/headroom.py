@@ -8,12 +8,11 @@ from pathlib import Path
 
 from bectil import gmid
 
-# Unit devices, as drawn in circuits/source_array.spice and steering.spice
-# The switch is one 1 um finger of a pair, which carries one unit.
+# Unit devices of each version, as in circuits/source_array*.spice and steering*.spice
+# The switch is one finger of a pair, which carries one unit.
 DEVICES = {
-    "source": (2e-6, 10e-6),
-    "cascode": (1.5e-6, 1e-6),
-    "switch": (1e-6, 0.5e-6),
+    6: {"source": (2e-6, 10e-6), "cascode": (1.5e-6, 1e-6), "switch": (1e-6, 0.5e-6)},
+    8: {"source": (2e-6, 10e-6), "cascode": (0.5e-6, 1e-6), "switch": (0.5e-6, 1e-6)},
 }
 FIELDS = ("vdd_v", "source_vsd_v", "cascode_vsd_v", "switch_vsd_v", "unit_current_a")
 
@@ -51,14 +50,14 @@ def read_voltages(path):
     return values
 
 
-def margins(values, table):
+def margins(values, table, version=6):
     """Return {device: (VSD, VDSsat)} in V for a unit's source, cascode and switch.
 
     VDSsat hardly depends on VDS, so a switch in triode below the table's
     lowest VDS is looked up at that VDS.
     """
     result = {}
-    for name, (w, l) in DEVICES.items():
+    for name, (w, l) in DEVICES[version].items():
         vsd = values[f"{name}_vsd_v"]
         vds = min(max(vsd, table.vds[0]), table.vds[-1])
         point = table.bias(w, l, values["unit_current_a"], vds)
@@ -73,6 +72,8 @@ def main(argv=None):
     parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS"))
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
     parser.add_argument("--tables", default="build/gmid")
+    parser.add_argument("--version", type=int, choices=sorted(DEVICES), default=6,
+                        help="DAC version whose unit devices are looked up")
     args = parser.parse_args(argv)
     path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "headroom.txt"
     if args.process is None or args.temp is None:
@@ -81,7 +82,7 @@ def main(argv=None):
     try:
         values = read_voltages(path)
         table = gmid.load(device="pmos", corner=args.process, temp=args.temp, directory=args.tables)
-        for name, (vsd, vdsat) in margins(values, table).items():
+        for name, (vsd, vdsat) in margins(values, table, args.version).items():
             print(f"vdsat_{name}_mv = {vdsat * 1e3:.1f}")
             print(f"margin_{name}_mv = {(vsd - vdsat) * 1e3:.1f}")
     except (HeadroomError, gmid.GmidError) as error:

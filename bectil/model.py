@@ -234,8 +234,8 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=10000)
     parser.add_argument("--tables", default="build/gmid",
                         help="gm/ID tables for the 8-bit unit (the 6-bit unit's gm/ID comes from the parameters)")
-    parser.add_argument("--unit-w", type=float, default=2e-6, help="8-bit unit source W in m")
-    parser.add_argument("--unit-l", type=float, default=10e-6, help="8-bit unit source L in m")
+    parser.add_argument("--unit-w", type=float, default=1.5e-6, help="8-bit unit source W in m")
+    parser.add_argument("--unit-l", type=float, default=7.5e-6, help="8-bit unit source L in m")
     parser.add_argument("--r-unit", type=float,
                         help="8-bit unit output resistance in ohm for the bow (default: no bow)")
     args = parser.parse_args(argv)

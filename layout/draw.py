@@ -17,9 +17,21 @@ PITCH_X, PITCH_Y = 3.2, 13.0
 SLOT = [0.3 + 0.52 * bit for bit in range(BITS)]  # bit line x within a column
 TRACK = 0.22  # Metal3 line width
 
-# Source and cascode of Canvas.unit, W and L in um
+# Source and cascode of Canvas.unit, W and L in um, 6-bit and 8-bit
 UNIT_SOURCE = (2.0, 10.0)
 UNIT_CASCODE = (1.5, 1.0)
+UNIT8_SOURCE = (1.5, 7.5)
+UNIT8_CASCODE = (0.5, 1.0)
+
+
+def pitch_y(source_length):
+    """Row pitch of a unit grid whose sources are source_length long."""
+    return source_length + 3.0
+
+
+def gate_y(source_length):
+    """Height of a unit's source gate contact, and of its row's VPB line."""
+    return 1.84 + source_length / 2
 
 
 class Canvas:
@@ -95,39 +107,43 @@ class Canvas:
             box(layer, left, bottom, left + side, top)
             box(layer, right - side, bottom, right, top)
 
-    def unit(self, x, y, bit, cascode_width=UNIT_CASCODE[0]):
-        """Source 2/10 above a cascode 1.5/1 (or cascode_width/1) on one diffusion; bit None is a dummy.
+    def unit(self, x, y, bit, cascode_width=UNIT_CASCODE[0], source=UNIT_SOURCE):
+        """Source above a 1 um long cascode on one diffusion; bit None is a dummy.
 
-        The source gate lands on Metal2 at y + 6.84 and the cascode gate at
+        The source is source = (W, L) and the cascode cascode_width wide. The
+        source gate lands on Metal2 at y + gate_y(L) and the cascode gate at
         y + 0.84. A numbered bit takes the drain up to Metal2 and over to
         Via2 at its bit line slot; bit "drain" stops at the Via1 on the drain.
         """
         box, cut = self.box, self.cut
+        width, length = source
+        top = 1.84 + length
+        gate = gate_y(length)
         box("activ", x, y, x + cascode_width, y + 1.5)
-        box("activ", x, y + 1.5, x + 2.0, y + 12.18)
+        box("activ", x, y + 1.5, x + width, y + top + 0.34)
         box("poly", x - 0.18, y + 0.34, x + 1.87, y + 1.34)
-        box("poly", x - 0.18, y + 1.84, x + 2.37, y + 11.84)
-        box("psd", x - 0.3, y - 0.18, x + 2.3, y + 12.36)
+        box("poly", x - 0.18, y + 1.84, x + 2.37, y + top)
+        box("psd", x - 0.3, y - 0.18, x + 2.3, y + top + 0.52)
 
         # Contact the middle node in every cell, so that a dummy can tie it to VDD
         # as its schematic does.
         self.contact_row(x, x + cascode_width, y + 0.07)
         box("m1", x + 0.11, y + 0.03, x + 1.39, y + 0.27)
-        self.contact_row(x, x + 2.0, y + 1.57)
-        box("m1", x + 0.02, y + 1.53, x + 1.98, y + 1.77)
-        self.contact_row(x, x + 2.0, y + 11.95)
+        self.contact_row(x, x + width, y + 1.57)
+        box("m1", x + 0.02, y + 1.53, x + width - 0.02, y + 1.77)
+        self.contact_row(x, x + width, y + top + 0.11)
 
         # gate contacts
         cut("cont", x + 1.72, y + 0.84)
         self.pad(x + 1.72, y + 0.84)
-        cut("cont", x + 2.22, y + 6.84)
-        self.pad(x + 2.22, y + 6.84)
+        cut("cont", x + 2.22, y + gate)
+        self.pad(x + 2.22, y + gate)
 
         if bit is None:
-            box("m1", x + 0.02, y + 0.03, x + 2.375, y + 12.0)
+            box("m1", x + 0.02, y + 0.03, x + 2.375, y + top + 0.16)
             return
         cut("via1", x + 1.72, y + 0.84)
-        cut("via1", x + 2.22, y + 6.84)
+        cut("via1", x + 2.22, y + gate)
         cut("via1", x + 0.5, y + 0.15)
         if bit == "drain":
             return
@@ -135,7 +151,7 @@ class Canvas:
         box("m2", min(x + 0.5, slot) - 0.15, y, max(x + 0.5, slot) + 0.15, y + 0.3)
         cut("via2", slot, y + 0.15)
 
-    def rails(self, columns, rows):
+    def rails(self, columns, rows, source_length=UNIT_SOURCE[1]):
         """Row ties and VDD rails of a unit grid, and VPB and VPC along its inner rows.
 
         The bias lines are strapped on Metal3 at both ends (VPB at x = -2.05 and
@@ -144,24 +160,26 @@ class Canvas:
         """
         box, cut = self.box, self.cut
         right = columns * PITCH_X
+        pitch = pitch_y(source_length)
+        gate = gate_y(source_length)
         for i in range(rows):
-            y = i * PITCH_Y
-            self.tie_strip(-0.8, right + 0.8, y + 12.4)
-            box("m1", -1.0, y + 11.91, right + 1.0, y + 12.71)
+            y = i * pitch
+            self.tie_strip(-0.8, right + 0.8, y + pitch - 0.6)
+            box("m1", -1.0, y + pitch - 1.09, right + 1.0, y + pitch - 0.29)
             if 1 <= i <= rows - 2:
-                box("m2", -2.2, y + 6.69, right + 2.2, y + 6.99)
+                box("m2", -2.2, y + gate - 0.15, right + 2.2, y + gate + 0.15)
                 box("m2", -1.6, y + 0.69, right + 1.6, y + 0.99)
                 for x in (-2.05, right + 2.05):
-                    cut("via2", x, y + 6.84)
+                    cut("via2", x, y + gate)
                 for x in (-1.45, right + 1.45):
                     cut("via2", x, y + 0.84)
 
-        top = (rows - 2) * PITCH_Y
+        top = (rows - 2) * pitch
         for x in (-2.05, right + 2.05):
-            box("m3", x - 0.15, PITCH_Y + 6.69, x + 0.15, top + 6.99)
+            box("m3", x - 0.15, pitch + gate - 0.15, x + 0.15, top + gate + 0.15)
         for x in (-1.45, right + 1.45):
-            box("m3", x - 0.15, PITCH_Y + 0.69, x + 0.15, top + 0.99)
-        box("m1", right + 0.4, 11.91, right + 1.0, rows * PITCH_Y - 0.29)
+            box("m3", x - 0.15, pitch + 0.69, x + 0.15, top + 0.99)
+        box("m1", right + 0.4, pitch - 1.09, right + 1.0, rows * pitch - 0.29)
 
     def no_fill(self, x0, y0, x1, y1, layers=FILL_LAYERS):
         """Keep the kit's diffusion, poly and metal fill off a matched area."""

@@ -46,6 +46,14 @@ def test_margins_are_vsd_less_vdsat(tmp_path):
     assert result["source"][0] - result["source"][1] == pytest.approx(0.0743)
 
 
+def test_eight_bit_unit_looks_up_its_own_devices(tmp_path):
+    table = StubTable()
+    result = headroom.margins(headroom.read_voltages(write(tmp_path, GOOD)), table, version=8)
+    sizes = [(w, l) for w, l, _, _ in table.calls]
+    assert sizes == [(2e-6, 10e-6), (0.5e-6, 1e-6), (0.5e-6, 1e-6)]
+    assert set(result) == {"source", "cascode", "switch"}
+
+
 def test_switch_in_triode_is_looked_up_at_the_lowest_vds(tmp_path):
     table = StubTable()
     headroom.margins(headroom.read_voltages(write(tmp_path, GOOD)), table)

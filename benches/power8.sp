@@ -1,0 +1,48 @@
+Bectil 8-bit full-scale power
+.include circuits/dac8_analog.spice
+
+* supply and reference
+Vdd vdd 0 {vdd}
+.param iref=1u
+Iref vdd ibias {iref}
+Rref vdd ibias 1G
+
+* code 255 through 1 kOhm, as the logic drives it
+Vhi dhi 0 {vdd}
+Rd0 dhi d0 1k
+Rd1 dhi d1 1k
+Rd2 dhi d2 1k
+Rd3 dhi d3 1k
+Rd4 dhi d4 1k
+Rt0 dhi t0 1k
+Rt1 dhi t1 1k
+Rt2 dhi t2 1k
+Rt3 dhi t3 1k
+Rt4 dhi t4 1k
+Rt5 dhi t5 1k
+Rt6 dhi t6 1k
+
+XDUT vdd 0 ibias d0 d1 d2 d3 d4 t0 t1 t2 t3 t4 t5 t6 iout dac8_analog
+
+* sensor load
+Vsense iout load 0
+Rload load 0 100k
+Cload load 0 5p
+
+.control
+save i(vdd)
+tran 10n 30u 0 100n
+
+* average the supply current once settled
+* A failed measure keeps the positive sentinel, which a sourcing supply
+* never reads. The measure's own line is discarded, as it would be judged.
+let isupply = 1
+meas tran isupply avg i(vdd) from=20u to=30u > /dev/null
+if isupply > 0
+  echo "error: p_fs_uw not measured, the supply average failed"
+else
+  let power = -isupply * @vdd[dc] * 1e6
+  echo "p_fs_uw = $&power"
+end
+.endc
+.end
