@@ -103,20 +103,31 @@ def code_currents(group_currents, leakage_per_unit, r_unit, r_load=LOAD_OHM, ver
             for code in range(version.codes)]
 
 
-def groups_from_major_codes(currents, r_unit, r_load=LOAD_OHM):
-    """Short-circuit bit currents and leakage per unit from codes 0 and 2^k of a 6-bit sweep."""
-    units = DAC6.units
+def groups_from_major_codes(currents, r_unit, r_load=LOAD_OHM, version=DAC6):
+    """Short-circuit bit and segment currents and leakage per unit from the major codes.
+    Bit k is code 2^k alone, and segment s the step from code s * 2^b to (s + 1) * 2^b,
+    b being the number of binary bits."""
+    units = version.units
+    counts = unit_counts(version)
     leakage_per_unit = currents[0] / units
     groups = []
-    for bit, count in enumerate(unit_counts(DAC6)):
+    for bit in range(version.binary_bits):
+        count = counts[bit]
         loaded = currents[2**bit] * (1 + r_load * count / r_unit)
         groups.append(loaded - leakage_per_unit * (units - count))
+    below = 0.0
+    for segment in range(version.segments):
+        on = (segment + 1) * version.segment_units
+        loaded = currents[(segment + 1) << version.binary_bits] * (1 + r_load * on / r_unit)
+        total = loaded - leakage_per_unit * (units - on)
+        groups.append(total - below)
+        below = total
     return groups, leakage_per_unit
 
 
-def weight_sigma(groups):
+def weight_sigma(groups, version=DAC6):
     """Unit sigma estimated from the bit currents' deviation from their binary weights."""
-    counts = unit_counts(DAC6)
+    counts = unit_counts(version)
     mean_unit = sum(groups) / sum(counts)
     scaled = []
     for current, count in zip(groups, counts):

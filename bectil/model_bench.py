@@ -108,44 +108,52 @@ def read_forced(path):
     return rows
 
 
-def agreement(folder, header, netlist):
-    decks.top_level(netlist, ROOT / "circuits/dac6.spice", folder / "dac6_top.spice")
+def agreement(folder, header, netlist, version=model.DAC6):
+    if version is model.DAC6:
+        top, stimulus, bits = ROOT / "circuits/dac6.spice", ROOT / "benches/code_sweep.cir", 6
+    else:
+        top, stimulus, bits = ROOT / "circuits/dac8_analog.spice", ROOT / "benches/code_sweep8.cir", 8
+    decks.top_level(netlist, top, folder / f"{top.stem}_top.spice")
     run_ngspice(folder, "Bectil model sweep",
-                [header, netlist, folder / "dac6_top.spice", ROOT / "benches/code_sweep.cir",
-                 ROOT / "benches/model_sweep.cir"])
-    measured = linearity.read_sweep(folder / "sweep.txt")
+                [header, netlist, folder / f"{top.stem}_top.spice", stimulus, ROOT / "benches/model_sweep.cir"])
+    measured = linearity.read_sweep(folder / "sweep.txt", bits)
     (_, output_low, current_low), (_, output_high, current_high) = read_forced(folder / "forced.txt")
     if not current_low > current_high:
         raise BenchError("the full-scale current did not fall as the output was forced up")
 
-    # Build the model's codes from codes 0 and 2^k of the same seed
+    # Build the model's codes from the major codes of the same seed
     r_array = (output_high - output_low) / (current_low - current_high)
-    r_unit = r_array * model.DAC6.units
-    groups, leakage = model.groups_from_major_codes(measured, r_unit)
-    predicted = model.code_currents(groups, leakage, r_unit)
-    measured_inl = linearity.extract(measured).inl
+    r_unit = r_array * version.units
+    groups, leakage = model.groups_from_major_codes(measured, r_unit, version=version)
+    predicted = model.code_currents(groups, leakage, r_unit, version=version)
+    transistors = linearity.extract(measured)
     predicted_inl = linearity.extract(predicted).inl
-    errors = {code: predicted_inl[code] - measured_inl[code] for code in measured_inl}
+    errors = {code: predicted_inl[code] - transistors.inl[code] for code in transistors.inl}
     worst = linearity.worst(errors)
     return {
         "inl_error_lsb": abs(errors[worst]),
         "inl_error_code": worst,
         "model_inl_max_lsb": linearity.extract(predicted).inl_max_lsb,
-        "inl_max_lsb": linearity.extract(measured).inl_max_lsb,
+        "inl_max_lsb": transistors.inl_max_lsb,
+        "dnl_max_lsb": transistors.dnl_max_lsb,
+        "monotonic": int(transistors.monotonic),
         "r_unit_gohm": r_unit / 1e9,
         "leakage_per_unit_pa": leakage * 1e12,
-        "weight_sigma_pct": model.weight_sigma(groups) * 100,
+        "weight_sigma_pct": model.weight_sigma(groups, version) * 100,
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bectil.model_bench",
                                      description="Run the model's command benches inside signoff.")
-    parser.add_argument("bench", choices=("fit", "agreement"))
+    parser.add_argument("bench", choices=("fit", "agreement", "agreement8"))
     args = parser.parse_args(argv)
     try:
         folder, header, netlist = decks.environment()
-        figures = (fit if args.bench == "fit" else agreement)(folder, header, netlist)
+        if args.bench == "fit":
+            figures = fit(folder, header, netlist)
+        else:
+            figures = agreement(folder, header, netlist, model.DAC8 if args.bench == "agreement8" else model.DAC6)
     except (BenchError, model.ParameterError, linearity.SweepError, ValueError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 .param iref=1u
+.csparam codes = 64
 Iref vdd ibias {iref}
 Rref vdd ibias 1G
 

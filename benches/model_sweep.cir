@@ -1,6 +1,7 @@
 * Bectil model sweep, one mismatch seed
 * Included after the corner header, the block netlists, the top level and
-* benches/code_sweep.cir by bectil.model_bench.
+* benches/code_sweep.cir or code_sweep8.cir by bectil.model_bench. The
+* stimulus sets codes, the number of codes.
 
 * sensor load, with a source in series to force the output
 Vsense iout load 0
@@ -13,23 +14,24 @@ option noopiter
 save i(vsense) v(code) v(load)
 
 * sweep every code
-dc vcode 0 63 1
+let last = codes - 1
+dc vcode 0 $&last 1
 let points = length(v(code))
-if points = 64
+if points = codes
   let current = i(vsense)
-  let code = vector(64)
+  let code = vector(codes)
   setscale code
   set numdgt = 10
   set appendwrite
   echo "# code current_a" > sweep.txt
   wrdata sweep.txt current
-  echo "wrote sweep.txt, 64 codes"
+  echo "wrote sweep.txt, $&points codes"
 else
-  echo "error: the sweep reached $&points of 64 codes"
+  echo "error: the sweep reached $&points of $&codes codes"
 end
 
-* force the output up by 0.3 V at code 63
-alter vcode dc = 63
+* force the output up by 0.3 V at full scale
+alter vcode dc = $&last
 dc vforce 0 0.3 0.3
 let points = length(v(load))
 if points = 2

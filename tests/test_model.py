@@ -87,6 +87,18 @@ def test_major_codes_round_trip():
     assert leakage == pytest.approx(0.7e-12, rel=1e-12)
 
 
+def test_major_codes_round_trip_with_segments():
+    # five binary bits, then seven segments of 32 units each a little off
+    groups = [12.5e-9 * 2**bit * (1 + 0.003 * bit) for bit in range(5)]
+    groups += [400e-9 * (1 + 0.002 * (segment - 3)) for segment in range(7)]
+    currents = model.code_currents(groups, 0.3e-12, 400e9, version=model.DAC8)
+    assert len(currents) == 256
+    recovered, leakage = model.groups_from_major_codes(currents, 400e9, version=model.DAC8)
+    assert recovered == pytest.approx(groups, rel=1e-9)
+    assert leakage == pytest.approx(0.3e-12, rel=1e-9)
+    assert model.weight_sigma(recovered, model.DAC8) > 0
+
+
 def test_weight_sigma_zero_for_exact_weights_and_sign_free():
     exact = [50e-9 * 2**bit for bit in range(6)]
     assert model.weight_sigma(exact) == pytest.approx(0.0, abs=1e-12)
