@@ -40,13 +40,16 @@ sizing: tables
 	$(PYTHON) -m bectil.sizing --tables build/gmid
 
 # drawn blocks, each sized from its netlist, and the macro
-layout: build/layout/core.gds build/layout/cascode_bias.gds build/layout/input_mirror.gds \
-	build/layout/dump.gds build/layout/dac6.gds build/layout/dac6.lef
+layout: build/layout/core.gds build/layout/cascode_bias.gds build/layout/cascode_bias8.gds \
+	build/layout/input_mirror.gds build/layout/dump.gds build/layout/dac6.gds build/layout/dac6.lef
 build/layout/core.gds: layout/core.py layout/draw.py | build/.deps
 	$(PYTHON) layout/core.py
 build/layout/cascode_bias.gds: layout/cascode_bias.py layout/draw.py layout/cdl.py \
 		circuits/cascode_bias.spice | build/.deps
 	$(PYTHON) layout/cascode_bias.py
+build/layout/cascode_bias8.gds: layout/cascode_bias8.py layout/cascode_bias.py layout/draw.py layout/cdl.py \
+		circuits/cascode_bias8.spice | build/.deps
+	$(PYTHON) layout/cascode_bias8.py
 build/layout/input_mirror.gds: layout/input_mirror.py layout/draw.py layout/cdl.py \
 		circuits/input_mirror.spice | build/.deps
 	$(PYTHON) layout/input_mirror.py
@@ -99,7 +102,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py
 
 # the kit's own KLayout LVS deck on the drawn blocks
-DRAWN := core cascode_bias input_mirror dump dac6
+DRAWN := core cascode_bias input_mirror dump dac6 cascode_bias8
 kit-lvs: layout
 	@for cell in $(DRAWN); do \
 		echo "== kit LVS of $$cell"; \
