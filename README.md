@@ -108,6 +108,16 @@ measurement of LU.b and the spacing beside wide metal
 (`bectil/kit_rules.py`), and `make kit-antenna` the kit's antenna rules on
 the macro.
 
+The 8-bit cascode bias is drawn by `layout/cascode_bias8.py`, which runs the
+drawing of `layout/cascode_bias.py` on its own netlist with a 10 by 8 grid
+and the 8-bit unit's 0.5 um cascode. Its 80 replica units sit inside 40
+dummy cells, and the 40-finger VPC stack is placed at the grid's left as in
+the 6-bit bias. The cell is 46.0 x 130.6 um. `signoff/cascode_bias8.toml` runs the
+same checks on it, with load8's full scale as its row, and `make kit-lvs` and
+`make kit-rules` include it. Its `signoff run` at commit 6091d33 ended
+SIGNOFF PASS with full scale at 3.194 uA (tt), 3.190 uA (ss_cold) and
+3.159 uA (ff_hot).
+
 ## Views and test chip
 
 `make views` (part of `make all`) writes the views that a chip's flow takes
@@ -239,8 +249,8 @@ that no CI corner holds (`doc/crossings.rst`). DNL and INL yield over
 its 5 us by 0.45 to 1.23 us and is out of reach after three recorded
 attempts (`doc/notes/wake-up-attempt-1.rst` to `-3.rst`), because the IBIAS
 node's pole and VPB's slew act in series. signoff's liberty check cannot run
-on the macro's Liberty (a `tool:` row), and the 8-bit core and 8-bit cascode
-bias are not drawn yet.
+on the macro's Liberty (a `tool:` row), and the 8-bit core is not drawn
+yet.
 
 ## Running it
 
@@ -290,7 +300,7 @@ sweeps and figures.
 | `benches/` | ngspice decks, one for each group of figures |
 | `bectil/` | gm/ID tables and lookup, sizing, INL/DNL extraction, headroom margins, kit rule measurement, the model and its benches, the 8-bit load bench |
 | `rtl/`, `tb/`, `flow/` | the serial load register, its testbenches and its OpenROAD flow |
-| `layout/` | the layout scripts of the four blocks and the macro, their shared primitives, the LEF script, the layout pictures and the flat CDL writer |
+| `layout/` | the layout scripts of the four blocks, the macro and the 8-bit cascode bias, their shared primitives, the LEF script, the layout pictures and the flat CDL writer |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet and its plots, design review, budgets, crossings, model records, run times and design notes |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
