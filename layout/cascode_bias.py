@@ -5,7 +5,7 @@ import re
 import sys
 
 from cdl import NetlistError, kit_devices
-from draw import PITCH_X, PITCH_Y, SLOT, UNIT_CASCODE, UNIT_SOURCE, Canvas
+from draw import PITCH_X, SLOT, UNIT_CASCODE, UNIT_SOURCE, Canvas, gate_y, pitch_y
 
 # VPC stack fingers, contacted diffusion between gates and at the ends
 GAP = 0.5
@@ -48,7 +48,7 @@ def expect_size(device, name, size, fingers=1):
                           f"ng={device['ng']}, the unit cell is w={size[0]}u l={size[1]}u ng={fingers}")
 
 
-def check(netlist, cell, units, cascode):
+def check(netlist, cell, units, cascode, unit_source=UNIT_SOURCE):
     """Check the netlist against what the script can draw; returns XMT, XMB and XMB's finger width."""
     devices = read_devices(netlist, cell)
     for name in ("XMT", "XMB"):
@@ -74,7 +74,7 @@ def check(netlist, cell, units, cascode):
             raise LayoutError(f"{netlist}: replica unit {index} needs XRS{index} and XRC{index}")
         expect(source, f"XRS{index}", g="VPB", s="VDD", b="VDD")
         expect(cascode_device, f"XRC{index}", d="VPB", g="VPC", s=source["nets"]["d"], b="VDD")
-        expect_size(source, f"XRS{index}", UNIT_SOURCE)
+        expect_size(source, f"XRS{index}", unit_source)
         expect_size(cascode_device, f"XRC{index}", cascode)
     if devices:
         raise LayoutError(f"{netlist}: unexpected devices {' '.join(sorted(devices))}")
@@ -85,9 +85,10 @@ def check(netlist, cell, units, cascode):
     return top, bottom, finger
 
 
-def draw(cell, columns, rows, cascode_width, top, bottom, finger):
+def draw(cell, columns, rows, cascode_width, top, bottom, finger, source=UNIT_SOURCE):
     """The replica grid in its dummy ring, the VPC stack at its left and the pins at its right."""
     size_x, size_y = columns + 2, rows + 2
+    pitch, gate = pitch_y(source[1]), gate_y(source[1])
     canvas = Canvas(cell)
     box, cut, vline, pin = canvas.box, canvas.cut, canvas.vline, canvas.pin
     contact_row, tie_strip, unit = canvas.contact_row, canvas.tie_strip, canvas.unit
@@ -114,42 +115,42 @@ def draw(cell, columns, rows, cascode_width, top, bottom, finger):
 
     # Draw the replica and its dummy ring
     grid_right = size_x * PITCH_X
-    grid_top = size_y * PITCH_Y
+    grid_top = size_y * pitch
     for i in range(size_y):
         for j in range(size_x):
-            x, y = j * PITCH_X, i * PITCH_Y
+            x, y = j * PITCH_X, i * pitch
             if 1 <= i <= rows and 1 <= j <= columns:
-                unit(x, y, "drain", cascode_width=cascode_width)
+                unit(x, y, "drain", cascode_width=cascode_width, source=source)
 
                 # Join the drain to the VPB line of its own row
                 slot = x + SLOT[1]
                 box("m2", x + 0.35, y, slot + 0.15, y + 0.3)
                 cut("via2", slot, y + 0.15)
-                vline(slot, y + 0.15, y + 6.84)
-                cut("via2", slot, y + 6.84)
+                vline(slot, y + 0.15, y + gate)
+                cut("via2", slot, y + gate)
             else:
-                unit(x, y, None, cascode_width=cascode_width)
+                unit(x, y, None, cascode_width=cascode_width, source=source)
 
     # Draw row ties, VDD rails and bias lines as the core does
-    canvas.rails(size_x, size_y)
+    canvas.rails(size_x, size_y, source_length=source[1])
 
     # Run VDD down both sides, at the right as far as the lower pin
-    box("m1", -1.0, 11.91, -0.4, grid_top - 0.29)
-    box("m1", grid_right + 0.4, 6.5, grid_right + 1.0, 12.71)
+    box("m1", -1.0, pitch - 1.09, -0.4, grid_top - 0.29)
+    box("m1", grid_right + 0.4, gate - 0.34, grid_right + 1.0, pitch - 0.29)
 
     # Place the VPC stack left of the grid, under the bias straps. XMB's fingers
     # lie as the unit's cascode does, gates along x, so that both see one orientation.
     widest = max(top["w"], finger)
     stack_x = -round(widest + 2.0, 3)
     gate_x = stack_x + widest + 0.3
-    stack_y = PITCH_Y + 0.6
+    stack_y = pitch + 0.6
 
     bottom_rows, bottom_gates, bottom_top = ladder(stack_x, stack_y, finger, bottom["l"],
                                                    bottom["ng"], gate_x)
     top_rows, top_gates, top_top = ladder(stack_x, bottom_top + 0.6, top["w"], top["l"], 1, gate_x)
     if top_top + 1.0 > grid_top:
         raise LayoutError(f"the VPC stack is {top_top - stack_y:.2f} um tall and overruns "
-                          f"the replica grid ({grid_top - PITCH_Y - 1.6:.2f} um)")
+                          f"the replica grid ({grid_top - pitch - 1.6:.2f} um)")
     box("psd", stack_x - 0.3, stack_y - 0.18, gate_x + 0.2, top_top + 0.18)
 
     # Wire sources to the inner node on the left and drains to VPC on the right
@@ -177,7 +178,7 @@ def draw(cell, columns, rows, cascode_width, top, bottom, finger):
     # Take VPC from the stack onto the VPC lines that pass its gate strap
     joined = 0
     for i in range(1, rows + 1):
-        line_y = i * PITCH_Y + 0.84
+        line_y = i * pitch + 0.84
         if gate_ends[0] + 0.3 < line_y < gate_ends[-1] - 0.3:
             box("m2", gate_x - 0.15, line_y - 0.15, -1.6, line_y + 0.15)
             cut("via1", gate_x, line_y)
@@ -187,19 +188,19 @@ def draw(cell, columns, rows, cascode_width, top, bottom, finger):
 
     # Bring VDD, VPB and VPC out to pins at the right edge
     edge = grid_right + 3.1
-    for pin_y in (6.84, (size_y - 1) * PITCH_Y + 6.84):
+    for pin_y in (gate, (size_y - 1) * pitch + gate):
         cut("via1", grid_right + 0.7, pin_y)
         box("m2", grid_right + 0.55, pin_y - 0.15, edge - 0.15, pin_y + 0.15)
         cut("via2", edge - 0.3, pin_y)
         box("m3", edge - 0.6, pin_y - 0.3, edge, pin_y + 0.3)
         pin("m3", "VDD", edge - 0.6, pin_y - 0.3, edge, pin_y + 0.3)
 
-    vpb_y = 2 * PITCH_Y + 6.84
+    vpb_y = 2 * pitch + gate
     box("m3", grid_right + 1.9, vpb_y - 0.3, edge, vpb_y + 0.3)
     pin("m3", "VPB", edge - 0.6, vpb_y - 0.3, edge, vpb_y + 0.3)
 
     # Cross the VPB strap on Metal2 to reach the VPC pin
-    vpc_y = 3 * PITCH_Y + 0.84
+    vpc_y = 3 * pitch + 0.84
     box("m2", grid_right + 1.6, vpc_y - 0.15, edge - 0.15, vpc_y + 0.15)
     cut("via2", edge - 0.3, vpc_y)
     box("m3", edge - 0.6, vpc_y - 0.3, edge, vpc_y + 0.3)
@@ -213,14 +214,14 @@ def draw(cell, columns, rows, cascode_width, top, bottom, finger):
     return canvas
 
 
-def build(cell, netlist, output, columns, rows, cascode_width=UNIT_CASCODE[0]):
+def build(cell, netlist, output, columns, rows, cascode_width=UNIT_CASCODE[0], source=UNIT_SOURCE):
     """Check the netlist, draw the cell and write its GDS, or stop with no GDS left behind."""
     netlist, output = pathlib.Path(netlist), pathlib.Path(output)
     try:
         if columns < 1 or rows < 3:
             raise LayoutError(f"a {columns} by {rows} grid cannot be drawn, the pins need 3 rows or more")
-        top, bottom, finger = check(netlist, cell, columns * rows, (cascode_width, UNIT_CASCODE[1]))
-        canvas = draw(cell, columns, rows, cascode_width, top, bottom, finger)
+        top, bottom, finger = check(netlist, cell, columns * rows, (cascode_width, UNIT_CASCODE[1]), source)
+        canvas = draw(cell, columns, rows, cascode_width, top, bottom, finger, source)
     except LayoutError as error:
         print(f"{cell}: error: {error}", file=sys.stderr)
         output.unlink(missing_ok=True)

@@ -14,7 +14,9 @@ NETLIST = (ROOT / "circuits" / "cascode_bias8.spice").read_text()
 GDS = Path("build/layout/cascode_bias8.gds")
 
 sys.path.insert(0, str(ROOT / "layout"))
-from draw import LAYERS, PITCH_X, PITCH_Y, Canvas  # noqa: E402
+from draw import LAYERS, PITCH_X, UNIT8_CASCODE, UNIT8_SOURCE, Canvas, pitch_y  # noqa: E402
+
+PITCH_Y = pitch_y(UNIT8_SOURCE[1])
 
 DEVICE_LAYERS = {LAYERS[name] for name in ("activ", "poly", "cont", "psd")}
 
@@ -37,7 +39,7 @@ def device_shapes(cell, x, y):
         if (polygon.layer, polygon.datatype) not in DEVICE_LAYERS:
             continue
         (x0, y0), (x1, y1) = polygon.bounding_box()
-        if x - 0.35 <= x0 and x1 <= x + 2.45 and y - 0.2 <= y0 and y1 <= y + 12.37:
+        if x - 0.35 <= x0 and x1 <= x + 2.45 and y - 0.2 <= y0 and y1 <= y + UNIT8_SOURCE[1] + 2.37:
             shapes.append((polygon.layer, round(x0 - x, 3), round(y0 - y, 3),
                            round(x1 - x, 3), round(y1 - y, 3)))
     return sorted(shapes)
@@ -63,7 +65,7 @@ def test_committed_netlist_draws(drawn):
 def test_replica_units_match_the_array_unit(drawn):
     _, cell = drawn
     reference = Canvas("reference")
-    reference.unit(0, 0, "drain", cascode_width=0.5)
+    reference.unit(0, 0, "drain", cascode_width=UNIT8_CASCODE[0], source=UNIT8_SOURCE)
     expected = device_shapes(reference.cell, 0, 0)
 
     # Check every replica unit and every ring dummy in the 12 by 10 grid
@@ -81,15 +83,15 @@ def test_stack_sits_beside_the_grid(drawn):
 
 
 def unit_lines(index):
-    return (f"XRS{index} rc{index} VPB VDD VDD sg13_lv_pmos w=2u l=10u ng=1\n"
+    return (f"XRS{index} rc{index} VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1\n"
             f"XRC{index} VPB VPC rc{index} VDD sg13_lv_pmos w=0.5u l=1u ng=1\n")
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("XRC5 VPB VPC rc5 VDD sg13_lv_pmos w=0.5u", "XRC5 VPB VPC rc5 VDD sg13_lv_pmos w=1.5u",
      "XRC5 is w=1.5u l=1.0u ng=1, the unit cell is w=0.5u l=1.0u ng=1"),
-    ("XRS63 rc63 VPB VDD VDD sg13_lv_pmos w=2u l=10u", "XRS63 rc63 VPB VDD VDD sg13_lv_pmos w=2u l=8u",
-     "XRS63 is w=2.0u l=8.0u"),
+    ("XRS63 rc63 VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u", "XRS63 rc63 VPB VDD VDD sg13_lv_pmos w=1.5u l=8u",
+     "XRS63 is w=1.5u l=8.0u"),
     ("XRC40 VPB VPC rc40 VDD sg13_lv_pmos w=0.5u l=1u ng=1\n", "", "replica unit 40 needs"),
     (unit_lines(79), "", "79 replica units, the grid holds 80"),
     (".ends", unit_lines(80) + ".ends", "81 replica units, the grid holds 80"),
