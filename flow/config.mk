@@ -15,10 +15,11 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.2
 
-# Floorplan
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
-export PLACE_DENSITY = 0.5
+# Size the core from the synthesised cells. The platform's core margin of
+# 17.5 um holds the TopMetal ring of the stock power grid.
+export CORE_UTILIZATION = 50
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.7
 
 # The platform's tracks have x and y swapped against the tech LEF
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

@@ -24,7 +24,7 @@ fi
 echo "flow done in $((SECONDS - start)) s" >&2
 
 for file in results/$base/6_final.odb results/$base/6_final.sdc results/$base/6_final.spef \
-        logs/$base/6_report.json logs/$base/5_2_route.json; do
+        results/$base/6_final.v results/$base/6_final.def logs/$base/6_report.json logs/$base/5_2_route.json; do
     if [ ! -s "$file" ]; then
         echo "error: $file is missing" >&2
         exit 1
@@ -47,6 +47,7 @@ report_checks -corner slow -path_delay max -format full_clock_expanded -group_pa
 report_checks -corner fast -path_delay min -format full_clock_expanded -group_path_count 3
 puts "slow setup slack: [sta::worst_slack -corner slow -max]"
 puts "fast hold slack: [sta::worst_slack -corner fast -min]"
+source $root/flow/port_timing.tcl
 TCL
 echo "timing the final layout" >&2
 if ! openroad -no_init -no_splash -exit slack.tcl > slack.log 2>&1; then
@@ -74,6 +75,37 @@ if [ -z "$setup" ] || [ -z "$hold" ] || [ -z "$violations" ]; then
     echo "error: a figure is missing from slack.log or 5_2_route.json" >&2
     exit 1
 fi
+
+# Show the two worst paths and the eleven port checks
+grep -E '^(slow setup path:|fast hold path:|port check )' slack.log >&2
+if [ "$(grep -cE '^(slow setup path:|fast hold path:|port check )' slack.log)" -ne 13 ]; then
+    echo "error: a path line is missing from slack.log" >&2
+    exit 1
+fi
+
+# Report the die from the final DEF
+python3 - "results/$base/6_final.def" >&2 <<'PY'
+import re, sys
+text = open(sys.argv[1]).read()
+unit = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+area = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
+if not unit or not area:
+    sys.exit("error: no DIEAREA or UNITS line in " + sys.argv[1])
+x0, y0, x1, y1 = (int(value) / int(unit.group(1)) for value in area.groups())
+print(f"die {x1 - x0:g} um by {y1 - y0:g} um")
+PY
+
+# Run the logic bench on the routed netlist
+echo "running the logic bench on the routed netlist" >&2
+gate=$(cd "$root" && SIGNOFF_DIR="$work/gate" bash tb/run.sh logic_tb failures \
+    "$work/results/$base/6_final.v") || { echo "error: the gate-level bench failed" >&2; exit 1; }
+gate_failures=$(sed -nE 's/^failures = ([0-9]+)$/\1/p' <<< "$gate")
+if [ -z "$gate_failures" ]; then
+    echo "error: no failures line from the gate-level bench" >&2
+    exit 1
+fi
+
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
+echo "gate_failures = $gate_failures"

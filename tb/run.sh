@@ -2,21 +2,35 @@
 # Icarus testbench run
 set -euo pipefail
 
-if [ $# -ne 2 ]; then
-    echo "usage: tb/run.sh TESTBENCH FIGURE" >&2
+if [ $# -lt 2 ] || [ $# -gt 3 ]; then
+    echo "usage: tb/run.sh TESTBENCH FIGURE [NETLIST]" >&2
     exit 2
 fi
 bench=$1
 name=$2
 root=$(pwd)
+sources=("$root/rtl/serial_load.sv" "$root/rtl/thermometer.sv" "$root/rtl/dac8_logic.sv")
+flags=(-Wall)
+
+# Take a gate-level netlist with the kit's cell models in place of the RTL.
+# The models draw warnings on every cell, so -Wall is left out for them.
+if [ $# -eq 3 ]; then
+    netlist=$(realpath -e "$3" 2>/dev/null) || { echo "error: no netlist $3" >&2; exit 1; }
+    if ! grep -q '^module dac8_logic' "$netlist"; then
+        echo "error: $netlist holds no module dac8_logic" >&2
+        exit 1
+    fi
+    models=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+    sources=("$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v" "$netlist")
+    flags=()
+fi
 work=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$work"
 cd "$work"
 
-# Compile the RTL and testbench
+# Compile the design and testbench
 echo "compiling $bench" >&2
-iverilog -g2012 -Wall -s "$bench" -o "$bench.vvp" \
-    "$root/rtl/serial_load.sv" "$root/rtl/thermometer.sv" "$root/rtl/dac8_logic.sv" \
+iverilog -g2012 "${flags[@]}" -s "$bench" -o "$bench.vvp" "${sources[@]}" \
     "$root/tb/$bench.sv" 2> compile.log || { cat compile.log >&2; echo "error: compile failed" >&2; exit 1; }
 
 # Simulate, with progress on stderr so that only the figure reaches stdout
