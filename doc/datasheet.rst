@@ -615,12 +615,127 @@ are not drawn, so the 8-bit figures are from schematics.
      - asynchronous reset, low clears the shift and code registers to code 0
 
 A frame is CSN low, 8 SCLK rising edges with the code MSB first on SDI, and
-CSN high. CSN must fall at least 25 ns before the first SCLK rising edge and
-rise at least 25 ns after the last, which is the timing that the OpenROAD
-flow closes. A frame of more than 8 clocks loads the last 8 bits. A frame of
+CSN high. A frame of more than 8 clocks loads the last 8 bits. A frame of
 fewer than 8 clocks, 0 included, is ignored and the output keeps its code.
-The output starts to move when CSN rises and settles with the sensor's time
-constant.
+RSTN low clears the code to 0 at once, and a frame that RSTN interrupts
+counts only the clocks after its release. The output starts to move when
+CSN rises and settles with the sensor's time constant.
+
+The serial port must meet the timing below. Each minimum is a window that
+``flow/constraint.sdc`` asks of the routed logic, and the slack is what the
+routed layout leaves over it, so the pins themselves need only the minimum
+less the slack. The figures come from the flow bench of ``signoff sim
+signoff/bectil.toml flow`` at commit dc2d638 (``slack.log`` and ``port.rpt``
+in its run folder), on the routed netlist with its parasitics. They hold for
+input edges from 0.1 to 2 ns and 20 fF on each enable output (one switch
+driver inverter and up to 100 um of wire), with the 5 % derate applied.
+Minimum windows and setup-like checks are taken at the slow Liberty corner
+(1.08 V, 125 C) and hold-like checks at the fast one (1.32 V, -40 C), which
+cover the DAC's 0 to 70 C.
+
+.. list-table:: Serial port timing
+   :header-rows: 1
+   :widths: 34 8 8 8 8 34
+
+   * - Parameter
+     - Min
+     - Max
+     - Slack
+     - Corner
+     - Checked path
+   * - SCLK period
+     - 50
+     -
+     -
+     - slow
+     - every SCLK check below
+   * - SCLK high and low time
+     - 25
+     -
+     - 24.68
+     - slow
+     - pulse width at the registers' clock pins (worst of all)
+   * - SDI setup to SCLK rising
+     - 10
+     -
+     - 9.52
+     - slow
+     - sdi to shift[0]
+   * - SDI hold after SCLK rising
+     - 5
+     -
+     - 4.79
+     - fast
+     - sdi to shift[0]
+   * - CSN lead, CSN falling to the first SCLK rising
+     - 15
+     -
+     - 13.89
+     - slow
+     - csn to count[2]
+   * - CSN lag, the last SCLK rising to CSN rising
+     - 10
+     -
+     - 7.88
+     - slow
+     - open to code[6], and 9.92 ns at the fast corner from csn to shift[4]
+   * - CSN high time between frames
+     - 25
+     -
+     - 38.15
+     - slow
+     - closed to count[0], timed over the high time and the lead (40 ns)
+   * - RSTN low time
+     - 10
+     -
+     -
+     -
+     - not timed by the flow, see below
+   * - RSTN rising to SCLK rising (recovery)
+     - 10
+     -
+     - 8.73
+     - slow
+     - rstn to shift[6]
+   * - SCLK rising to RSTN rising (removal)
+     - 10
+     -
+     - 9.85
+     - fast
+     - rstn to count[0]
+   * - RSTN rising to CSN rising (recovery)
+     - 10
+     -
+     - 8.81
+     - slow
+     - rstn to code[2]
+   * - CSN rising to RSTN rising (removal)
+     - 10
+     -
+     - 9.81
+     - fast
+     - rstn to code[0]
+   * - CSN rising to settled enables
+     -
+     - 1.75
+     -
+     - slow
+     - code[7] to segment[0], 20 fF
+
+All times are in ns. The lead, the lag and the high time are written into the
+SDC as one CSN waveform, so they must add up to one SCLK period, and the
+margin over the high time is counted together with the lead. The RSTN pulse
+is the one window that the flow does not time, because no register checks
+the falling edge of RESET_B. The registers' Liberty minimum for a low pulse
+on RESET_B is 0.85 ns at the slow corner for a 0.52 ns edge, the edge at the
+registers is at most 0.31 ns, and the reset buffers deliver the falling and
+rising edges to every register within 1.18 and 1.28 ns. A 10 ns pulse
+therefore keeps at least 7.9 ns over that minimum at every register.
+
+A CSN pulse with fewer than 8 SCLK rising edges is not an error. The code
+register keeps its code, the next frame starts afresh, and the pulse needs
+only the CSN timing above. The logic bench shows this with frames of 0, 1, 3
+and 7 clocks, between loaded codes and after longer frames.
 
 .. list-table:: 8-bit version
    :header-rows: 1
@@ -663,19 +778,19 @@ constant.
      - LSB
      - M
    * - Setup slack
-     - 50 ns SCLK, slow Liberty corner, 5 % derate
-     - 14.28
+     - 50 ns SCLK, slow Liberty corner, 5 % derate, open to code[6]
+     - 7.88
      -
      -
      - ns
-     - flow bench, run E
+     - flow bench at dc2d638
    * - Hold slack
-     - fast Liberty corner, 5 % derate
-     - 0.197
+     - fast Liberty corner, 5 % derate, shift[1] to shift[2]
+     - 0.189
      -
      -
      - ns
-     - flow bench, run E
+     - flow bench at dc2d638
 
 The 8-bit model records (M, ``make model-records``) use the unit's gm/ID
 from the kit's tables at 12.5 nA (sigma_u 1.30 %) and leave out the
@@ -683,7 +798,13 @@ output-resistance bow. All 10,000 seeds meet DNL 0.5 LSB and INL 0.75 LSB,
 and 98.2 % meet the 0.3 LSB DNL stretch. In run E the serial load
 register passes its register-transfer bench (673 checks over directed and
 600 random frames, no failure) and its reset test (no unknown output), and
-the kit's stock OpenROAD flow routes it with no route violation.
+the kit's stock OpenROAD flow routes it with no route violation. In the flow
+bench at dc2d638 the logic takes 1,981 um2 of cells (22 registers) in a
+93.7 um square die, 60 % of its core, and routes with no violation. The same
+bench runs the logic bench on the routed netlist with the kit's
+standard-cell Verilog models and finds no failure in its 673 checks. Those
+models carry no delays, so that run checks the function of the netlist,
+and the timing comes from the flow's own analysis above.
 
 .. figure:: figures/load8.png
 

@@ -13,3 +13,9 @@ synthesised cells take 1,722 um2 and the final design 2,092 um2, 22 % of the
 core (``synth_stat.txt`` and ``6_report.log`` in its run folder), and the
 rest is filler. With it the flow routes with no violation and closes timing at both
 Liberty corners (``signoff sim signoff/bectil.toml flow --corner tt``).
+
+The floorplan is now sized from the synthesised cells with a core
+utilization of 50 % and the platform's own core margin of 17.5 um, which
+holds the TopMetal ring. In the flow bench at dc2d638 the die is 93.7 um
+square, the cells take 1,981 um2 or 60 % of the core, and the flow routes
+with no violation at both Liberty corners.
