@@ -2,7 +2,7 @@
 
 import pathlib
 
-from draw import BITS, PITCH_X, PITCH_Y, SLOT, TRACK, Canvas
+from draw import BITS, FINGER, PITCH_X, PITCH_Y, SLOT, TRACK, Canvas
 
 # Bit of each cell of the unit grid, top row first (D is the inner dummy).
 # Cell (r, c) pairs with (7 - r, 7 - c), and every connection follows this table.
@@ -18,8 +18,6 @@ GRID = """
 """
 SIZE = 10  # grid plus the dummy ring
 
-FINGER = 0.88  # switch finger pitch, 0.5 gate and 0.38 contacted diffusion
-
 # Strip pair and driver rows below the array
 BUS_Y = [-0.9 - 0.6 * bit for bit in range(BITS)]
 TIER_Y = [-6.0, -12.3]
@@ -28,79 +26,7 @@ DRIVER_Y = -19.6
 OUTPUT = pathlib.Path("build/layout/core.gds")
 
 canvas = Canvas("core")
-box, square, cut, pad, stack, vline, pin = (canvas.box, canvas.square, canvas.cut, canvas.pad,
-                                           canvas.stack, canvas.vline, canvas.pin)
-tie_strip, unit = canvas.tie_strip, canvas.unit
-
-
-def strip_pair(x0, y, fingers, db_x, dd_x, iout_x, dump_x):
-    """Output switch above, dump switch below, sharing the sources."""
-    width = FINGER * fingers + 0.34
-    for top, sign in ((y, 1), (y - 2.1, -1)):
-        bottom = top if sign > 0 else top - 1.0
-        box("activ", x0, bottom, x0 + width, bottom + 1.0)
-        box("psd", x0 - 0.18, bottom - 0.3, x0 + width + 0.18, bottom + 1.3)
-        for index in range(fingers):
-            gate = x0 + 0.34 + FINGER * index
-            box("poly", gate, bottom - 0.18 if sign > 0 else bottom - 0.25,
-                gate + 0.5, bottom + 1.25 if sign > 0 else bottom + 1.18)
-        for index in range(fingers + 1):
-            contact_x = x0 + 0.07 + FINGER * index
-            for row in range(3):
-                row_y = bottom + 0.07 + 0.34 * row
-                box("cont", contact_x, row_y, contact_x + 0.16, row_y + 0.16)
-
-    # gate bars, output on top and dump below
-    for bar_y, end_x in ((y + 1.425, db_x), (y - 3.525, dd_x)):
-        box("poly", x0 + 0.34, bar_y - 0.175, x0 + width - 0.34, bar_y + 0.175)
-        for index in range(fingers):
-            cut("cont", x0 + 0.59 + FINGER * index, bar_y)
-        box("m1", x0 + 0.46, bar_y - 0.13, end_x + 0.15, bar_y + 0.13)
-        cut("via1", end_x, bar_y)
-        stack(end_x, bar_y)
-
-    # sources to the bit line, drains to IOUT and DUMP
-    for index in range(fingers + 1):
-        column = x0 + 0.15 + FINGER * index
-        if index % 2 == 0:
-            box("m1", column - 0.11, y - 3.08, column + 0.11, y + 0.96)
-            cut("via1", column, y - 1.05)
-        else:
-            box("m1", column - 0.11, y - 0.6, column + 0.11, y + 0.96)
-            cut("via1", column, y - 0.45)
-            box("m1", column - 0.11, y - 3.08, column + 0.11, y - 1.5)
-            cut("via1", column, y - 1.65)
-    box("m2", x0, y - 1.2, x0 + width, y - 0.9)
-    box("m2", x0, y - 0.6, iout_x + 0.15, y - 0.3)
-    box("m2", dump_x - 0.15, y - 1.8, x0 + width, y - 1.5)
-    return width
-
-
-def driver(first_gate, y, bit):
-    """Two inverters, Dk to DBk to DDk, drains on Metal3 lines going up."""
-    for gate in (first_gate, first_gate + 1.1):
-        box("activ", gate - 0.405, y + 0.9, gate + 0.405, y + 1.2)
-        box("activ", gate - 0.405, y + 1.9, gate + 0.405, y + 2.5)
-        box("poly", gate - 0.065, y + 0.72, gate + 0.065, y + 2.68)
-        box("poly", gate - 0.35, y + 1.38, gate + 0.065, y + 1.68)
-        cut("cont", gate - 0.2, y + 1.53)
-        box("m1", gate - 0.355, y + 1.375, gate - 0.045, y + 1.685)
-        for contact_y in (1.05, 2.2):
-            cut("cont", gate - 0.255, y + contact_y)
-            cut("cont", gate + 0.255, y + contact_y)
-        box("m1", gate - 0.365, y, gate - 0.145, y + 1.18)
-        box("m1", gate - 0.365, y + 2.07, gate - 0.145, y + 3.0)
-        box("m1", gate + 0.145, y + 0.92, gate + 0.365, y + 2.35)
-        cut("via1", gate + 0.255, y + 2.2)
-        box("m2", gate + 0.105, y + 1.95, gate + 0.405, y + 2.45)
-        cut("via2", gate + 0.255, y + 2.2)
-
-    # first output to the second gate, input down to its pin
-    box("m1", first_gate + 0.145, y + 1.375, first_gate + 1.055, y + 1.685)
-    cut("via1", first_gate - 0.2, y + 1.53)
-    box("m2", first_gate - 0.35, y - 0.8, first_gate - 0.05, y + 1.7)
-    pin("m2", f"D{bit}", first_gate - 0.35, y - 0.8, first_gate - 0.05, y - 0.5)
-
+box, cut, vline, pin, unit = canvas.box, canvas.cut, canvas.vline, canvas.pin, canvas.unit
 
 # Read the grid
 rows = [line.split() for line in GRID.strip().splitlines()]
@@ -164,7 +90,7 @@ iout_x = max(item["dd"] for item in placed.values()) + 0.9
 dump_x = -1.45
 for k, item in placed.items():
     y = TIER_Y[item["tier"]]
-    strip_pair(item["x0"], y, 2 ** k, item["db"], item["dd"], iout_x, dump_x)
+    canvas.strip_pair(item["x0"], y, 2 ** k, item["db"], item["dd"], iout_x, dump_x)
     vline(item["drop"], BUS_Y[k], y - 1.05)
     cut("via2", item["drop"], BUS_Y[k])
     cut("via2", item["drop"], y - 1.05)
@@ -187,22 +113,15 @@ for x, line_y, name in ((iout_x, -0.45, "IOUT"), (dump_x, -1.65, "DUMP")):
 edge = iout_x + 0.6
 for k, item in placed.items():
     first_gate = item["db"] - 0.255
-    driver(first_gate, DRIVER_Y, k)
+    canvas.driver(first_gate, DRIVER_Y, f"D{k}")
     vline(item["db"], DRIVER_Y + 2.2, TIER_Y[item["tier"]] + 1.425)
     vline(item["dd"], DRIVER_Y + 2.2, TIER_Y[item["tier"]] - 3.525)
 spans = sorted((item["db"] - 0.66, item["db"] + 1.76) for item in placed.values())
 assert all(a[1] + 0.5 < b[0] for a, b in zip(spans, spans[1:])), "drivers overlap"
 
 # Tie the switch and driver wells, and the driver substrate
-tie_y = TIER_Y[0] - 4.4
-tie_strip(-0.8, edge - 0.2, tie_y)
-box("m1", -1.0, tie_y - 0.05, edge, tie_y + 0.35)
-tie_strip(-0.8, edge - 0.2, DRIVER_Y + 2.9)
-box("m1", -1.0, DRIVER_Y + 2.85, edge, DRIVER_Y + 3.25)
-tie_strip(-0.8, edge - 0.2, DRIVER_Y)
-box("psd", -0.98, DRIVER_Y - 0.18, edge - 0.02, DRIVER_Y + 0.48)
-box("m1", -1.0, DRIVER_Y - 0.05, edge, DRIVER_Y + 0.35)
-box("psd", -0.98, DRIVER_Y + 1.6, edge - 0.02, DRIVER_Y + 2.8)
+canvas.well_tie(TIER_Y[0] - 4.4, edge)
+canvas.driver_rails(DRIVER_Y, edge)
 box("m1", -1.0, DRIVER_Y + 2.85, -0.4, SIZE * PITCH_Y - 0.29)
 pin("m1", "VDD", -1.0, 60.0, -0.4, 61.0)
 pin("m1", "VSS", -1.0, DRIVER_Y - 0.05, -0.4, DRIVER_Y + 0.35)

@@ -16,6 +16,7 @@ BITS = 6
 PITCH_X, PITCH_Y = 3.2, 13.0
 SLOT = [0.3 + 0.52 * bit for bit in range(BITS)]  # bit line x within a column
 TRACK = 0.22  # Metal3 line width
+FINGER = 0.88  # 6-bit switch finger pitch, 0.5 gate and 0.38 contacted diffusion
 
 # Source and cascode of Canvas.unit, W and L in um
 UNIT_SOURCE = (2.0, 10.0)
@@ -162,6 +163,97 @@ class Canvas:
         for x in (-1.45, right + 1.45):
             box("m3", x - 0.15, PITCH_Y + 0.69, x + 0.15, top + 0.99)
         box("m1", right + 0.4, 11.91, right + 1.0, rows * PITCH_Y - 0.29)
+
+    def strip_pair(self, x0, y, fingers, db_x, dd_x, iout_x, dump_x, finger_width=1.0, length=0.5):
+        """Output switch above, dump switch below, sharing the sources; returns the strip's width.
+
+        Each finger is finger_width by length (W by L). The output diffusion
+        starts at y and the dump diffusion ends at y - 2.1, and the three Metal2
+        lines between them carry the bit line (y - 1.05), IOUT (y - 0.45, run
+        right to iout_x) and DUMP (y - 1.65, run left to dump_x).
+        """
+        box, cut = self.box, self.cut
+        pitch = length + 0.38
+        width = pitch * fingers + 0.34
+        rows = int((finger_width - 0.30) / 0.34 + 1e-6) + 1
+        for bottom, sign in ((y, 1), (y - 2.1 - finger_width, -1)):
+            box("activ", x0, bottom, x0 + width, bottom + finger_width)
+            box("psd", x0 - 0.18, bottom - 0.3, x0 + width + 0.18, bottom + finger_width + 0.3)
+            for index in range(fingers):
+                gate = x0 + 0.34 + pitch * index
+                box("poly", gate, bottom - 0.18 if sign > 0 else bottom - 0.25,
+                    gate + length, bottom + finger_width + (0.25 if sign > 0 else 0.18))
+            for index in range(fingers + 1):
+                contact_x = x0 + 0.07 + pitch * index
+                for row in range(rows):
+                    row_y = bottom + 0.07 + 0.34 * row
+                    box("cont", contact_x, row_y, contact_x + 0.16, row_y + 0.16)
+
+        # Join the gates by bars, output on top and dump below
+        for bar_y, end_x in ((y + finger_width + 0.425, db_x), (y - 2.1 - finger_width - 0.425, dd_x)):
+            box("poly", x0 + 0.34, bar_y - 0.175, x0 + width - 0.34, bar_y + 0.175)
+            for index in range(fingers):
+                cut("cont", x0 + 0.34 + length / 2 + pitch * index, bar_y)
+            box("m1", x0 + 0.21 + length / 2, bar_y - 0.13, end_x + 0.15, bar_y + 0.13)
+            cut("via1", end_x, bar_y)
+            self.stack(end_x, bar_y)
+
+        # Take sources to the bit line, drains to IOUT and DUMP
+        top, low = y + finger_width - 0.04, y - 2.08 - finger_width
+        for index in range(fingers + 1):
+            column = x0 + 0.15 + pitch * index
+            if index % 2 == 0:
+                box("m1", column - 0.11, low, column + 0.11, top)
+                cut("via1", column, y - 1.05)
+            else:
+                box("m1", column - 0.11, y - 0.6, column + 0.11, top)
+                cut("via1", column, y - 0.45)
+                box("m1", column - 0.11, low, column + 0.11, y - 1.5)
+                cut("via1", column, y - 1.65)
+        box("m2", x0, y - 1.2, x0 + width, y - 0.9)
+        box("m2", x0, y - 0.6, iout_x + 0.15, y - 0.3)
+        box("m2", dump_x - 0.15, y - 1.8, x0 + width, y - 1.5)
+        return width
+
+    def driver(self, first_gate, y, name):
+        """Two inverters, input pin name to DB to DD, drains on Metal3 lines going up."""
+        box, cut = self.box, self.cut
+        for gate in (first_gate, first_gate + 1.1):
+            box("activ", gate - 0.405, y + 0.9, gate + 0.405, y + 1.2)
+            box("activ", gate - 0.405, y + 1.9, gate + 0.405, y + 2.5)
+            box("poly", gate - 0.065, y + 0.72, gate + 0.065, y + 2.68)
+            box("poly", gate - 0.35, y + 1.38, gate + 0.065, y + 1.68)
+            cut("cont", gate - 0.2, y + 1.53)
+            box("m1", gate - 0.355, y + 1.375, gate - 0.045, y + 1.685)
+            for contact_y in (1.05, 2.2):
+                cut("cont", gate - 0.255, y + contact_y)
+                cut("cont", gate + 0.255, y + contact_y)
+            box("m1", gate - 0.365, y, gate - 0.145, y + 1.18)
+            box("m1", gate - 0.365, y + 2.07, gate - 0.145, y + 3.0)
+            box("m1", gate + 0.145, y + 0.92, gate + 0.365, y + 2.35)
+            cut("via1", gate + 0.255, y + 2.2)
+            box("m2", gate + 0.105, y + 1.95, gate + 0.405, y + 2.45)
+            cut("via2", gate + 0.255, y + 2.2)
+
+        # Join the first output to the second gate, and take the input down to its pin
+        box("m1", first_gate + 0.145, y + 1.375, first_gate + 1.055, y + 1.685)
+        cut("via1", first_gate - 0.2, y + 1.53)
+        box("m2", first_gate - 0.35, y - 0.8, first_gate - 0.05, y + 1.7)
+        self.pin("m2", name, first_gate - 0.35, y - 0.8, first_gate - 0.05, y - 0.5)
+
+    def well_tie(self, y, right):
+        """NWell tie strip from the VDD line at the left to right, Metal1 over it."""
+        self.tie_strip(-0.8, right - 0.2, y)
+        self.box("m1", -1.0, y - 0.05, right, y + 0.35)
+
+    def driver_rails(self, y, right):
+        """Substrate tie and VSS rail under a driver row at y, well tie and VDD rail above it."""
+        box = self.box
+        self.well_tie(y + 2.9, right)
+        self.tie_strip(-0.8, right - 0.2, y)
+        box("psd", -0.98, y - 0.18, right - 0.02, y + 0.48)
+        box("m1", -1.0, y - 0.05, right, y + 0.35)
+        box("psd", -0.98, y + 1.6, right - 0.02, y + 2.8)
 
     def no_fill(self, x0, y0, x1, y1, layers=FILL_LAYERS):
         """Keep the kit's diffusion, poly and metal fill off a matched area."""
