@@ -7,14 +7,16 @@ from gen_source_array import write
 BINARY_BITS = 5
 SEGMENTS = 7
 SEGMENT_UNITS = 32
+DUMMIES = 69  # the grid's one spare cell and its ring of 68
 SOURCE = "w=2u l=10u ng=1"
 CASCODE = "w=0.5u l=1u ng=1"
 
 
-def unit_lines(name, drain):
+def unit_lines(name, drain, cascode_gate="VPC", source_gate="VPB", mid=None):
+    mid = mid or f"m{name}"
     return [
-        f"XS{name} m{name} VPB VDD VDD sg13_lv_pmos {SOURCE}",
-        f"XC{name} {drain} VPC m{name} VDD sg13_lv_pmos {CASCODE}",
+        f"XS{name} {mid} {source_gate} VDD VDD sg13_lv_pmos {SOURCE}",
+        f"XC{name} {drain} {cascode_gate} {mid} VDD sg13_lv_pmos {CASCODE}",
     ]
 
 
@@ -30,8 +32,8 @@ def netlist():
         "* the 6-bit unit, because 335 gates on VPB must draw under 1 % of the",
         "* replica's 1 uA. Cascode W/L 0.5u/1u in weak inversion (gm/ID 28,",
         "* VDSsat about 0.1 V).",
-        "* Dummy cells are left out of the netlist, since their terminals are all at",
-        "* VDD. A drawn array would add them.",
+        "* Dummy cells have every terminal at VDD and fill the 16 by 16 grid and its",
+        "* ring, as layout/core8.py draws them.",
         f".subckt source_array8 VDD VPB VPC {binary_lines} {segment_lines}",
     ]
 
@@ -47,6 +49,10 @@ def netlist():
         lines += ["", f"* segment {segment}, {SEGMENT_UNITS} units"]
         for unit in range(SEGMENT_UNITS):
             lines += unit_lines(f"T{segment}_{unit}", f"S{segment}")
+
+    lines += ["", "* dummies"]
+    for index in range(DUMMIES):
+        lines += unit_lines(f"D{index}", "VDD", "VDD", "VDD", "VDD")
 
     lines += ["", ".ends source_array8", ""]
     return "\n".join(lines)
