@@ -41,9 +41,12 @@ sizing: tables
 
 # drawn blocks, each sized from its netlist, and the macro
 layout: build/layout/core.gds build/layout/cascode_bias.gds build/layout/input_mirror.gds \
-	build/layout/dump.gds build/layout/dac6.gds build/layout/dac6.lef
+	build/layout/dump.gds build/layout/dac6.gds build/layout/dac6.lef build/layout/core8.gds
 build/layout/core.gds: layout/core.py layout/draw.py | build/.deps
 	$(PYTHON) layout/core.py
+build/layout/core8.gds: layout/core8.py layout/draw.py layout/cdl.py circuits/source_array8.spice \
+		circuits/steering8.spice | build/.deps
+	$(PYTHON) layout/core8.py
 build/layout/cascode_bias.gds: layout/cascode_bias.py layout/draw.py layout/cdl.py \
 		circuits/cascode_bias.spice | build/.deps
 	$(PYTHON) layout/cascode_bias.py
@@ -97,9 +100,10 @@ testchip-png:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
+	$(PYTHON_EXE) layout/render.py core8 --height 800
 
 # the kit's own KLayout LVS deck on the drawn blocks
-DRAWN := core cascode_bias input_mirror dump dac6
+DRAWN := core cascode_bias input_mirror dump dac6 core8
 kit-lvs: layout
 	@for cell in $(DRAWN); do \
 		echo "== kit LVS of $$cell"; \

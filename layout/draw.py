@@ -170,7 +170,8 @@ class Canvas:
         Each finger is finger_width by length (W by L). The output diffusion
         starts at y and the dump diffusion ends at y - 2.1, and the three Metal2
         lines between them carry the bit line (y - 1.05), IOUT (y - 0.45, run
-        right to iout_x) and DUMP (y - 1.65, run left to dump_x).
+        right to iout_x) and DUMP (y - 1.65, run left to dump_x). The gate
+        bars end at db_x and dd_x on either side of the strip.
         """
         box, cut = self.box, self.cut
         pitch = length + 0.38
@@ -194,7 +195,9 @@ class Canvas:
             box("poly", x0 + 0.34, bar_y - 0.175, x0 + width - 0.34, bar_y + 0.175)
             for index in range(fingers):
                 cut("cont", x0 + 0.34 + length / 2 + pitch * index, bar_y)
-            box("m1", x0 + 0.21 + length / 2, bar_y - 0.13, end_x + 0.15, bar_y + 0.13)
+            first, last = x0 + 0.34 + length / 2, x0 + 0.34 + length / 2 + pitch * (fingers - 1)
+            box("m1", min(first - 0.13, end_x - 0.15), bar_y - 0.13, max(last + 0.13, end_x + 0.15),
+                bar_y + 0.13)
             cut("via1", end_x, bar_y)
             self.stack(end_x, bar_y)
 
