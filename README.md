@@ -108,6 +108,32 @@ measurement of LU.b and the spacing beside wide metal
 (`bectil/kit_rules.py`), and `make kit-antenna` the kit's antenna rules on
 the macro.
 
+### The 8-bit core
+
+`layout/core8.py` draws core8, the 8-bit source array with its switches and
+drivers, 62.80 x 293.10 um (18,407 um2). The script reads
+`circuits/source_array8.spice` and `circuits/steering8.spice` and stops
+without a GDS if a unit, switch or driver differs from what it draws. The 255
+units and one dummy fill a 16 by 16 grid inside 68 dummy cells. Each
+thermometer segment takes a whole column pair (c, 15 - c), so every segment
+is point-symmetric and a linear gradient moves all of them alike. The five
+binary bits share the pair (3, 12), whose mean bowl error is nearest the
+grid's, with bit 0 opposite the inner dummy. The segments turn on in the
+order of columns 6, 0, 4, 2, 7, 1, 5, which alternates the sign of their
+bowl errors. For a bowl of 1 % from centre to corner the script prints a
+code error of at most 0.054 LSB at the segment edges, against 0.184 LSB for
+the columns taken in order. The switch strips (0.5/1 um fingers) sit in nine
+tiers below the array, bits 0 to 3 in the first, bit 4 in the second and one
+segment in each of the others, with the drivers in one row at the bottom.
+
+![8-bit core layout](doc/core8_layout.png)
+
+The picture is drawn by `make layout-png` from the GDS of commit bcae481.
+`signoff run signoff/core8.toml` at that commit ended SIGNOFF PASS, with 720
+devices and 18 ports matched and full scale through the serial port of
+3.1943 uA at tt, 3.1897 uA at ss_cold and 3.1590 uA at ff_hot, each run of
+load8 taking 106 to 117 s of CPU.
+
 ## Views and test chip
 
 `make views` (part of `make all`) writes the views that a chip's flow takes
@@ -239,8 +265,8 @@ that no CI corner holds (`doc/crossings.rst`). DNL and INL yield over
 its 5 us by 0.45 to 1.23 us and is out of reach after three recorded
 attempts (`doc/notes/wake-up-attempt-1.rst` to `-3.rst`), because the IBIAS
 node's pole and VPB's slew act in series. signoff's liberty check cannot run
-on the macro's Liberty (a `tool:` row), and the 8-bit core and 8-bit cascode
-bias are not drawn yet.
+on the macro's Liberty (a `tool:` row), and the 8-bit cascode bias is not
+drawn yet.
 
 ## Running it
 
