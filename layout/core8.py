@@ -4,7 +4,9 @@ import pathlib
 import sys
 
 from cdl import NetlistError, kit_devices
-from draw import PITCH_X, PITCH_Y, SLOT, TRACK, UNIT_SOURCE, Canvas
+from draw import PITCH_X, SLOT, TRACK, UNIT8_SOURCE, Canvas, pitch_y
+
+PITCH_Y = pitch_y(UNIT8_SOURCE[1])
 
 ARRAY = pathlib.Path("circuits/source_array8.spice")
 STEERING = pathlib.Path("circuits/steering8.spice")
@@ -94,12 +96,12 @@ for name in sorted(devices):
     if source is None:
         fail(f"{devices[name].where}: {name} has no source device XS{unit}")
     if devices[name].drain == "VDD":
-        expect(source, ("VDD",) * 4, (*UNIT_SOURCE, 1))
+        expect(source, ("VDD",) * 4, (*UNIT8_SOURCE, 1))
         expect(devices[name], ("VDD",) * 4, (cascode_width, 1.0, 1))
         dummies += 1
         continue
     middle = source.drain
-    expect(source, (middle, "VPB", "VDD", "VDD"), (*UNIT_SOURCE, 1))
+    expect(source, (middle, "VPB", "VDD", "VDD"), (*UNIT8_SOURCE, 1))
     line = devices[name].drain
     if line not in counts:
         fail(f"{devices[name].where}: {name} drives {line}, which is no line of the array")
@@ -215,12 +217,13 @@ cells = {(GRID - r, c + 1): line for (r, c), line in lines_at.items()}
 for i in range(SIZE):
     for j in range(SIZE):
         line = cells.get((i, j))
-        canvas.unit(j * PITCH_X, i * PITCH_Y, None if line is None else slot_of[line], cascode_width)
+        canvas.unit(j * PITCH_X, i * PITCH_Y, None if line is None else slot_of[line], cascode_width,
+                    UNIT8_SOURCE)
 
 # Draw row ties, VDD rails and bias lines, strapped at both ends
 right = SIZE * PITCH_X
 top = SIZE * PITCH_Y
-canvas.rails(SIZE, SIZE)
+canvas.rails(SIZE, SIZE, source_length=UNIT8_SOURCE[1])
 pin("m3", "VPB", -2.2, 60.0, -1.9, 61.0)
 pin("m3", "VPC", -1.6, 60.0, -1.3, 61.0)
 

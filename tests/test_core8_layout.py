@@ -18,7 +18,7 @@ PORTS = {"VDD", "VSS", "VPB", "VPC", "IOUT", "DUMP", *(f"D{bit}" for bit in rang
          *(f"T{segment}" for segment in range(7))}
 
 # Unit grid of the drawn core: 16 by 16 inside a ring of dummies
-GRID, PITCH_X, PITCH_Y = 16, 3.2, 13.0
+GRID, PITCH_X, PITCH_Y = 16, 3.2, 10.5
 VIA2, METAL3 = (29, 0), (30, 0)
 
 
