@@ -5,7 +5,8 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 CONFIG := signoff/bectil.toml
-BENCHES := fullscale linearity compliance leakage step power noise ramp powerup supply standby
+BENCHES := fullscale linearity compliance leakage step power noise ramp powerup supply standby \
+	compliance8 leakage8 step8 power8 noise8 powerup8
 PACKAGES := gdstk matplotlib pytest numpy klayout
 CROSSING_BENCHES := fullscale compliance leakage step powerup model_fit load8
 PLOT_RUN ?= build/signoff/bectil
@@ -14,7 +15,7 @@ UNIT8_L := 7.5e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all deps tables array sizing layout lef views testchip testchip-png layout-png kit-lvs kit-rules kit-antenna results check test \
-	signoff crossings runtimes model-records datasheet-runs reference-range plots clean
+	signoff crossings runtimes model-records linearity8 datasheet-runs reference-range plots clean
 
 all: array tables sizing layout views
 
@@ -171,6 +172,16 @@ model-records: all
 	$(PYTHON) -m bectil.model $(MODEL_FIT) --version 8 --seeds $(MODEL_SEEDS) --tables build/gmid \
 		--unit-w $(UNIT8_W) --unit-l $(UNIT8_L) > build/model/yield8.txt
 	cat build/model/yield8.txt
+
+# 8-bit transistor linearity on five seeds beside the model of each seed, run outside CI
+LINEARITY8_OUT := build/signoff/linearity8
+linearity8: all
+	$(SIGNOFF) sim $(CONFIG) linearity8 --corner tt --samples 5 --out $(LINEARITY8_OUT) -j 3
+	@for run in $(LINEARITY8_OUT)/spec/linearity8/tt_sample_*; do \
+		echo "== $$run, $$(grep -o 'seed=[0-9]*' $$run/header.spice)"; \
+		grep -E '^(dnl_max_lsb|inl_max_lsb|model_inl_max_lsb|inl_error_lsb|inl_error_code|monotonic) = ' \
+			$$run/command.log || { echo "linearity8: no figures in $$run/command.log"; exit 1; }; \
+	done
 
 # full scale and power against temperature and supply for the datasheet, run outside CI
 datasheet-runs: all
