@@ -8,7 +8,7 @@ CONFIG := signoff/bectil.toml
 BENCHES := fullscale linearity compliance leakage step power noise ramp powerup supply standby \
 	compliance8 leakage8 step8 power8 noise8 powerup8
 PACKAGES := gdstk matplotlib pytest numpy klayout
-CROSSING_BENCHES := fullscale compliance leakage step powerup model_fit load8
+CROSSING_BENCHES := fullscale compliance leakage step powerup model_fit load8 powerup8
 PLOT_RUN ?= build/signoff/bectil
 UNIT8_W := 1.5e-6
 UNIT8_L := 7.5e-6
