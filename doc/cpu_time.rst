@@ -61,6 +61,37 @@ chains, at 71 s and 69 s for their slowest seeds while they share the cores.
 The specification rows of ``signoff/bectil.toml`` took 9 min 11 s of wall
 time, and the whole ``.ci/run`` 12 min 57 s against the 30-minute aim.
 
+The 8-bit blocks drawn
+----------------------
+
+Run F, the ``.ci/run`` of commit 9560543 on a clean clone with an empty
+HOME, added the drawn 8-bit core and cascode bias with their own
+configurations and the 8-bit benches of ``signoff/bectil.toml``. Three
+ngspice runs of ``make linearity8`` shared the 8 cores with it for its
+whole length, so its times are longer than on a quiet machine: the 6-bit
+linearity and model runs, whose decks did not change, took up to 110 s and
+139 s a seed against 71 s and 69 s in run E.
+
+========================================== ============ ==================================
+Run in run F                               Estimate     Measured
+========================================== ============ ==================================
+8-bit serial-load bench, 3 corners, core8  6 min        151.3 s, 141.1 s, 152.1 s
+and cascode_bias8 extracted                             (tt, ss_cold, ff_hot)
+core8 and cascode_bias8 drawn alone: DRC,  8 min        load8 71.0 to 78.9 s (cascode_bias8)
+LVS, extraction and load8, 3 corners each               and 95.1 to 101.4 s (core8) a run
+8-bit benches: step8, powerup8 and noise8  5 min        step8 87.1 to 118.1 s, powerup8
+at 3 corners, compliance8 at ss_cold,                   48.6 to 80.1 s, noise8 6.5 to
+leakage8 at ff_hot, power8 at tt                        11.8 s, compliance8 21.9 s,
+                                                        leakage8 9.5 s, power8 15.0 s
+OpenROAD flow with the gate-level bench    5 min        99.7 s (2 cores)
+========================================== ============ ==================================
+
+The bench runs of ``signoff/bectil.toml`` added up to 124 min 18 s, and the
+whole ``.ci/run`` took 1381 s (23 min) against the 30-minute aim.
+``make linearity8`` is not part of CI. Each of its seeds is one DC sweep of
+the 256 codes on the extracted 8-bit blocks, and the five seeds took up to 24 min each
+and 99.6 min in all (``doc/model_records.rst``).
+
 Linearity as one DC sweep
 -------------------------
 

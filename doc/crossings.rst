@@ -40,6 +40,8 @@ model_fit    input mirror, cascode bias and one unit cell: the model's full
              scale and the unit output resistance, formula over sweep
 load8        8-bit version with its serial load register: loaded codes
              against their line and full scale
+powerup8     8-bit analog blocks from a supply and reference ramp: bias and
+             output settling
 ============ ===============================================================
 
 Running the crossings
@@ -47,10 +49,10 @@ Running the crossings
 
 Run ``make crossings``, or each crossing on its own::
 
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 --corner ss_cold --at temp=70 --out build/signoff/crossing-ss-70c-1v08 -j 3
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 --corner ff_hot --at vdd=1.08 --out build/signoff/crossing-ff-70c-1v08 -j 3
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 --corner ff_hot --at temp=0 --out build/signoff/crossing-ff-0c-1v32 -j 3
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 --corner ss_cold --at vdd=1.32 --out build/signoff/crossing-ss-0c-1v32 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 --corner ss_cold --at temp=70 --out build/signoff/crossing-ss-70c-1v08 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 --corner ff_hot --at vdd=1.08 --out build/signoff/crossing-ff-70c-1v08 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 --corner ff_hot --at temp=0 --out build/signoff/crossing-ff-0c-1v32 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 --corner ss_cold --at vdd=1.32 --out build/signoff/crossing-ss-0c-1v32 -j 3
 
 ``signoff sim`` exits with 1 when a row is missed, and ``make crossings``
 runs every crossing before it fails. Check that each run is at the crossing
@@ -103,3 +105,22 @@ The widest full-scale shift and the lowest output range of any corner or
 crossing are those of ff, low: 0.0170 LSB, and full scale within 0.1 LSB of
 its value at 0 V up to 0.83 V. ``make crossings`` took 5 min 3 s of wall
 time.
+
+8-bit power-up
+--------------
+
+``powerup8`` joined ``make crossings`` after the record above, when the 8-bit
+unit source became 1.5 um x 7.5 um (``doc/notes/powerup8-unit-gate-area.rst``),
+since its row has the least margin of the 8-bit rows. Its figures come from
+one ``signoff sim signoff/bectil.toml powerup8`` run at each crossing, with
+the options of the table above, at commit b2c4938, with the 8-bit core and
+cascode bias extracted from their layouts. The row is met at every crossing.
+
+============================ ============ ======== ======== ======== ========
+Figure                       Limit        ss, hot  ff, low  ff, cold ss, high
+============================ ============ ======== ======== ======== ========
+powerup8.settle_us           at most 5 us 4.755    4.653    3.957    4.224
+powerup8.vpb_settle_us       no row       3.995    3.864    2.997    3.207
+powerup8.vpc_settle_us       no row       3.018    3.184    2.278    2.301
+powerup8.ibias_settle_us     no row       3.385    3.371    2.510    2.468
+============================ ============ ======== ======== ======== ========

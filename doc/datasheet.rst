@@ -105,7 +105,18 @@ The Source column names the run and the netlist that gave each figure:
   same netlists as E, with references of 0.5 and 2 uA.
 - **S**: run E, all blocks as schematics.
 - **M**: the model (``bectil/model.py``), fitted in run E (``model_fit``)
-  or by ``make model-records`` on a clean clone of commit ffb1794.
+  or by ``make model-records`` on a clean clone of commit ffb1794 (6-bit)
+  or 9560543 (8-bit).
+- **F**: ``.ci/run`` on a clean clone of commit 9560543 with an empty HOME.
+  Its 6-bit figures equal those of run E in every configuration. Its 8-bit
+  decks simulate the drawn 8-bit core and cascode bias extracted from their
+  layouts, and the input mirror and dump as schematics.
+- **L**: ``make linearity8`` on a clean clone of commit 9560543, five
+  mismatch seeds at tt on the same netlists as F.
+- **C**: ``signoff sim signoff/bectil.toml compliance8`` with ``--corner tt``
+  and ``--corner ff_hot`` on the sources of commit 9560543, the same
+  netlists as F. F runs the compliance bench of the 8-bit version at ss,
+  1.08 V, 0 C only, where its rows are set.
 
 .. list-table:: 6-bit version
    :header-rows: 1
@@ -585,12 +596,50 @@ version meets DNL 0.5 LSB, the DNL stretch of 0.3 LSB and INL 0.75 LSB. The
 8-bit segmented version
 -----------------------
 
-The 8-bit version uses a 12.5 nA unit (W/L 2 um/10 um source under a
+The 8-bit version uses a 12.5 nA unit (W/L 1.5 um/7.5 um source under a
 0.5 um/1 um cascode). The 5 LSBs are binary and the 3 MSBs drive 7
 thermometer segments of 32 units, so full scale is 3.1875 uA into the same
 sensor. The replica keeps 1 uA with 80 units, and the input mirror and dump
-are those of the 6-bit version. The 8-bit array, its bias and its switches
-are not drawn, so the 8-bit figures are from schematics.
+are those of the 6-bit version. The unit's gate area is 11.25 um2, about
+half the 6-bit unit's, because VPB carries 335 source gates and must settle
+within the 8-bit LSB after power-up.
+
+The 8-bit core (the array with its switches and drivers) and the 8-bit
+cascode bias are drawn, and every 8-bit figure below simulates both
+extracted from their layouts (capacitance only). The input mirror and dump
+are simulated as schematics, and the wires between the 8-bit blocks are
+estimates, since there is no 8-bit macro. The codes reach the switch
+drivers through 1 kOhm with 1 ns edges, as the logic drives them, and only
+the ``load8`` bench runs the logic itself.
+
+.. list-table:: 8-bit drawn blocks, as the scripts print them at commit 9560543
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching
+   * - core8
+     - 62.80 x 248.10 um (15,581 um2)
+     - 16 by 16 units inside a ring of 68 dummy cells, each segment on a
+       point-symmetric column pair, switch strips in nine tiers below
+   * - cascode_bias8
+     - 46.00 x 105.60 um (4,858 um2)
+     - 80 replica units as the array's unit cell in a 10 by 8 grid inside
+       40 dummy cells, beside the VPC stack
+
+Each segment takes a whole column pair (c, 15 - c), so a linear gradient in
+either direction moves every segment alike. A bowl-shaped error still sets
+the outer pairs high and the inner ones low, so the segments turn on in the
+order of the columns 6, 0, 4, 2, 7, 1, 5, which alternates the sign of
+their errors. For a bowl of 1 % from the centre to the corner,
+``layout/core8.py`` gives a code error of at most 0.054 LSB at the segment
+edges, against 0.184 LSB for the columns in plain order. The binary bits
+take the column pair 3 and 12, with bit 0 opposite the inner dummy.
+
+.. figure:: core8_layout.png
+
+   The 8-bit core from ``layout/core8.py``, array above and switch strips
+   and drivers below.
 
 .. list-table::
    :header-rows: 1
@@ -750,67 +799,190 @@ and 7 clocks, between loaded codes and after longer frames.
      - Source
    * - Full-scale current
      - code 255 loaded through the port, three corners
-     - 3.159
-     - 3.194
-     - 3.194
+     - 3.161
+     - 3.195
+     - 3.195
      - uA
-     - S
+     - F
    * - Error of the loaded codes
      - 0, 1, powers of 2, 31, 127, 255, against the line through codes 0
        and 255, three corners
-     - 0.0006
-     - 0.0025
+     - 0.0004
+     - 0.0014
+     - 0.0088
+     - LSB
+     - F
+   * - DNL, transistors, 5 seeds
+     - worst code of each seed, tt
+     - 0.136
+     - 0.226
+     - 0.407
+     - LSB
+     - L
+   * - Endpoint INL, transistors, 5 seeds
+     - worst code of each seed, tt
+     - 0.167
+     - 0.261
+     - 0.295
+     - LSB
+     - L
+   * - DNL, 10,000 model seeds
+     - 99 % point / worst seed
+     -
+     - 0.428
+     - 0.564
+     - LSB
+     - M
+   * - INL, 10,000 model seeds
+     - 99 % point / worst seed
+     -
+     - 0.452
+     - 0.667
+     - LSB
+     - M
+   * - Code-0 current
+     - ff, 1.32 V, 70 C
+     -
+     -
+     - 0.069
+     - LSB
+     - F
+   * - Full-scale shift
+     - IOUT forced 0 to 0.6 V, three corners
      - 0.013
+     - 0.039
+     - 0.171
      - LSB
-     - S
-   * - DNL, 10,000 seeds
-     - 99 % point / worst seed
+     - F (ss), C
+   * - Output voltage range
+     - full scale within 0.1 LSB of its value at 0 V, three corners
+     - 0.53
+     - 0.725
+     - 0.85
+     - V
+     - F (ss), C
+   * - Unit output resistance
+     - from the 0 to 0.6 V sweep, three corners
+     - 72
+     - 313
+     - 953
+     - GOhm
+     - F (ss), C
+   * - Source VSD above VDSsat
+     - code 255, IOUT at 0.6 V, ss, 1.08 V, 0 C
+     - 64.6
      -
-     - 0.322
-     - 0.424
-     - LSB
-     - M
-   * - INL, 10,000 seeds
-     - 99 % point / worst seed
      -
-     - 0.340
-     - 0.502
-     - LSB
-     - M
+     - mV
+     - F
+   * - Cascode VSD above VDSsat
+     - code 255, IOUT at 0.6 V, ss, 1.08 V, 0 C
+     - 217.5
+     -
+     -
+     - mV
+     - F
+   * - Settling time
+     - code 127 to 128, to 0.5 LSB, three corners
+     - 0.374
+     - 0.380
+     - 0.383
+     - us
+     - F
+   * - Settling time
+     - code 159 to 160, to 0.5 LSB, three corners
+     - 0.020
+     - 0.064
+     - 0.124
+     - us
+     - F
+   * - Glitch charge
+     - code 127 to 128 / 159 to 160, edge to 60 ns, three corners
+     - -1.14
+     - -0.97 / +2.10
+     - +2.42
+     - fC
+     - F
+   * - Power-up time
+     - supply and reference ramped in 10 us, to 0.5 LSB, three corners
+     - 4.24
+     - 4.27
+     - 4.60
+     - us
+     - F
+   * - Supply power
+     - code 255, reference included, tt
+     -
+     - 6.86
+     -
+     - uW
+     - F
+   * - Output noise
+     - 1 kHz, code 255, from .noise, three corners
+     - 3.68
+     - 3.81
+     - 3.89
+     - pA/rtHz
+     - F
    * - Setup slack
      - 50 ns SCLK, slow Liberty corner, 5 % derate, open to code[6]
      - 7.88
      -
      -
      - ns
-     - flow bench at dc2d638
+     - F
    * - Hold slack
      - fast Liberty corner, 5 % derate, shift[1] to shift[2]
      - 0.189
      -
      -
      - ns
-     - flow bench at dc2d638
+     - F
 
-The 8-bit model records (M, ``make model-records``) use the unit's gm/ID
-from the kit's tables at 12.5 nA (sigma_u 1.30 %) and leave out the
-output-resistance bow. All 10,000 seeds meet DNL 0.5 LSB and INL 0.75 LSB,
-and 98.2 % meet the 0.3 LSB DNL stretch. In run E the serial load
-register passes its register-transfer bench (673 checks over directed and
-600 random frames, no failure) and its reset test (no unknown output), and
-the kit's stock OpenROAD flow routes it with no route violation. In the flow
-bench at dc2d638 the logic takes 1,981 um2 of cells (22 registers) in a
-93.7 um square die, 60 % of its core, and routes with no violation. The same
-bench runs the logic bench on the routed netlist with the kit's
-standard-cell Verilog models and finds no failure in its 673 checks. Those
-models carry no delays, so that run checks the function of the netlist,
-and the timing comes from the flow's own analysis above.
+The 8-bit rows are the project's own, with the specification's limits taken
+over in the 8-bit LSB of 12.5 nA, and every one is met at its corners in F.
+The 159 to 160 step settles sooner than the 127 to 128 one because the
+switching glitch of that edge is positive: its 2 fC lift the load by about
+0.4 LSB at the edge, so the output is within 0.5 LSB of its final current
+almost at once and then follows the load's own pole, as the figure below
+shows. The full-scale shift grows at the fast, hot corner, where the unit's
+output resistance falls to 72 GOhm. Over 0 to 0.6 V it stays within 0.2 LSB,
+but full scale leaves its 0.1 LSB band at 0.53 V there, against 0.85 V at
+the slow, cold corner that the compliance row names. Power-up has the least
+margin of the 8-bit rows. It was also run at
+the four crossings of the ranges, where it took at most 4.76 us (ss, 1.08 V,
+70 C, ``doc/crossings.rst``).
+
+The transistor linearity (L) sweeps all 256 codes on the extracted 8-bit
+blocks, one seed at a time, and the typical column gives the median of the
+five seeds. Every seed is monotonic and within 0.5 LSB DNL, and the worst
+steps lie at segment edges (code 96 in seeds 1 and 2). The model rebuilds
+each seed's 256 codes from its codes 0, 2^k and the segment edges, and its
+INL differs from the transistors' by at most 0.012 LSB in every seed. Over
+10,000 model seeds (M), 99.92 % meet DNL 0.5 LSB, 84.97 % the 0.3 LSB
+stretch and all INL 0.75 LSB. Seed 1's 0.407 LSB lies near the model's 99 %
+point, and the model puts about one seed in 1,250 above 0.5 LSB.
+The records and their commands are in ``doc/model_records.rst``.
+
+In run F the serial load register passes its register-transfer bench (673
+checks over directed and 600 random frames, no failure) and its reset test
+(no unknown output), and the flow bench routes it with no violation. The
+logic takes 1,981 um2 of cells (22 registers) in a 93.7 um square die, 60 %
+of its core. The flow bench also runs the logic bench on the routed netlist
+with the kit's standard-cell Verilog models and finds no failure in its 673
+checks. Those models carry no delays, so that run checks the function of
+the netlist, and the timing comes from the flow's own analysis above.
+
+.. figure:: figures/step8.png
+
+   8-bit code steps into 100 kOhm and 5 pF, as the error from the final
+   current with the 0.5 LSB band shaded (F, ``step8`` bench).
 
 .. figure:: figures/load8.png
 
    8-bit codes loaded through SCLK, SDI and CSN, with the logic in Icarus
-   through d_cosim and every analog block as transistors, and their error
-   from the line through codes 0 and 255 (S, ``load8`` bench).
+   through d_cosim, the 8-bit core and bias extracted, and their error from
+   the line through codes 0 and 255 (F, ``load8`` bench).
 
 Macro
 -----
@@ -1008,5 +1180,8 @@ Limitations
 The error figures are untrimmed. The noise figures come from .noise at code
 63. ngspice has no periodic noise analysis, and no switching noise is
 included. Wake-up from standby takes up to 6.23 us, more than a code step's
-5 us. The 8-bit array, its bias and its switches are not drawn, and the
-8-bit version has no compliance, power-up or noise bench of its own.
+5 us. The 8-bit version has no macro yet. Its core and cascode bias are
+drawn and extracted, while its input mirror and dump are simulated as
+schematics and the wires between its blocks are estimates. Its linearity
+over mismatch comes from five transistor seeds and the model, not from a CI
+row.

@@ -23,7 +23,7 @@ on the pending list (``signoff/pending``).
      - major
      - A gate-tunnelling line of 0.3 % in the full-scale budget, unit gate
        area kept near 20 um2. The 8-bit version scales its replica with its
-       array.
+       array, and its 11.25 um2 unit (R27) draws less a gate.
      - ``model_fit`` prints the gate current of one unit source
        (``fit_gate_current``), read from a 0 V source in the gate of the
        bench's own probe device, and the model takes it out of the replica
@@ -142,7 +142,10 @@ on the pending list (``signoff/pending``).
        d_cosim with the 8-bit analog blocks as transistors, at every corner.
        Rows ``load8_code_error_tt``, ``load8_code_error`` (0.5 LSB against
        the line through codes 0 and 255), ``load8_full_scale_tt`` and
-       ``load8_full_scale`` (3.1875 uA within 4 %).
+       ``load8_full_scale`` (3.1875 uA within 4 %), with the 8-bit core and
+       bias extracted. The 8-bit transistor linearity of five seeds beside
+       the model of each seed is a record of ``make linearity8``
+       (``doc/model_records.rst``).
    * - R10
      - The unit output resistance formula left out the cascode's body
        effect, so gm_c rds_c rds_s reads 20 to 27 % low.
@@ -196,8 +199,9 @@ on the pending list (``signoff/pending``).
        probe device.
      - Rows ``full_scale``, ``input_mirror_full_scale``,
        ``cascode_bias_full_scale`` and ``core_full_scale`` with their blocks
-       extracted, and no void run in the reports. ``cascode_bias8_full_scale``
-       is open until the 8-bit bias is drawn.
+       extracted, and no void run in the reports. ``core8_full_scale`` and
+       ``cascode_bias8_full_scale`` hold load8's full scale with each 8-bit
+       block extracted, and load8 reads the drive lines of ``dac8`` only.
    * - R13
      - The straps between the blocks exist only in the macro's layout, whose
        extraction is flat, so ``v(xdut.xcore.xarray_m0_0)`` of the
@@ -342,3 +346,53 @@ on the pending list (``signoff/pending``).
      - The test chip marks IBIAS and IOUT dont-touch before placement and
        counts the standard cells on those nets.
      - Row ``testchip_analog_cells`` (0).
+   * - R27
+     - The 8-bit unit with the 6-bit unit's 20 um2 source put 335 such gates
+       on VPB, and its 0.5 LSB band is a quarter of the 6-bit one, so VPB
+       settled in 7.4 to 7.7 us after power-up and the output in 7.9 to
+       8.4 us (``doc/notes/powerup8-unit-gate-area.rst``).
+     - major
+     - The 8-bit unit source is 1.5 um x 7.5 um at the same W/L, in the
+       array and in the replica. Its sigma_u rises from 1.30 % to 1.72 %,
+       which ``make model-records`` shows as the 8-bit DNL yield.
+     - Row ``dac8_powerup`` at every corner, and ``powerup8`` at the four
+       crossings in ``make crossings``.
+   * - R28
+     - The 8-bit analog blocks sit in ``circuits/dac8_analog.spice``, below
+       the top level ``dac8.spice``. A command bench that copied only the top
+       level kept the nested include of ``core8.spice``, and so simulated the
+       schematic core beside the extracted one.
+     - major
+     - ``bectil.decks.top_level`` copies every level that includes blocks of
+       its own into the run folder, without the includes of the blocks that
+       the cell netlist supplies. Deck benches get the same from signoff.
+     - ``tests/test_model.py`` (a nested level is filtered), and the
+       ``load8`` runs of ``signoff/core8.toml`` and
+       ``signoff/cascode_bias8.toml``, which name only the drawn block as
+       extracted.
+   * - R29
+     - Point-symmetric segments cancel a linear gradient, but a bowl still
+       sets the outer column pairs high and the inner ones low, and in
+       column order its error adds up along the code.
+     - minor
+     - Each segment takes a whole column pair, the binary bits take the pair
+       whose bowl error is nearest the grid's mean, and the segments turn on
+       in the order of the columns 6, 0, 4, 2, 7, 1, 5, which alternates the
+       sign of their bowl errors.
+     - ``layout/core8.py`` prints the code error of a 1 % bowl and of a 1 %
+       gradient at each segment edge (at most 0.054 LSB and 0 LSB), and
+       ``tests/test_core8_layout.py`` checks the symmetry and unit counts
+       in the GDS.
+   * - R30
+     - The datasheet printed a setup slack without its path, and the slack
+       it quoted was RSTN recovery, not SDI setup. The SDC stated no input
+       transition or output load, and the die was a fixed 140 um square.
+     - minor
+     - ``flow/constraint.sdc`` sets every port window of the datasheet's
+       timing table, the input edges and the load of the enables, and the
+       die follows from a 50 % core utilization. ``flow/run.sh`` names the
+       worst setup and hold paths and times each port check.
+     - Rows ``flow_setup``, ``flow_hold``, ``flow_route`` and
+       ``flow_gate_bench``, the last running the logic bench on the routed
+       netlist with the kit's cell models (no delays, since Icarus does not
+       read the SDF, ``doc/notes/gate-level-sdf-not-read.rst``).

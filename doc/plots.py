@@ -195,6 +195,29 @@ def load8_plot(run, out):
     save(figure, out, "load8.png")
 
 
+def step8_plot(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.2), sharey=True)
+    for axis, edge, title in zip(axes, (5e-6, 25e-6), ("127 to 128", "159 to 160")):
+        for corner in CORNERS:
+            time, current = read_columns(run / f"spec/step8/{corner}/step.txt")
+            window = [(t, i) for t, i in zip(time, current) if edge - 1e-6 <= t <= edge + 3e-6]
+            if not window:
+                raise PlotError(f"{run}/spec/step8/{corner}/step.txt has no samples near {edge * 1e6:g} us")
+            final = window[-1][1]
+            axis.plot([(t - edge) * 1e6 for t, _ in window], [(i - final) / 12.5e-9 for _, i in window],
+                      color=COLOURS[corner], label=corner, linewidth=0.9)
+        axis.axhspan(-0.5, 0.5, color="grey", alpha=0.15)
+        axis.set_xlabel("time after the code edge (us)")
+        axis.set_title(f"Code {title}")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("error from the final current (LSB)")
+    axes[0].legend()
+    save(figure, out, "step8.png")
+
+
+PLOTS = ("linearity", "compliance", "step", "noise", "load8", "step8", "temperature", "supply")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from named signoff runs.")
     parser.add_argument("--run", default="build/signoff/bectil", help="folder of the signoff run of signoff/bectil.toml")
@@ -203,19 +226,25 @@ def main(argv=None):
     parser.add_argument("--supply", default="build/signoff/datasheet-vdd",
                         help="folder of the signoff sim run against supply")
     parser.add_argument("--out", default="doc/figures")
+    parser.add_argument("--only", nargs="+", choices=PLOTS, default=PLOTS, help="plots to draw")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     run = Path(args.run)
     try:
-        linearity_plot(run, out)
-        compliance_plot(run, out)
-        step_plot(run, out)
-        noise_plot(run, out)
-        load8_plot(run, out)
-        sweep_plot(Path(args.temperature), "temp", "C", out, "temperature.png")
-        sweep_plot(Path(args.supply), "vdd", "V", out, "supply.png")
+        drawers = {
+            "linearity": lambda: linearity_plot(run, out),
+            "compliance": lambda: compliance_plot(run, out),
+            "step": lambda: step_plot(run, out),
+            "noise": lambda: noise_plot(run, out),
+            "load8": lambda: load8_plot(run, out),
+            "step8": lambda: step8_plot(run, out),
+            "temperature": lambda: sweep_plot(Path(args.temperature), "temp", "C", out, "temperature.png"),
+            "supply": lambda: sweep_plot(Path(args.supply), "vdd", "V", out, "supply.png"),
+        }
+        for name in args.only:
+            drawers[name]()
     except (PlotError, linearity.SweepError, ValueError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

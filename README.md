@@ -35,10 +35,12 @@ array and the steering switches with their drivers form the drawn core,
 `circuits/core.spice`. The top level is `circuits/dac6.spice`, the schematic
 of the drawn macro, which also carries the antenna diodes of the code inputs.
 
-The 8-bit version, `circuits/dac8.spice`, joins the same input mirror and
-dump with its own cascode bias (an 80-unit replica), a 255-unit array typed
-out by `circuits/gen_source_array8.py` (5 binary bits and 7 thermometer
-segments of 32 units) and its steering switches. Its serial load register and
+The 8-bit version, `circuits/dac8.spice`, holds the logic and
+`circuits/dac8_analog.spice`, which joins the same input mirror and dump
+with its own cascode bias (an 80-unit replica) and its own drawn core,
+`circuits/core8.spice`. The core joins a 255-unit array typed out by
+`circuits/gen_source_array8.py` (5 binary bits and 7 thermometer segments of
+32 units) and its steering switches. Its serial load register and
 3-to-7 thermometer decoder are SystemVerilog in `rtl/`, which ngspice runs
 in Icarus through d_cosim. SDI is shifted MSB first on SCLK rising while CSN
 is low, the code is loaded on CSN rising, and RSTN low clears both registers.
@@ -108,43 +110,31 @@ measurement of LU.b and the spacing beside wide metal
 (`bectil/kit_rules.py`), and `make kit-antenna` the kit's antenna rules on
 the macro.
 
-### The 8-bit core
+### The 8-bit blocks
 
-`layout/core8.py` draws core8, the 8-bit source array with its switches and
-drivers, 62.80 x 293.10 um (18,407 um2). The script reads
-`circuits/source_array8.spice` and `circuits/steering8.spice` and stops
-without a GDS if a unit, switch or driver differs from what it draws. The 255
-units and one dummy fill a 16 by 16 grid inside 68 dummy cells. Each
-thermometer segment takes a whole column pair (c, 15 - c), so every segment
-is point-symmetric and a linear gradient moves all of them alike. The five
-binary bits share the pair (3, 12), whose mean bowl error is nearest the
-grid's, with bit 0 opposite the inner dummy. The segments turn on in the
-order of columns 6, 0, 4, 2, 7, 1, 5, which alternates the sign of their
-bowl errors. For a bowl of 1 % from centre to corner the script prints a
-code error of at most 0.054 LSB at the segment edges, against 0.184 LSB for
-the columns taken in order. The switch strips (0.5/1 um fingers) sit in nine
-tiers below the array, bits 0 to 3 in the first, bit 4 in the second and one
-segment in each of the others, with the drivers in one row at the bottom.
+The 8-bit core and cascode bias are drawn as well, each as one leaf with its
+own configuration. There is no 8-bit macro yet, so the wires between the
+8-bit blocks are still estimates in `circuits/dac8_analog.spice`.
+
+| Block | Script | Size (um), as the script prints it | Matching |
+|---|---|---|---|
+| core8 | `layout/core8.py` | 62.8 x 248.1 | 255 units and one dummy in a 16 by 16 grid inside 68 dummy cells, each segment on a point-symmetric column pair, switch strips in nine tiers and the drivers below |
+| cascode_bias8 | `layout/cascode_bias8.py` | 46.0 x 105.6 | the 80 replica units as the 8-bit unit cell in a 10 by 8 grid inside 40 dummy cells, beside the 40-finger VPC stack |
+
+The 8-bit unit is 1.5 um x 7.5 um under a 0.5 um x 1 um cascode, so its
+rows are 10.5 um apart. Each thermometer segment takes a whole column pair
+(c, 15 - c), so every segment is point-symmetric and a linear gradient moves
+all of them alike. The five binary bits share the pair (3, 12), whose mean
+bowl error is nearest the grid's, with bit 0 opposite the inner dummy. The
+segments turn on in the order of the columns 6, 0, 4, 2, 7, 1, 5, which
+alternates the sign of their bowl errors. For a bowl of 1 % from centre to
+corner `layout/core8.py` prints a code error of at most 0.054 LSB at the
+segment edges, against 0.184 LSB for the columns taken in order. Both
+scripts read their netlists and stop without a GDS on anything that they do
+not draw. `layout/cascode_bias8.py` runs the drawing of
+`layout/cascode_bias.py` with the 8-bit unit and grid.
 
 ![8-bit core layout](doc/core8_layout.png)
-
-The picture is drawn by `make layout-png` from the GDS of commit bcae481.
-`signoff run signoff/core8.toml` at that commit ended SIGNOFF PASS, with 720
-devices and 18 ports matched and full scale through the serial port of
-3.1943 uA at tt, 3.1897 uA at ss_cold and 3.1590 uA at ff_hot, each run of
-load8 taking 106 to 117 s of CPU.
-
-### The 8-bit cascode bias
-
-The 8-bit cascode bias is drawn by `layout/cascode_bias8.py`, which runs the
-drawing of `layout/cascode_bias.py` on its own netlist with a 10 by 8 grid
-and the 8-bit unit's 0.5 um cascode. Its 80 replica units sit inside 40
-dummy cells, and the 40-finger VPC stack is placed at the grid's left as in
-the 6-bit bias. The cell is 46.0 x 130.6 um. `signoff/cascode_bias8.toml` runs the
-same checks on it, with load8's full scale as its row, and `make kit-lvs` and
-`make kit-rules` include it. Its `signoff run` at commit 6091d33 ended
-SIGNOFF PASS with full scale at 3.194 uA (tt), 3.190 uA (ss_cold) and
-3.159 uA (ff_hot).
 
 ## Views and test chip
 
@@ -202,22 +192,28 @@ and pair each Liberty with its standard-cell corner.
 
 ## Results
 
-All figures are from run E, the `.ci/run` of commit ffb1794 on a clean clone
+All figures are from run F, the `.ci/run` of commit 9560543 on a clean clone
 with an empty HOME, which ran `signoff run` on every configuration in
-`signoff/` (signoff 1.6c) and took 777 s. Every 6-bit row of
-`signoff/bectil.toml` simulates the whole macro extracted flat from its
-layout (capacitance only), the straps between the blocks included. The
-model_fit and 8-bit rows are on schematics, as the table says. The worst
-value over the row's corners or seeds is shown.
+`signoff/` (signoff 1.6c) and took 1381 s while a `make linearity8` run
+shared the machine. Its 6-bit figures equal those of run E, the `.ci/run` of
+commit ffb1794 that the datasheet's 6-bit tables name, in every
+configuration. Every 6-bit row of `signoff/bectil.toml` simulates the whole
+macro extracted flat from its layout (capacitance only), the straps between
+the blocks included. Every 8-bit row simulates the drawn 8-bit core and
+cascode bias extracted, with the input mirror and dump as schematics. The
+model_fit rows are on schematics. The worst value over the row's corners or
+seeds is shown.
 
-| Configuration | Drawn and extracted | Verdict in run E |
+| Configuration | Drawn and extracted | Verdict in run F |
 |---|---|---|
-| `signoff/bectil.toml` | the whole macro | SIGNOFF OPEN, only the wake-up row fails, and it is on the pending list as out of reach |
+| `signoff/bectil.toml` | the whole macro, and the 8-bit core and cascode bias | SIGNOFF OPEN, only the wake-up row fails, and it is on the pending list as out of reach |
 | `signoff/dac6.toml` | the whole macro, and the test chip | SIGNOFF PASS |
 | `signoff/core.toml` | core | SIGNOFF PASS |
 | `signoff/cascode_bias.toml` | cascode bias | SIGNOFF PASS |
 | `signoff/input_mirror.toml` | input mirror | SIGNOFF PASS |
 | `signoff/dump.toml` | dump | SIGNOFF PASS |
+| `signoff/core8.toml` | 8-bit core | SIGNOFF PASS |
+| `signoff/cascode_bias8.toml` | 8-bit cascode bias | SIGNOFF PASS |
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -249,17 +245,27 @@ value over the row's corners or seeds is shown.
 | model full scale (schematic blocks) | 3.024 to 3.276 uA | 3.117 to 3.153 uA | ff_hot, tt | model_fit |
 | unit output resistance, formula over sweep | 0.9 to 1.1 | 0.97 to 1.00 | tt, ss_cold | model_fit |
 | model noise at 1 kHz (stretch) | at most 20 pA/rtHz | 3.79 pA/rtHz | ss_cold | model_fit |
-| 8-bit loaded codes, error from the line (schematic) | at most 0.5 LSB | 0.013 LSB | ff_hot (tt 0.0025) | load8 |
-| 8-bit full scale (schematic) | 3.06 to 3.315 uA | 3.159 to 3.194 uA | ff_hot, tt | load8 |
+| 8-bit loaded codes, error from the line | at most 0.5 LSB | 0.0088 LSB | ff_hot (tt 0.0014) | load8 |
+| 8-bit full scale | 3.06 to 3.315 uA | 3.161 to 3.195 uA | ff_hot, tt | load8 |
+| 8-bit full scale, core8 or cascode_bias8 drawn alone | 3.06 to 3.315 uA | 3.159 to 3.194 uA | ff_hot, tt | load8 |
+| 8-bit full-scale shift, output 0 to 0.6 V | at most 0.5 LSB | 0.013 LSB | ss_cold | compliance8 |
+| 8-bit source and cascode headroom above VDSsat | at least 50 and 30 mV | 64.6 and 217.5 mV | ss_cold | compliance8 |
+| 8-bit code-0 leakage | at most 0.25 LSB | 0.069 LSB | ff_hot | leakage8 |
+| 8-bit 127 to 128 and 159 to 160 settling | at most 5 us | 0.383 and 0.124 us | ss_cold | step8 |
+| 8-bit full-scale power | at most 14 uW | 6.86 uW | tt | power8 |
+| 8-bit noise at 1 kHz (stretch) | at most 20 pA/rtHz | 3.89 pA/rtHz | ss_cold | noise8 |
+| 8-bit power-up settling after a 10 us ramp | at most 5 us | 4.60 us | ff_hot | powerup8 |
 | logic bench failures | 0 | 0 | | logic |
 | unknown outputs after reset | 0 | 0 | | logic_reset |
-| setup slack, slow corner, 50 ns, 5 % derate | at least 0 ns | 14.28 ns | | flow |
-| hold slack, fast corner, 5 % derate | at least 0 ns | 0.197 ns | | flow |
+| setup slack, slow corner, 50 ns, 5 % derate | at least 0 ns | 7.88 ns, CSN lag (open to code[6]) | | flow |
+| hold slack, fast corner, 5 % derate | at least 0 ns | 0.189 ns, shift[1] to shift[2] | | flow |
 | route violations | 0 | 0 | | flow |
+| logic bench on the routed netlist, kit cell models | 0 failures | 0 | | flow |
 | test chip: route violations, antenna violations, unconnected macro supply pins, unmet macro pins, merged metal overlap, cells on IBIAS and IOUT, view warnings | 0 each | 0 each | | testchip |
 
-The supply, centring, standby, wake-up, input capacitance and test chip rows
-are the project's own, held at the figures reached. Every planted fault is
+The supply, centring, standby, wake-up, input capacitance, test chip and
+8-bit rows are the project's own, the 8-bit ones with the specification's
+limits taken over in the 8-bit LSB of 12.5 nA. Every planted fault is
 caught: a starved cascode bias by the `headroom_cascode` row, an input
 mirror leg one segment short by the `model_full_scale` row (and by the drawn
 mirror's full-scale row), a serial clock count off by one by the logic
@@ -270,15 +276,17 @@ drawn layout, since each fault's build step redraws its block and the macro.
 
 The shortest benches were also run outside CI at the four range crossings
 that no CI corner holds (`doc/crossings.rst`). DNL and INL yield over
-10,000 model seeds, for the 6-bit and 8-bit versions, are in
-`doc/model_records.rst`.
+10,000 model seeds, for the 6-bit and 8-bit versions, and the 8-bit
+transistor linearity of five seeds beside the model are in
+`doc/model_records.rst`. Those five seeds met DNL 0.5 LSB with a worst of
+0.407 LSB, at a segment edge, and the model's INL came within 0.012 LSB of
+the transistors' on each seed.
 
 `signoff/pending` lists what is not built or not met. The wake-up row misses
 its 5 us by 0.45 to 1.23 us and is out of reach after three recorded
 attempts (`doc/notes/wake-up-attempt-1.rst` to `-3.rst`), because the IBIAS
 node's pole and VPB's slew act in series. signoff's liberty check cannot run
-on the macro's Liberty (a `tool:` row), and the 8-bit cascode bias is not
-drawn yet.
+on the macro's Liberty (a `tool:` row).
 
 ## Running it
 
@@ -301,7 +309,8 @@ It runs every bench of `signoff/bectil.toml` at tt through `signoff sim`,
 prints every figure, and ends by naming each row that is missed or not
 measured. It exits 0 only when each of those rows is on `signoff/pending`,
 as `signoff run` does. On a clean clone of commit bf98625 with an empty
-HOME it took 9 min 16 s on 8 cores, and the one such row was wake_up.
+HOME it took 9 min 16 s on 8 cores, and the one such row was wake_up. The
+8-bit benches joined it later and were not timed in it.
 
 Run the tests (gm/ID tables, sizing, INL/DNL extraction, the headroom
 margins, the flat CDL, the rule measurement, the model, the 8-bit load
@@ -317,7 +326,8 @@ continuous integration does. `make views` writes the macro's views for a
 chip's flow, and `make testchip` places, powers, routes and merges the macro
 in the test chip. Outside CI, `make crossings` runs the shortest
 benches at the range crossings that no CI corner holds (`doc/crossings.rst`),
-`make model-records` the 10,000-seed yield of the model
+`make model-records` the 10,000-seed yield of the model and `make
+linearity8` the 8-bit transistor linearity on five seeds beside the model
 (`doc/model_records.rst`), `make reference-range` the macro at references of
 0.5 and 2 uA, and `make datasheet-runs` and `make plots` the datasheet's
 sweeps and figures.
