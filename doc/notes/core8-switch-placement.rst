@@ -28,3 +28,7 @@ brought the width down to that of the array with its bias straps
 
 ``signoff run signoff/core8.toml --only drc,lvs,pex`` passed on both cuts
 (720 devices and 18 ports matched).
+
+Those cuts drew the 2 um x 10 um unit. With the 1.5 um x 7.5 um unit
+(``doc/notes/powerup8-unit-gate-area.rst``) the rows are 10.5 um apart, and
+the core is 62.80 x 248.10 um (15,581 um2) with the same switch placement.
