@@ -382,7 +382,9 @@ on the pending list (``signoff/pending``).
      - ``layout/core8.py`` prints the code error of a 1 % bowl and of a 1 %
        gradient at each segment edge (at most 0.054 LSB and 0 LSB), and
        ``tests/test_core8_layout.py`` checks the symmetry and unit counts
-       in the GDS.
+       in the GDS. The planted fault ``bit4_unit_on_bit3`` of
+       ``signoff/core8.toml`` draws one unit onto the wrong run, and
+       core8's LVS catches it.
    * - R30
      - The datasheet printed a setup slack without its path, and the slack
        it quoted was RSTN recovery, not SDI setup. The SDC stated no input

@@ -269,7 +269,8 @@ limits taken over in the 8-bit LSB of 12.5 nA. Every planted fault is
 caught: a starved cascode bias by the `headroom_cascode` row, an input
 mirror leg one segment short by the `model_full_scale` row (and by the drawn
 mirror's full-scale row), a serial clock count off by one by the logic
-bench, a unit of bit 4 wired to the bit line of bit 5 by the core's LVS, the
+bench, a unit of bit 4 wired to the bit line of bit 5 by the core's LVS, a
+unit of bit 4 drawn onto the run of bit 3 by the 8-bit core's LVS, the
 VPB and VPC straps swapped at the core by the macro's LVS, and the macro
 left off the origin by the test chip's pin row. Both circuit faults reach the
 drawn layout, since each fault's build step redraws its block and the macro.
