@@ -733,7 +733,7 @@ cover the DAC's 0 to 70 C.
      -
      - 38.15
      - slow
-     - closed to count[0], timed over the high time and the lead (40 ns)
+     - closed to count[0], timed over the high time and CSN lead (40 ns)
    * - RSTN low time
      - 10
      -
@@ -771,9 +771,9 @@ cover the DAC's 0 to 70 C.
      - slow
      - code[7] to segment[0], 20 fF
 
-All times are in ns. The lead, the lag and the high time are written into the
+All times are in ns. CSN lead, lag and high time are written into the
 SDC as one CSN waveform, so they must add up to one SCLK period, and the
-margin over the high time is counted together with the lead. The RSTN pulse
+margin over the high time is counted together with CSN lead. The RSTN pulse
 is the one window that the flow does not time, because no register checks
 the falling edge of RESET_B. The registers' Liberty minimum for a low pulse
 on RESET_B is 0.85 ns at the slow corner for a 0.52 ns edge, the edge at the

@@ -16,7 +16,7 @@ create_clock -name sclk -period $sclk_period -waveform [list 0 [expr $sclk_perio
     [get_ports sclk]
 
 # CSN rises csn_lag after an SCLK rising edge, stays high for csn_high and
-# falls csn_lead before the next one, so the lead, the lag and the high time
+# falls csn_lead before the next one, so CSN lead, lag and high time
 # must add up to one SCLK period. A frame of two clocks in a 100 ns CSN period
 # then times every crossing between the SCLK and CSN domains at those edges.
 if { $csn_lag + $csn_high + $csn_lead != $sclk_period } {
