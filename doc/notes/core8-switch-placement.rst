@@ -31,4 +31,5 @@ brought the width down to that of the array with its bias straps
 
 Those cuts drew the 2 um x 10 um unit. With the 1.5 um x 7.5 um unit
 (``doc/notes/powerup8-unit-gate-area.rst``) the rows are 10.5 um apart, and
-the core is 62.80 x 248.10 um (15,581 um2) with the same switch placement.
+the core is 62.80 x 248.10 um (15,581 um2) with the same switch placement,
+as ``layout/core8.py`` prints it at commit 9560543.

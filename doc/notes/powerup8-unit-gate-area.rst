@@ -4,7 +4,8 @@
 The first 8-bit power-up bench missed its 5 us row at every corner. The
 8-bit unit then had the 6-bit unit's source, 2 um x 10 um, so VPB carried
 335 gates of 20 um2 on the replica's 1 uA. With the schematic blocks
-(``signoff sim signoff/bectil.toml powerup8 --corner ...``), the output
+(``signoff sim signoff/bectil.toml powerup8 --corner ...`` on the sources
+of commit 5398875 and the deck later committed in 91d5bba), the output
 settled within 0.5 LSB in 8.09 us at tt, 8.43 us at ss_cold and 7.94 us at
 ff_hot, and VPB itself took 7.4 to 7.7 us.
 

@@ -116,7 +116,7 @@ The 8-bit core and cascode bias are drawn as well, each as one leaf with its
 own configuration. There is no 8-bit macro yet, so the wires between the
 8-bit blocks are still estimates in `circuits/dac8_analog.spice`.
 
-| Block | Script | Size (um), as the script prints it | Matching |
+| Block | Script | Size (um), as the script prints it at commit 9560543 | Matching |
 |---|---|---|---|
 | core8 | `layout/core8.py` | 62.8 x 248.1 | 255 units and one dummy in a 16 by 16 grid inside 68 dummy cells, each segment on a point-symmetric column pair, switch strips in nine tiers and the drivers below |
 | cascode_bias8 | `layout/cascode_bias8.py` | 46.0 x 105.6 | the 80 replica units as the 8-bit unit cell in a 10 by 8 grid inside 40 dummy cells, beside the 40-finger VPC stack |
@@ -128,7 +128,7 @@ all of them alike. The five binary bits share the pair (3, 12), whose mean
 bowl error is nearest the grid's, with bit 0 opposite the inner dummy. The
 segments turn on in the order of the columns 6, 0, 4, 2, 7, 1, 5, which
 alternates the sign of their bowl errors. For a bowl of 1 % from centre to
-corner `layout/core8.py` prints a code error of at most 0.054 LSB at the
+corner `layout/core8.py` prints at that commit a code error of at most 0.054 LSB at the
 segment edges, against 0.184 LSB for the columns taken in order. Both
 scripts read their netlists and stop without a GDS on anything that they do
 not draw. `layout/cascode_bias8.py` runs the drawing of
