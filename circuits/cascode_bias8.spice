@@ -175,4 +175,87 @@ XRC78 VPB VPC rc78 VDD sg13_lv_pmos w=0.5u l=1u ng=1
 XRS79 rc79 VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
 XRC79 VPB VPC rc79 VDD sg13_lv_pmos w=0.5u l=1u ng=1
 
+* dummy ring of 40 unit cells, every terminal at VDD, as layout/cascode_bias8.py
+* draws them around the replica grid
+XDS0 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC0 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS1 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC1 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS2 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC2 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS3 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC3 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS4 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC4 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS5 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC5 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS6 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC6 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS7 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC7 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS8 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC8 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS9 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC9 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS10 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC10 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS11 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC11 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS12 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC12 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS13 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC13 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS14 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC14 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS15 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC15 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS16 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC16 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS17 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC17 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS18 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC18 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS19 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC19 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS20 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC20 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS21 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC21 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS22 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC22 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS23 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC23 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS24 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC24 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS25 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC25 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS26 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC26 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS27 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC27 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS28 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC28 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS29 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC29 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS30 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC30 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS31 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC31 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS32 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC32 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS33 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC33 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS34 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC34 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS35 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC35 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS36 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC36 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS37 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC37 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS38 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC38 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XDS39 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1
+XDC39 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+
 .ends cascode_bias8

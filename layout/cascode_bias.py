@@ -48,8 +48,12 @@ def expect_size(device, name, size, fingers=1):
                           f"ng={device['ng']}, the unit cell is w={size[0]}u l={size[1]}u ng={fingers}")
 
 
-def check(netlist, cell, units, cascode, unit_source=UNIT_SOURCE):
-    """Check the netlist against what the script can draw; returns XMT, XMB and XMB's finger width."""
+def check(netlist, cell, units, cascode, unit_source=UNIT_SOURCE, dummies=0):
+    """Check the netlist against what the script can draw; returns XMT, XMB and XMB's finger width.
+
+    dummies is the number of dummy units (XDS and XDC, every terminal at VDD)
+    that the netlist must list for the ring.
+    """
     devices = read_devices(netlist, cell)
     for name in ("XMT", "XMB"):
         if name not in devices:
@@ -76,12 +80,30 @@ def check(netlist, cell, units, cascode, unit_source=UNIT_SOURCE):
         expect(cascode_device, f"XRC{index}", d="VPB", g="VPC", s=source["nets"]["d"], b="VDD")
         expect_size(source, f"XRS{index}", unit_source)
         expect_size(cascode_device, f"XRC{index}", cascode)
+
+    # Dummy units of the ring
+    ring = []
+    if dummies:
+        ring = sorted({int(match.group(1)) for name in devices
+                       if (match := re.fullmatch(r"XD[SC](\d+)", name))})
+    for index in ring:
+        source, cascode_device = devices.pop(f"XDS{index}", None), devices.pop(f"XDC{index}", None)
+        if source is None or cascode_device is None:
+            raise LayoutError(f"{netlist}: dummy unit {index} needs XDS{index} and XDC{index}")
+        for name, device, size in ((f"XDS{index}", source, unit_source),
+                                   (f"XDC{index}", cascode_device, cascode)):
+            expect(device, name, d="VDD", g="VDD", s="VDD", b="VDD")
+            expect_size(device, name, size)
     if devices:
         raise LayoutError(f"{netlist}: unexpected devices {' '.join(sorted(devices))}")
     if len(replica) != units:
         raise LayoutError(f"{netlist}: {len(replica)} replica units, the grid holds {units}")
+    if dummies and len(ring) != dummies:
+        raise LayoutError(f"{netlist}: {len(ring)} dummy units, the ring holds {dummies}")
     print(f"replica units: {len(replica)}, XMT {top['w']}/{top['l']} um, "
           f"XMB {bottom['ng']} x {finger}/{bottom['l']} um")
+    if dummies:
+        print(f"dummy units: {len(ring)}")
     return top, bottom, finger
 
 
@@ -214,13 +236,19 @@ def draw(cell, columns, rows, cascode_width, top, bottom, finger, source=UNIT_SO
     return canvas
 
 
-def build(cell, netlist, output, columns, rows, cascode_width=UNIT_CASCODE[0], source=UNIT_SOURCE):
-    """Check the netlist, draw the cell and write its GDS, or stop with no GDS left behind."""
+def build(cell, netlist, output, columns, rows, cascode_width=UNIT_CASCODE[0], source=UNIT_SOURCE,
+          dummies=False):
+    """Check the netlist, draw the cell and write its GDS, or stop with no GDS left behind.
+
+    With dummies, the netlist lists every dummy unit of the ring.
+    """
     netlist, output = pathlib.Path(netlist), pathlib.Path(output)
     try:
         if columns < 1 or rows < 3:
             raise LayoutError(f"a {columns} by {rows} grid cannot be drawn, the pins need 3 rows or more")
-        top, bottom, finger = check(netlist, cell, columns * rows, (cascode_width, UNIT_CASCODE[1]), source)
+        ring = (columns + 2) * (rows + 2) - columns * rows if dummies else 0
+        top, bottom, finger = check(netlist, cell, columns * rows, (cascode_width, UNIT_CASCODE[1]), source,
+                                    ring)
         canvas = draw(cell, columns, rows, cascode_width, top, bottom, finger, source)
     except LayoutError as error:
         print(f"{cell}: error: {error}", file=sys.stderr)

@@ -57,6 +57,7 @@ def drawn(tmp_path_factory):
 def test_committed_netlist_draws(drawn):
     result, cell = drawn
     assert "replica units: 80, XMT 1.5/4.0 um, XMB 40 x 0.5/1.0 um" in result.stdout
+    assert "dummy units: 40" in result.stdout
     assert cell.name == "cascode_bias8"
     pins = {label.text for label in cell.labels if label.texttype == 2}
     assert pins == {"VDD", "VPB", "VPC"}
@@ -87,6 +88,11 @@ def unit_lines(index):
             f"XRC{index} VPB VPC rc{index} VDD sg13_lv_pmos w=0.5u l=1u ng=1\n")
 
 
+def dummy_lines(index):
+    return (f"XDS{index} VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=1\n"
+            f"XDC{index} VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1\n")
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("XRC5 VPB VPC rc5 VDD sg13_lv_pmos w=0.5u", "XRC5 VPB VPC rc5 VDD sg13_lv_pmos w=1.5u",
      "XRC5 is w=1.5u l=1.0u ng=1, the unit cell is w=0.5u l=1.0u ng=1"),
@@ -105,9 +111,14 @@ def unit_lines(index):
     (".ends cascode_bias8", "", "has no .ends"),
     ("XMT nt VPC VDD VDD sg13_lv_pmos w=1.5u", "XMT nt VPC VDD VDD sg13_lv_pmos w=1.5q",
      "cannot read the length 1.5q"),
+    ("XDC7 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1\n", "", "dummy unit 7 needs XDS7 and XDC7"),
+    (dummy_lines(39), "", "39 dummy units, the ring holds 40"),
+    ("XDS12 VDD VDD VDD VDD", "XDS12 VDD VPB VDD VDD", "XDS12 has g=VPB"),
+    ("XDC3 VDD VDD VDD VDD sg13_lv_pmos w=0.5u", "XDC3 VDD VDD VDD VDD sg13_lv_pmos w=1.5u",
+     "XDC3 is w=1.5u l=1.0u ng=1, the unit cell is w=0.5u l=1.0u ng=1"),
 ], ids=["cascode_width", "source_length", "missing_cascode", "missing_unit", "extra_unit",
         "cascode_gate", "stack_too_tall", "stack_finger_narrow", "ports", "cell_name", "cut_short",
-        "garbled_width"])
+        "garbled_width", "dummy_half_gone", "missing_dummy", "dummy_gate", "dummy_cascode_width"])
 def test_undrawable_netlist_stops_without_gds(tmp_path, old, new, message):
     netlist = NETLIST.replace(old, new, 1)
     assert netlist != NETLIST
