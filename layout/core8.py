@@ -23,11 +23,11 @@ SIZE = GRID + 2  # grid plus the dummy ring
 # linear gradient in x or y therefore moves every segment alike. A bowl sets
 # the outer pairs high and the inner pairs low, and both halves of a pair
 # alike. The segments turn on in the order of the pairs below, chosen so that
-# their bowl errors alternate in sign and the code error at every segment edge
-# stays within that of one outer half. The first segment on a pair takes the
-# upper rows of column p, the second the lower rows. The pair (3, 12) sits
-# nearest the grid's mean bowl error, and its lower half holds the binary bits
-# and the inner dummy.
+# their bowl errors alternate in sign and the code error at every segment
+# edge stays near half the error of one outermost half. The first segment on
+# a pair takes the upper rows of column p, the second the lower rows. The
+# pair (3, 12) sits nearest the grid's mean bowl error, and its lower half
+# holds the binary bits and the inner dummy.
 SEGMENT_PAIRS = [4, 1, 6, 2, 6, 0, 5, 7, 0, 7, 2, 5, 1, 4, 3]
 COLUMN_PAIRS = [0, 0, 1, 1, 2, 2, 3, 4, 4, 5, 5, 6, 6, 7, 7]
 BINARY_PAIR = 3
@@ -279,7 +279,7 @@ def main():
     cells = {(GRID - r, c + 1): (line, slot_of(r, line) if line else None) for (r, c), line in grid.items()}
     for i in range(SIZE):
         for j in range(SIZE):
-            line, slot = cells.get((i, j), (None, None))
+            _, slot = cells.get((i, j), (None, None))
             canvas.unit(j * PITCH_X, i * pitch_row, slot, cascode_width, UNIT8_SOURCE)
 
     # Draw row ties, VDD rails and bias lines, strapped at both ends
@@ -313,10 +313,11 @@ def main():
         metal3.append((x, bus_y[line], i * pitch_row + 0.15, line))
         columns[line].append(x)
 
-    # Place the drivers along the row in pin order, each at the first point that
-    # its strip can take: inside the strip with its strip at the left of its
-    # place in the tier, or at the strip's right end with the strip moved right.
-    # A gate bar's via keeps 0.2 um off the bar's contacts.
+    # Place the drivers along the row in pin order, each at the first point at
+    # least DRIVER_PITCH past the last where its strip can take its gate vias:
+    # inside the strip, with the strip as far left in its tier as it goes, or at
+    # the strip's right end, with the strip moved right. A gate bar's via keeps
+    # 0.2 um off the bar's contacts.
     def apart(run, other):
         (x, low, high, net), (other_x, other_low, other_high, other_net) = run, other
         return (net == other_net or abs(x - other_x) >= 0.5 or low >= other_high + 0.5
