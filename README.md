@@ -39,8 +39,8 @@ The 8-bit version, `circuits/dac8.spice`, holds the logic and
 `circuits/dac8_analog.spice`, which joins the same input mirror and dump
 with its own cascode bias (an 80-unit replica) and its own drawn core,
 `circuits/core8.spice`. The core joins a 255-unit array typed out by
-`circuits/gen_source_array8.py` (5 binary bits and 7 thermometer segments of
-32 units) and its steering switches. Its serial load register and
+`circuits/gen_source_array8.py` (4 binary bits and 15 thermometer segments of
+16 units) and its steering switches. Its serial load register and
 3-to-7 thermometer decoder are SystemVerilog in `rtl/`, which ngspice runs
 in Icarus through d_cosim. SDI is shifted MSB first on SCLK rising while CSN
 is low, the code is loaded on CSN rising, and RSTN low clears both registers.
@@ -116,23 +116,29 @@ The 8-bit core and cascode bias are drawn as well, each as one leaf with its
 own configuration. There is no 8-bit macro yet, so the wires between the
 8-bit blocks are still estimates in `circuits/dac8_analog.spice`.
 
-| Block | Script | Size (um), as the script prints it at commit 9560543 | Matching |
+| Block | Script | Size (um), as the script prints it at commit 26eb3a0 | Matching |
 |---|---|---|---|
-| core8 | `layout/core8.py` | 62.8 x 248.1 | 255 units and one dummy in a 16 by 16 grid inside 68 dummy cells, each segment on a point-symmetric column pair, switch strips in nine tiers and the drivers below |
+| core8 | `layout/core8.py` | 62.8 x 247.0 | 255 units and one dummy in a 16 by 16 grid inside 68 dummy cells, each segment on a point-symmetric half column pair, 19 switch strips in eight tiers and their drivers in one row below |
 | cascode_bias8 | `layout/cascode_bias8.py` | 46.0 x 105.6 | the 80 replica units as the 8-bit unit cell in a 10 by 8 grid inside 40 dummy cells, beside the 40-finger VPC stack |
 
 The 8-bit unit is 1.5 um x 7.5 um under a 0.5 um x 1 um cascode, so its
-rows are 10.5 um apart. Each thermometer segment takes a whole column pair
-(c, 15 - c), so every segment is point-symmetric and a linear gradient moves
-all of them alike. The five binary bits share the pair (3, 12), whose mean
-bowl error is nearest the grid's, with bit 0 opposite the inner dummy. The
-segments turn on in the order of the columns 6, 0, 4, 2, 7, 1, 5, which
-alternates the sign of their bowl errors. For a bowl of 1 % from centre to
-corner `layout/core8.py` prints at that commit a code error of at most 0.054 LSB at the
-segment edges, against 0.184 LSB for the columns taken in order. Both
-scripts read their netlists and stop without a GDS on anything that they do
-not draw. `layout/cascode_bias8.py` runs the drawing of
-`layout/cascode_bias.py` with the 8-bit unit and grid.
+rows are 10.5 um apart. Each thermometer segment takes half of a column
+pair: 8 units in column c on one half of the rows and their point mirrors in
+column 15 - c on the other half. Every segment is therefore point-symmetric,
+and a linear gradient moves all of them alike. The four binary bits and the
+inner dummy take the lower 8 cells of column 3 and their mirrors in column
+12, the half pair whose mean bowl error is nearest the grid's, with bit 0
+opposite the dummy. The segments turn on
+in the order of the column pairs 4, 1, 6, 2, 6, 0, 5, 7, 0, 7, 2, 5, 1, 4, 3
+(T0 first), which alternates the sign of their bowl errors. For a bowl of
+1 % from centre to corner `layout/core8.py` prints at that commit a code
+error of at most 0.026 LSB at the segment edges, against 0.184 LSB for the
+pairs taken in column order. The driver inputs sit on Metal2 along the
+core's bottom edge, T0 to T14 from the left and then D3 to D0.
+Both scripts read their netlists and stop without a GDS on anything that
+they do not draw, and each netlist lists the dummy cells that its layout
+draws. `layout/cascode_bias8.py` runs the drawing of `layout/cascode_bias.py`
+with the 8-bit unit and grid.
 
 ![8-bit core layout](doc/core8_layout.png)
 
