@@ -1,5 +1,5 @@
 Bectil 8-bit output compliance
-.include circuits/dac8_analog.spice
+.include circuits/dac8.spice
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -15,15 +15,11 @@ Rd1 dhi d1 1k
 Rd2 dhi d2 1k
 Rd3 dhi d3 1k
 Rd4 dhi d4 1k
-Rt0 dhi t0 1k
-Rt1 dhi t1 1k
-Rt2 dhi t2 1k
-Rt3 dhi t3 1k
-Rt4 dhi t4 1k
-Rt5 dhi t5 1k
-Rt6 dhi t6 1k
+Rd5 dhi d5 1k
+Rd6 dhi d6 1k
+Rd7 dhi d7 1k
 
-XDUT vdd 0 ibias d0 d1 d2 d3 d4 t0 t1 t2 t3 t4 t5 t6 iout dac8_analog
+XDUT vdd 0 ibias d0 d1 d2 d3 d4 d5 d6 d7 iout dac8
 
 * forced output
 Vforce iout 0 0

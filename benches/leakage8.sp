@@ -1,5 +1,5 @@
 Bectil 8-bit code-0 leakage
-.include circuits/dac8_analog.spice
+.include circuits/dac8.spice
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -14,15 +14,11 @@ Rd1 dlo d1 1k
 Rd2 dlo d2 1k
 Rd3 dlo d3 1k
 Rd4 dlo d4 1k
-Rt0 dlo t0 1k
-Rt1 dlo t1 1k
-Rt2 dlo t2 1k
-Rt3 dlo t3 1k
-Rt4 dlo t4 1k
-Rt5 dlo t5 1k
-Rt6 dlo t6 1k
+Rd5 dlo d5 1k
+Rd6 dlo d6 1k
+Rd7 dlo d7 1k
 
-XDUT vdd 0 ibias d0 d1 d2 d3 d4 t0 t1 t2 t3 t4 t5 t6 iout dac8_analog
+XDUT vdd 0 ibias d0 d1 d2 d3 d4 d5 d6 d7 iout dac8
 
 * sensor load
 Vsense iout load 0

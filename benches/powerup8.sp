@@ -1,5 +1,5 @@
 Bectil 8-bit power-up settling
-.include circuits/dac8_analog.spice
+.include circuits/dac8.spice
 
 * supply and reference, ramped together over 10 us
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -13,15 +13,11 @@ Rd1 vdd d1 1k
 Rd2 vdd d2 1k
 Rd3 vdd d3 1k
 Rd4 vdd d4 1k
-Rt0 vdd t0 1k
-Rt1 vdd t1 1k
-Rt2 vdd t2 1k
-Rt3 vdd t3 1k
-Rt4 vdd t4 1k
-Rt5 vdd t5 1k
-Rt6 vdd t6 1k
+Rd5 vdd d5 1k
+Rd6 vdd d6 1k
+Rd7 vdd d7 1k
 
-XDUT vdd 0 ibias d0 d1 d2 d3 d4 t0 t1 t2 t3 t4 t5 t6 iout dac8_analog
+XDUT vdd 0 ibias d0 d1 d2 d3 d4 d5 d6 d7 iout dac8
 
 * settling bands
 * 0.5 LSB is 6.25 nA, 0.196 % of full scale. The 12.5 nA unit source has

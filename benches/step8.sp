@@ -1,5 +1,5 @@
 Bectil 8-bit code steps: the major transition and a segment edge
-.include circuits/dac8_analog.spice
+.include circuits/dac8.spice
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -9,28 +9,24 @@ Iref vdd ibias {iref}
 Rref vdd ibias 1G
 
 * codes through 1 kOhm, as the logic drives them
-* 127 to 128 at 5 us, 159 at 15 us and 160 at 25 us. The binary lines all
-* move together, segment 3 turns on at 5 us and segment 4 at 25 us.
+* 127, 128 at 5 us, 143 at 15 us and 144 at 25 us. Both measured edges are
+* segment edges: at 5 us segment 7 turns on as the 15 binary units and the
+* decoder's inputs D4 to D6 fall, and at 25 us segment 8 turns on.
 .param tr=1n
 Vbin bin 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0 15u 0 {15u+tr} {vdd} 25u {vdd} {25u+tr} 0)
-Vseg3 seg3 0 pwl(0 0 5u 0 {5u+tr} {vdd})
-Vseg4 seg4 0 pwl(0 0 25u 0 {25u+tr} {vdd})
-Vhi dhi 0 {vdd}
-Vlo dlo 0 0
+Vd4 c4 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0 25u 0 {25u+tr} {vdd})
+Vmid cmid 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0)
+Vd7 c7 0 pwl(0 0 5u 0 {5u+tr} {vdd})
 Rd0 bin d0 1k
 Rd1 bin d1 1k
 Rd2 bin d2 1k
 Rd3 bin d3 1k
-Rd4 bin d4 1k
-Rt0 dhi t0 1k
-Rt1 dhi t1 1k
-Rt2 dhi t2 1k
-Rt3 seg3 t3 1k
-Rt4 seg4 t4 1k
-Rt5 dlo t5 1k
-Rt6 dlo t6 1k
+Rd4 c4 d4 1k
+Rd5 cmid d5 1k
+Rd6 cmid d6 1k
+Rd7 c7 d7 1k
 
-XDUT vdd 0 ibias d0 d1 d2 d3 d4 t0 t1 t2 t3 t4 t5 t6 iout dac8_analog
+XDUT vdd 0 ibias d0 d1 d2 d3 d4 d5 d6 d7 iout dac8
 
 * sensor load
 * Settling is sensed in the sensor's resistive part, so it includes the
@@ -71,8 +67,8 @@ while k < 2
   if k = 1
     let edge = 25u
     let next = 35u
-    set settle = settle_159_160_us
-    set glitch = glitch_159_160_fc
+    set settle = settle_143_144_us
+    set glitch = glitch_143_144_fc
   end
   let inside = (start ge next - 2u) * (start lt next)
   let final = mean(i(vsense)[0,count - 2] * width * inside) / mean(width * inside)
