@@ -5,17 +5,18 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 CONFIG := signoff/bectil.toml
-BENCHES := fullscale linearity compliance leakage step power noise ramp powerup supply standby \
+BENCHES := fullscale model compliance leakage step power noise ramp powerup supply standby \
 	compliance8 leakage8 step8 power8 noise8 powerup8
 PACKAGES := gdstk matplotlib pytest numpy klayout
 CROSSING_BENCHES := fullscale compliance leakage step powerup model_fit load8 powerup8
 PLOT_RUN ?= build/signoff/bectil
+JOBS ?= 3
 UNIT8_W := 1.5e-6
 UNIT8_L := 7.5e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all deps tables array sizing layout lef views testchip testchip-png layout-png kit-lvs kit-rules kit-antenna results check test \
-	signoff crossings runtimes model-records linearity8 datasheet-runs reference-range plots clean
+	signoff crossings runtimes model-records linearity sweep-agreement linearity8 datasheet-runs reference-range plots clean
 
 all: array tables sizing layout views
 
@@ -141,7 +142,7 @@ kit-antenna: layout
 
 # typical-corner figures of the whole DAC; a missed row fails unless it is on the pending list
 results: all
-	$(PYTHON) scripts/results.py $(CONFIG) signoff/pending $(BENCHES)
+	$(PYTHON) scripts/results.py $(CONFIG) signoff/pending $(BENCHES) -j $(JOBS)
 
 check: test
 test: all
@@ -173,13 +174,24 @@ model-records: all
 		--unit-w $(UNIT8_W) --unit-l $(UNIT8_L) > build/model/yield8.txt
 	cat build/model/yield8.txt
 
+# 6-bit DC sweep of the 64 codes on the CI's 30 seeds, run outside CI
+LINEARITY_OUT := build/signoff/linearity
+linearity: all
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 30 --out $(LINEARITY_OUT) -j $(JOBS)
+
+# the model bench's staircase, which the linearity rows read, against the DC sweep seed by seed
+SWEEP_MODEL_OUT := build/signoff/sweep-model
+sweep-agreement: linearity
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 30 --out $(SWEEP_MODEL_OUT) -j $(JOBS)
+	$(PYTHON) scripts/sweep_agreement.py $(SWEEP_MODEL_OUT) $(LINEARITY_OUT)
+
 # 8-bit transistor linearity on five seeds beside the model of each seed, run outside CI
 LINEARITY8_OUT := build/signoff/linearity8
 linearity8: all
 	$(SIGNOFF) sim $(CONFIG) linearity8 --corner tt --samples 5 --out $(LINEARITY8_OUT) -j 3
 	@for run in $(LINEARITY8_OUT)/spec/linearity8/tt_sample_*; do \
 		echo "== $$run, $$(grep -o 'seed=[0-9]*' $$run/header.spice)"; \
-		grep -E '^(dnl_max_lsb|inl_max_lsb|model_inl_max_lsb|inl_error_lsb|inl_error_code|monotonic) = ' \
+		grep -E '^(sweep_dnl_max_lsb|sweep_inl_max_lsb|model_inl_max_lsb|inl_error_lsb|inl_error_code|sweep_monotonic) = ' \
 			$$run/command.log || { echo "linearity8: no figures in $$run/command.log"; exit 1; }; \
 	done
 

@@ -110,14 +110,21 @@ def read_forced(path):
 
 def agreement(folder, header, netlist, version=model.DAC6):
     if version is model.DAC6:
-        top, stimulus, bits = ROOT / "circuits/dac6.spice", ROOT / "benches/code_sweep.cir", 6
+        top, bits = ROOT / "circuits/dac6.spice", 6
+        stimulus, sweep = ROOT / "benches/code_staircase.cir", ROOT / "benches/model_staircase.cir"
     else:
-        top, stimulus, bits = ROOT / "circuits/dac8_analog.spice", ROOT / "benches/code_sweep8.cir", 8
+        top, bits = ROOT / "circuits/dac8_analog.spice", 8
+        stimulus, sweep = ROOT / "benches/code_sweep8.cir", ROOT / "benches/model_sweep.cir"
     decks.top_level(netlist, top, folder / f"{top.stem}_top.spice")
-    run_ngspice(folder, "Bectil model sweep",
-                [header, netlist, folder / f"{top.stem}_top.spice", stimulus, ROOT / "benches/model_sweep.cir"])
-    measured = linearity.read_sweep(folder / "sweep.txt", bits)
-    (_, output_low, current_low), (_, output_high, current_high) = read_forced(folder / "forced.txt")
+    run_ngspice(folder, "Bectil model sweep", [header, netlist, folder / f"{top.stem}_top.spice", stimulus, sweep])
+    return compare(linearity.read_sweep(folder / "sweep.txt", bits), read_forced(folder / "forced.txt"), version)
+
+
+def compare(measured, forced, version=model.DAC6):
+    """Figures of one seed's sweep and of the model built from its major codes."""
+    if len(measured) != version.codes:
+        raise BenchError(f"the sweep holds {len(measured)} codes, the {version.name} version has {version.codes}")
+    (_, output_low, current_low), (_, output_high, current_high) = forced
     if not current_low > current_high:
         raise BenchError("the full-scale current did not fall as the output was forced up")
 
@@ -130,17 +137,18 @@ def agreement(folder, header, netlist, version=model.DAC6):
     predicted_inl = linearity.extract(predicted).inl
     errors = {code: predicted_inl[code] - transistors.inl[code] for code in transistors.inl}
     worst = linearity.worst(errors)
-    return {
+
+    # Report the sweep's own figures apart from the model's
+    figures = linearity.figures(transistors, prefix="sweep_")
+    figures.update({
         "inl_error_lsb": abs(errors[worst]),
         "inl_error_code": worst,
         "model_inl_max_lsb": linearity.extract(predicted).inl_max_lsb,
-        "inl_max_lsb": transistors.inl_max_lsb,
-        "dnl_max_lsb": transistors.dnl_max_lsb,
-        "monotonic": int(transistors.monotonic),
         "r_unit_gohm": r_unit / 1e9,
         "leakage_per_unit_pa": leakage * 1e12,
         "weight_sigma_pct": model.weight_sigma(groups, version) * 100,
-    }
+    })
+    return figures
 
 
 def main(argv=None):

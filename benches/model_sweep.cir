@@ -1,6 +1,6 @@
 * Bectil model sweep, one mismatch seed
 * Included after the corner header, the block netlists, the top level and
-* benches/code_sweep.cir or code_sweep8.cir by bectil.model_bench. The
+* benches/code_sweep8.cir by bectil.model_bench for the 8-bit blocks. The
 * stimulus sets codes, the number of codes.
 
 * sensor load, with a source in series to force the output

@@ -64,9 +64,10 @@ def save(figure, out, name):
 
 # Plot each figure
 def linearity_plot(run, out):
-    samples = sorted((run / "spec/linearity").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    # Read the model bench's sweep, which the linearity rows judge in a signoff run
+    samples = sorted((run / "spec/model").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
     if len(samples) < 2:
-        raise PlotError(f"{run}/spec/linearity holds {len(samples)} mismatch samples")
+        raise PlotError(f"{run}/spec/model holds {len(samples)} mismatch samples")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
     for sample in samples:
         result = linearity.extract(linearity.read_sweep(sample / "sweep.txt"))

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Typical-corner figures of the whole DAC."""
+import argparse
 import fnmatch
 import re
 import subprocess
@@ -26,9 +27,13 @@ def on_pending(config, row, keys):
 
 
 def main(argv):
-    if len(argv) < 3:
-        raise SystemExit("usage: results.py CONFIG PENDING BENCH...")
-    config_path, pending_path, benches = argv[0], argv[1], argv[2:]
+    parser = argparse.ArgumentParser(prog="results.py", description="Typical-corner rows of some benches.")
+    parser.add_argument("config")
+    parser.add_argument("pending")
+    parser.add_argument("benches", nargs="+", metavar="bench")
+    parser.add_argument("-j", "--jobs", type=int, default=3, help="simulations at once (default: 3)")
+    args = parser.parse_args(argv)
+    config_path, pending_path, benches = args.config, args.pending, args.benches
     config = Path(config_path).stem
     keys = pending_keys(pending_path)
     unmet, failed = [], []
@@ -36,7 +41,7 @@ def main(argv):
     # Run each bench at tt and read its rows
     for bench in benches:
         print(f"== {bench} at tt", flush=True)
-        process = subprocess.run(["signoff", "sim", config_path, bench, "--corner", "tt"],
+        process = subprocess.run(["signoff", "sim", config_path, bench, "--corner", "tt", "-j", str(args.jobs)],
                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         print(process.stdout, end="", flush=True)
         rows = [match.groups() for match in map(ROW.match, process.stdout.splitlines()) if match]

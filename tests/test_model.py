@@ -238,6 +238,40 @@ def test_forced_file_must_hold_two_rows(tmp_path):
         model_bench.read_forced(tmp_path / "garbled.txt")
 
 
+def staircase_with_high_msb():
+    # bit 5 one unit heavy, no leakage, and a unit resistance so high that the bow vanishes
+    groups = [50e-9 * 2**bit for bit in range(5)] + [33 * 50e-9]
+    measured = model.code_currents(groups, 0.0, 1e18)
+    forced = [[0.0, 0.32, 3.2e-6], [0.3, 0.62, 3.2e-6 - 0.3 * 63 / 1e18]]
+    return measured, forced
+
+
+def test_compare_names_the_sweep_apart_from_the_model():
+    measured, forced = staircase_with_high_msb()
+    figures = model_bench.compare(measured, forced)
+    # endpoint LSB 64 * 50 nA / 63, so code 31 to 32 steps 2 units: 2 * 63 / 64 - 1
+    assert figures["sweep_dnl_max_lsb"] == pytest.approx(0.96875, abs=1e-9)
+    assert figures["sweep_dnl_worst_code"] == 32
+    # codes 31 and 32 sit 31 / 64 LSB off the line, the lower code named
+    assert figures["sweep_inl_max_lsb"] == pytest.approx(0.484375, abs=1e-9)
+    assert figures["sweep_inl_worst_code"] == 31
+    assert figures["sweep_ifs_ua"] == pytest.approx(3.2, rel=1e-9)
+    assert figures["sweep_monotonic"] == 1
+    # the model rebuilt from the same major codes leaves no error
+    assert figures["inl_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["model_inl_max_lsb"] == pytest.approx(0.484375, abs=1e-6)
+    assert figures["r_unit_gohm"] == pytest.approx(1e9, rel=1e-3)
+    assert not {"dnl_max_lsb", "inl_max_lsb", "ifs_ua", "monotonic"} & set(figures)
+
+
+def test_compare_refuses_a_short_sweep_and_a_rising_current():
+    measured, forced = staircase_with_high_msb()
+    with pytest.raises(model_bench.BenchError, match="63 codes"):
+        model_bench.compare(measured[:-1], forced)
+    with pytest.raises(model_bench.BenchError, match="did not fall"):
+        model_bench.compare(measured, [forced[1], forced[0]])
+
+
 def test_printed_values_refuse_nan():
     assert model_bench.printed_values("fit_vdd = 1.2e+00\nother = 3\n") == {("fit", "vdd"): 1.2}
     with pytest.raises(model_bench.BenchError, match="finite"):
