@@ -11,12 +11,10 @@ PACKAGES := gdstk matplotlib pytest numpy klayout
 CROSSING_BENCHES := fullscale compliance leakage step powerup model_fit load8 powerup8
 PLOT_RUN ?= build/signoff/bectil
 JOBS ?= 3
-UNIT8_W := 1.5e-6
-UNIT8_L := 7.5e-6
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all deps tables array sizing layout lef views testchip testchip-png layout-png kit-lvs kit-rules kit-antenna results check test \
-	signoff crossings runtimes model-records linearity sweep-agreement linearity8 datasheet-runs reference-range plots clean
+	signoff crossings runtimes model-records model-records-plain model-records-bowl linearity sweep-agreement linearity8 datasheet-runs reference-range plots clean
 
 all: array tables sizing layout views
 
@@ -162,17 +160,39 @@ crossings: all
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.32 --out build/signoff/crossing-ss-0c-1v32 -j 3 || status=1; \
 	exit $$status
 
-# DNL and INL yield over 10,000 model seeds, from the model fitted at tt, run outside CI
+# DNL and INL yield over 10,000 model seeds, from the model fitted at tt, run outside CI:
+# the 6-bit version on generator seed 1, the 8-bit version on five generator seeds
+# without and with the drawn layout's bowl, and the worst of those
 MODEL_SEEDS ?= 10000
+GENERATOR_SEEDS ?= 1 2 3 4 5
 MODEL_FIT := build/signoff/model-records/spec/model_fit/tt/parameters.txt
-model-records: all
+BOWL8 := 0.01
+PLACEMENT8 ?= layout/core8.py:placement
+WORST_FIGURES := dnl_yield|dnl_stretch_yield|inl_yield|both_yield|dnl_worst|inl_worst|dnl_worst_at_segment_edge
+model-records: model-records-bowl
+	@for record in yield8 yield8_bowl; do \
+		echo "== build/model/$$record.txt, worst of generator seeds $(GENERATOR_SEEDS)"; \
+		awk '/^generator_seed = /{seed = $$3} /^dnl_yield = /{dnl = $$3} \
+			/^inl_yield = /{print "generator seed " seed ": DNL yield " dnl ", INL yield " $$3}' \
+			build/model/$$record.txt; \
+		grep -E '^worst_($(WORST_FIGURES)) = ' build/model/$$record.txt \
+			|| { echo "model-records: no worst-of figures in build/model/$$record.txt"; exit 1; }; \
+	done
+
+model-records-plain: all
 	$(SIGNOFF) sim $(CONFIG) model_fit --corner tt --out build/signoff/model-records
 	mkdir -p build/model
 	$(PYTHON) -m bectil.model $(MODEL_FIT) --version 6 --seeds $(MODEL_SEEDS) > build/model/yield6.txt
 	cat build/model/yield6.txt
-	$(PYTHON) -m bectil.model $(MODEL_FIT) --version 8 --seeds $(MODEL_SEEDS) --tables build/gmid \
-		--unit-w $(UNIT8_W) --unit-l $(UNIT8_L) > build/model/yield8.txt
+	$(PYTHON) -m bectil.model $(MODEL_FIT) --version 8 --seeds $(MODEL_SEEDS) --generator-seed $(GENERATOR_SEEDS) \
+		--tables build/gmid > build/model/yield8.txt
 	cat build/model/yield8.txt
+
+# The bowl runs alone read the placement from the layout script.
+model-records-bowl: model-records-plain
+	$(PYTHON) -m bectil.model $(MODEL_FIT) --version 8 --seeds $(MODEL_SEEDS) --generator-seed $(GENERATOR_SEEDS) \
+		--tables build/gmid --bowl $(BOWL8) --placement $(PLACEMENT8) > build/model/yield8_bowl.txt
+	cat build/model/yield8_bowl.txt
 
 # 6-bit DC sweep of the 64 codes on the CI's 30 seeds, run outside CI
 LINEARITY_OUT := build/signoff/linearity

@@ -1,13 +1,14 @@
 """Bectil error and noise model"""
 
 import argparse
+import importlib.util
 import math
 import random
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from bectil import gmid, linearity, sizing
+from bectil import gmid, headroom, linearity, sizing
 
 # Product figures of the two versions
 LOAD_OHM = 100e3
@@ -34,10 +35,14 @@ class Version:
 
 
 DAC6 = Version("6-bit binary", 50e-9, 6, 0, 0, 20)
-DAC8 = Version("8-bit segmented", 12.5e-9, 5, 7, 32, 80)
+DAC8 = Version("8-bit segmented", 12.5e-9, 4, 15, 16, 80)
 
 
 class ParameterError(ValueError):
+    pass
+
+
+class PlacementError(ValueError):
     pass
 
 
@@ -125,6 +130,81 @@ def groups_from_major_codes(currents, r_unit, r_load=LOAD_OHM, version=DAC6):
     return groups, leakage_per_unit
 
 
+def group_names(version=DAC6):
+    """Bit and segment lines in code order, as the layout names them (A0, ..., S0, ...)."""
+    return [f"A{bit}" for bit in range(version.binary_bits)] + [f"S{segment}" for segment in range(version.segments)]
+
+
+# Systematic error of a drawn placement
+def bowl_errors(placement, bowl):
+    """Relative error of each line's current under a bowl across a square grid,
+    error(r, c) = bowl ((r - m)^2 + (c - m)^2) / (2 m^2) with m the grid's centre,
+    so a cell in a corner is bowl above one at the centre. placement maps every
+    (row, column) of the grid to a line name or None."""
+    if not placement:
+        raise PlacementError("the placement is empty")
+    for cell in placement:
+        if not (isinstance(cell, tuple) and len(cell) == 2 and all(isinstance(index, int) for index in cell)):
+            raise PlacementError(f"cell {cell!r} is not a (row, column) pair")
+    size = max(max(row, column) for row, column in placement) + 1
+    cells = {(row, column) for row in range(size) for column in range(size)}
+    if set(placement) != cells:
+        stray = sorted(set(placement) ^ cells)[0]
+        raise PlacementError(f"the placement is not a full {size} by {size} grid, first wrong cell {stray}")
+    if size < 2:
+        raise PlacementError("the placement needs a grid of 2 by 2 or more")
+    centre = (size - 1) / 2
+    totals, counts = {}, {}
+    for (row, column), line in placement.items():
+        if line is None:
+            continue
+        if not isinstance(line, str) or not line:
+            raise PlacementError(f"cell {(row, column)} holds {line!r}, not a line name")
+        error = bowl * ((row - centre) ** 2 + (column - centre) ** 2) / (2 * centre**2)
+        totals[line] = totals.get(line, 0.0) + error
+        counts[line] = counts.get(line, 0) + 1
+    return {line: totals[line] / counts[line] for line in totals}
+
+
+def placement_errors(placement, bowl, version=DAC8):
+    """Relative error of each group in code order, from a placement that must hold
+    exactly the version's lines with their unit counts."""
+    errors = bowl_errors(placement, bowl)
+    counts = {line: sum(1 for entry in placement.values() if entry == line) for line in errors}
+    names = group_names(version)
+    expected = dict(zip(names, unit_counts(version)))
+    if set(counts) != set(names):
+        stray = sorted(set(counts) ^ set(names))[0]
+        raise PlacementError(f"the placement's lines differ from the {version.name} version's, first {stray}")
+    for name in names:
+        if counts[name] != expected[name]:
+            raise PlacementError(f"the placement holds {counts[name]} units of {name}, expected {expected[name]}")
+    return [errors[name] for name in names]
+
+
+def load_placement(spec):
+    """Call FUNCTION of a layout script given as PATH:FUNCTION, from the script's own folder."""
+    path, colon, function = spec.rpartition(":")
+    if not colon or not path or not function:
+        raise PlacementError(f"give the placement as PATH:FUNCTION, not {spec!r}")
+    path = Path(path)
+    if not path.is_file():
+        raise PlacementError(f"{path} does not exist")
+    sys.path.insert(0, str(path.resolve().parent))
+    try:
+        specification = importlib.util.spec_from_file_location(f"placement_{path.stem}", path)
+        module = importlib.util.module_from_spec(specification)
+        specification.loader.exec_module(module)
+    finally:
+        sys.path.pop(0)
+    if not callable(getattr(module, function, None)):
+        raise PlacementError(f"{path} has no function {function}")
+    placement = getattr(module, function)()
+    if not isinstance(placement, dict):
+        raise PlacementError(f"{spec} returned a {type(placement).__name__}, not a dict of cells")
+    return placement
+
+
 def weight_sigma(groups, version=DAC6):
     """Unit sigma estimated from the bit currents' deviation from their binary weights."""
     counts = unit_counts(version)
@@ -207,22 +287,35 @@ def read_parameters(path):
 
 
 # Yield over mismatch seeds
-def sample_linearity(version, sigma_u, generator, r_unit=math.inf):
-    """Endpoint DNL and INL of one seed with every unit drawn on its own."""
+def sample_linearity(version, sigma_u, generator, r_unit=math.inf, systematic=None):
+    """Endpoint DNL and INL of one seed with every unit drawn on its own, each group
+    moved by its systematic relative error. A seed draws the same units with or
+    without the systematic error."""
+    counts = unit_counts(version)
+    systematic = systematic or [0.0] * len(counts)
+    if len(systematic) != len(counts):
+        raise ValueError(f"{len(systematic)} systematic errors for the {len(counts)} groups of the {version.name} version")
     groups = []
-    for count in unit_counts(version):
-        groups.append(version.unit * sum(1 + sigma_u * generator.gauss(0, 1) for _ in range(count)))
+    for count, error in zip(counts, systematic):
+        drawn = sum(1 + sigma_u * generator.gauss(0, 1) for _ in range(count))
+        groups.append(version.unit * (drawn + count * error))
     return linearity.extract(code_currents(groups, 0.0, r_unit, version=version))
 
 
-def yield_run(version, sigma_u, seeds, r_unit=math.inf, dnl_limit=0.5, inl_limit=0.75, dnl_stretch=0.3, seed=1):
+def segment_edge(code, version):
+    return version.segments > 0 and code % 2**version.binary_bits == 0
+
+
+def yield_run(version, sigma_u, seeds, r_unit=math.inf, dnl_limit=0.5, inl_limit=0.75, dnl_stretch=0.3, seed=1,
+              systematic=None):
     generator = random.Random(seed)
-    dnl, inl = [], []
+    dnl, inl, edges = [], [], 0
     for _ in range(seeds):
-        result = sample_linearity(version, sigma_u, generator, r_unit)
+        result = sample_linearity(version, sigma_u, generator, r_unit, systematic)
         dnl.append(result.dnl_max_lsb)
         inl.append(result.inl_max_lsb)
-    return {
+        edges += segment_edge(result.dnl_worst_code, version)
+    figures = {
         "seeds": seeds,
         "dnl_yield": sum(value <= dnl_limit for value in dnl) / seeds,
         "dnl_stretch_yield": sum(value <= dnl_stretch for value in dnl) / seeds,
@@ -235,6 +328,28 @@ def yield_run(version, sigma_u, seeds, r_unit=math.inf, dnl_limit=0.5, inl_limit
         "inl_p99": sorted(inl)[min(seeds - 1, int(0.99 * seeds))],
         "inl_worst": max(inl),
     }
+    if version.segments:
+        figures["dnl_worst_at_segment_edge"] = edges / seeds
+    return figures
+
+
+def worst_of(runs):
+    """Lowest yield and highest DNL and INL figures over several generator seeds."""
+    worst = {}
+    for name in runs[0]:
+        values = [run[name] for run in runs]
+        if name == "seeds":
+            continue
+        if name.endswith("_yield"):
+            worst[name] = min(values)
+        else:
+            worst[name] = max(values)
+    return worst
+
+
+def print_figures(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}" if isinstance(value, float) else f"{prefix}{name} = {value}")
 
 
 def main(argv=None):
@@ -243,30 +358,48 @@ def main(argv=None):
     parser.add_argument("parameters", help="parameter file written by the model_fit bench")
     parser.add_argument("--version", choices=("6", "8"), default="6")
     parser.add_argument("--seeds", type=int, default=10000)
+    parser.add_argument("--generator-seed", type=int, nargs="+", default=[1],
+                        help="seeds of the random generator, each a run of --seeds model seeds (default: 1)")
     parser.add_argument("--tables", default="build/gmid",
                         help="gm/ID tables for the 8-bit unit (the 6-bit unit's gm/ID comes from the parameters)")
-    parser.add_argument("--unit-w", type=float, default=1.5e-6, help="8-bit unit source W in m")
-    parser.add_argument("--unit-l", type=float, default=7.5e-6, help="8-bit unit source L in m")
+    parser.add_argument("--unit-w", type=float, help="8-bit unit source W in m (default: from its netlist)")
+    parser.add_argument("--unit-l", type=float, help="8-bit unit source L in m (default: from its netlist)")
     parser.add_argument("--r-unit", type=float,
                         help="8-bit unit output resistance in ohm for the bow (default: no bow)")
+    parser.add_argument("--bowl", type=float,
+                        help="systematic bowl across the array, corner over centre, as a fraction (0.01 for 1 %%)")
+    parser.add_argument("--placement", metavar="PATH:FUNCTION",
+                        help="layout script and its function that returns {(row, column): line or None}")
     args = parser.parse_args(argv)
+    if args.seeds < 1:
+        parser.error("--seeds must be 1 or more")
+    if (args.bowl is None) != (args.placement is None):
+        parser.error("give --bowl and --placement together")
+    if args.bowl is not None and not (math.isfinite(args.bowl) and abs(args.bowl) < 1):
+        parser.error(f"--bowl {args.bowl} is not a fraction")
 
-    # Read the fitted parameters
+    # Read the fitted parameters, and the placement for a bowl
+    version = DAC6 if args.version == "6" else DAC8
     try:
         parameters = read_parameters(args.parameters)
-    except ParameterError as error:
+        systematic = None
+        if args.bowl is not None:
+            systematic = placement_errors(load_placement(args.placement), args.bowl, version)
+    except (ParameterError, PlacementError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
-    version = DAC6 if args.version == "6" else DAC8
+
+    # Find the unit's sigma and output resistance
     if args.version == "6":
         gm_id = parameters["gm_s"] / parameters["unit_current"]
         w, l = 2e-6, 10e-6
     else:
-        w, l = args.unit_w, args.unit_l
         try:
+            w, l = headroom.unit_devices(8)["source"]
+            w, l = args.unit_w or w, args.unit_l or l
             table = gmid.load(device="pmos", corner="tt", temp=27, directory=args.tables)
             gm_id = table.bias(w, l, version.unit).gmid
-        except gmid.GmidError as error:
+        except (gmid.GmidError, headroom.HeadroomError) as error:
             print(f"model: error: {error}", file=sys.stderr)
             return 1
     sigma_u = sigma_unit(gm_id, w, l)
@@ -275,14 +408,27 @@ def main(argv=None):
                                  1 / parameters["gds_c"], 1 / parameters["gds_s"], parameters["g_leak"])
     else:
         r_unit = args.r_unit if args.r_unit else math.inf
-    print(f"{version.name}: gm/ID {gm_id:.2f}, W/L {w * 1e6:g}/{l * 1e6:g} um, "
-          f"sigma_u {sigma_u:.3%}, R_unit {r_unit / 1e9:.4g} GOhm, {args.seeds} seeds", file=sys.stderr)
-
-    # Draw the seeds
-    result = yield_run(version, sigma_u, args.seeds, r_unit)
+    bowl = f"{args.bowl:.3%} bowl from {args.placement}" if systematic else "no bowl"
+    print(f"{version.name}: gm/ID {gm_id:.2f}, W/L {w * 1e6:g}/{l * 1e6:g} um, sigma_u {sigma_u:.3%}, "
+          f"R_unit {r_unit / 1e9:.4g} GOhm, {bowl}, {args.seeds} seeds", file=sys.stderr)
     print(f"sigma_u_pct = {sigma_u * 100:.4f}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # Print the bowl's own error
+    if systematic:
+        alone = sample_linearity(version, 0.0, random.Random(0), r_unit, systematic)
+        print(f"bowl_pct = {args.bowl * 100:g}")
+        print(f"bowl_dnl_max_lsb = {alone.dnl_max_lsb:.6g}")
+        print(f"bowl_inl_max_lsb = {alone.inl_max_lsb:.6g}")
+
+    # Draw the seeds of each generator seed
+    runs = []
+    for seed in args.generator_seed:
+        print(f"running generator seed {seed}", file=sys.stderr, flush=True)
+        runs.append(yield_run(version, sigma_u, args.seeds, r_unit, seed=seed, systematic=systematic))
+        print(f"generator_seed = {seed}")
+        print_figures(runs[-1])
+    if len(runs) > 1:
+        print_figures(worst_of(runs), prefix="worst_")
     return 0
 
 

@@ -1,18 +1,22 @@
 Model records
 =============
 
-The 30-seed linearity run of CI shows one sample of the linearity
-distribution. The yield over many more seeds comes from the model, which draws
+The 30-seed transistor sweep of CI (the ``model`` bench) shows one sample of
+the linearity distribution. The yield over many more seeds comes from the model, which draws
 every unit on its own with the unit sigma of the fitted operating point and
 builds each code from the binary bits and thermometer segments it turns on.
-The records below were made on a clean clone of commit 9560543 with::
+``make model-records`` runs ``signoff sim signoff/bectil.toml model_fit
+--corner tt`` for the model's parameters and then ``python3 -m bectil.model``
+with 10,000 seeds: the 6-bit version on generator seed 1, and the 8-bit
+version on generator seeds 1 to 5, each without and with the bowl of the
+drawn placement, which it reads from ``layout/core8.py``. It ends with the
+worst of the five generator seeds for each. ``make model-records-plain``
+runs all but the bowl.
 
-    make model-records
-
-which runs ``signoff sim signoff/bectil.toml model_fit --corner tt`` for the
-model's parameters and then ``python3 -m bectil.model`` with 10,000 seeds
-(random seed 1) for each version. The 6-bit figures are the same as those of
-the same command at commit ffb1794, before the 8-bit unit was resized.
+The records below were made on a clean clone of commit 9560543, when the
+target ran generator seed 1 alone and the 8-bit core had 5 binary bits and 7
+segments of 32 units. The 6-bit figures are the same as those of the same
+command at commit ffb1794, before the 8-bit unit was resized.
 
 The 6-bit version takes gm/ID of the unit source from the fitted operating
 point (18.72 at 50 nA, sigma_u 0.95 %) and bows each code by the fitted unit
@@ -48,10 +52,13 @@ At commit ffb1794 the 8-bit unit was 2 um/10 um (sigma_u 1.30 %), and all
      - 0.052 / 0.114 / 0.170
      - 0.239 / 0.452 / 0.667
 
-The model draws unit mismatch only. Gradients across the array are left out,
-since the common-centroid placement cancels a linear one, and so are the
-ratio errors between bits, which the CI run's ``model`` bench bounds on each
-seed (its INL differs from the transistors' by 0.0016 LSB at most).
+The model draws unit mismatch, and for the 8-bit runs with the bowl a
+systematic error of each bit and segment: a bowl of 1 % from the grid's centre
+to its corners, summed over the cells that the placement gives each line. A
+linear gradient is left out, since the point-symmetric placement cancels it,
+and so are the ratio errors between bits, which the CI run's ``model`` bench
+bounds on each seed (its INL differs from the transistors' by 0.0016 LSB at
+most).
 
 In run E, the ``.ci/run`` of the same commit, the 30 seeds of the 6-bit
 version gave a worst DNL of 0.195 LSB and a worst INL of 0.141 LSB with the
@@ -77,8 +84,9 @@ are derived and fed through 1 kOhm, with the 8-bit core and cascode bias
 extracted from their layouts and the input mirror and dump as schematics.
 The model takes each seed's leakage from code 0, its binary bits from the
 codes 2^k, its segments from the steps between the codes 32 s and
-32 (s + 1), and the unit output resistance from forcing the output at code
-255, and rebuilds all 256 codes from its equations. No row reads the bench,
+32 (s + 1) of that core (16 s and 16 (s + 1) since the core has 15
+segments of 16 units), and the unit output resistance from forcing the
+output at code 255, and rebuilds all 256 codes from its equations. No row reads the bench,
 so ``signoff run`` leaves it out. The seeds took up to 24 min each and
 99.6 min in all (``python3 scripts/runtimes.py build/signoff/linearity8``),
 because Newton fails at most code changes and ngspice restarts the point

@@ -66,9 +66,30 @@ def test_unit_sigma_by_hand():
 # Code currents
 def test_switch_states_of_both_versions():
     assert model.switch_states(37) == [1, 0, 1, 0, 0, 1]
-    # 163 = 101 00011: binary 00011, five segments on
-    assert model.switch_states(163, model.DAC8) == [1, 1, 0, 0, 0] + [1, 1, 1, 1, 1, 0, 0]
+    # 163 = 1010 0011: binary 0011, ten segments on
+    assert model.switch_states(163, model.DAC8) == [1, 1, 0, 0] + [1] * 10 + [0] * 5
     assert model.DAC6.units == 63 and model.DAC8.units == 255
+
+
+def test_eight_bit_version_is_four_binary_bits_and_fifteen_segments():
+    assert model.unit_counts(model.DAC8) == [1, 2, 4, 8] + [16] * 15
+    assert model.DAC8.codes == 256 and model.DAC8.replica_units == 80
+    assert model.group_names(model.DAC8) == ["A0", "A1", "A2", "A3"] + [f"S{k}" for k in range(15)]
+
+
+def test_segment_is_the_step_between_codes_16k_by_hand():
+    # ideal 12.5 nA units but segment 3 holds 17 units' current; no leakage or bow
+    groups = [12.5e-9 * 2**bit for bit in range(4)] + [200e-9] * 15
+    groups[4 + 3] = 212.5e-9
+    currents = model.code_currents(groups, 0.0, math.inf, version=model.DAC8)
+    # code 63: three segments and the 15 binary units, 63 units; code 64: four segments, 65 units
+    assert currents[63] == pytest.approx(787.5e-9, rel=1e-12)
+    assert currents[64] == pytest.approx(812.5e-9, rel=1e-12)
+    assert currents[48] == pytest.approx(600e-9, rel=1e-12)
+    recovered, leakage = model.groups_from_major_codes(currents, math.inf, version=model.DAC8)
+    assert recovered[4 + 3] == pytest.approx(currents[64] - currents[48], rel=1e-12)
+    assert recovered == pytest.approx(groups, rel=1e-12)
+    assert leakage == 0.0
 
 
 def test_code_current_by_hand():
@@ -88,9 +109,9 @@ def test_major_codes_round_trip():
 
 
 def test_major_codes_round_trip_with_segments():
-    # five binary bits, then seven segments of 32 units each a little off
-    groups = [12.5e-9 * 2**bit * (1 + 0.003 * bit) for bit in range(5)]
-    groups += [400e-9 * (1 + 0.002 * (segment - 3)) for segment in range(7)]
+    # four binary bits, then fifteen segments of 16 units each a little off
+    groups = [12.5e-9 * 2**bit * (1 + 0.003 * bit) for bit in range(4)]
+    groups += [200e-9 * (1 + 0.002 * (segment - 7)) for segment in range(15)]
     currents = model.code_currents(groups, 0.3e-12, 400e9, version=model.DAC8)
     assert len(currents) == 256
     recovered, leakage = model.groups_from_major_codes(currents, 400e9, version=model.DAC8)
@@ -180,6 +201,110 @@ def test_yield_falls_with_sigma():
     poor = model.yield_run(model.DAC6, 0.05, 200)
     assert good["dnl_yield"] > poor["dnl_yield"]
     assert poor["dnl_median"] == pytest.approx(5 * good["dnl_median"], rel=0.25)
+
+
+# Bowl of a placement
+SMALL = model.Version("small", 1.0, 2, 2, 4, 1)
+
+
+def small_placement():
+    # 4 by 4 grid, centre 1.5: S0 in the corners, S1 in the middle, A1 and A0 on edge cells
+    placement = dict.fromkeys(((row, column) for row in range(4) for column in range(4)))
+    for cell in ((0, 0), (0, 3), (3, 0), (3, 3)):
+        placement[cell] = "S0"
+    for cell in ((1, 1), (1, 2), (2, 1), (2, 2)):
+        placement[cell] = "S1"
+    placement[(0, 1)] = placement[(3, 2)] = "A1"
+    placement[(0, 2)] = "A0"
+    return placement
+
+
+def test_bowl_errors_by_hand():
+    # 0.04 (dr^2 + dc^2) / (2 * 1.5^2): corners 0.04, middle 0.04 * 0.5 / 4.5, edges 0.04 * 2.5 / 4.5
+    errors = model.bowl_errors(small_placement(), 0.04)
+    assert errors == pytest.approx({"S0": 0.04, "S1": 1 / 225, "A1": 1 / 45, "A0": 1 / 45}, rel=1e-12)
+    assert model.placement_errors(small_placement(), 0.04, SMALL) == pytest.approx(
+        [1 / 45, 1 / 45, 0.04, 1 / 225], rel=1e-12)
+
+
+def test_bowl_alone_gives_its_dnl_by_hand():
+    # groups 46/45, 2 * 46/45, 4 * 1.04, 4 * 226/225, so the endpoint LSB is 46/45 and
+    # the step into code 4 is 4.16 - 3 * 46/45: DNL 3.2/46, and -3.2/46 into code 8
+    systematic = model.placement_errors(small_placement(), 0.04, SMALL)
+    result = model.sample_linearity(SMALL, 0.0, model.random.Random(1), systematic=systematic)
+    assert result.lsb == pytest.approx(46 / 45, rel=1e-12)
+    assert result.dnl[4] == pytest.approx(3.2 / 46, rel=1e-9)
+    assert result.dnl[8] == pytest.approx(-3.2 / 46, rel=1e-9)
+    assert (result.dnl_worst_code, result.dnl_max_lsb) == (4, pytest.approx(3.2 / 46, rel=1e-9))
+
+
+def test_bowl_keeps_each_seed_draws():
+    plain = model.yield_run(model.DAC8, 0.0172, 50, seed=3)
+    zero = model.yield_run(model.DAC8, 0.0172, 50, seed=3, systematic=[0.0] * 19)
+    assert plain == zero
+    assert 0 <= plain["dnl_worst_at_segment_edge"] <= 1
+    assert "dnl_worst_at_segment_edge" not in model.yield_run(model.DAC6, 0.01, 5)
+    with pytest.raises(ValueError, match="12 systematic errors for the 19 groups"):
+        model.yield_run(model.DAC8, 0.0172, 5, systematic=[0.0] * 12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cells: cells.update({(1, 0): "A1"}), "3 units of A1, expected 2"),
+    (lambda cells: cells.update({(1, 0): "S2"}), "lines differ from the small version's, first S2"),
+    (lambda cells: cells.pop((2, 3)), "not a full 4 by 4 grid, first wrong cell \\(2, 3\\)"),
+    (lambda cells: cells.update({(4, 0): None}), "not a full 5 by 5 grid"),
+    (lambda cells: cells.update({(0, "1"): None}), "not a \\(row, column\\) pair"),
+    (lambda cells: cells.update({(1, 0): 7}), "holds 7, not a line name"),
+    (lambda cells: cells.clear(), "empty"),
+])
+def test_bad_placements_fail(change, message):
+    placement = small_placement()
+    change(placement)
+    with pytest.raises(model.PlacementError, match=message):
+        model.placement_errors(placement, 0.01, SMALL)
+
+
+def test_placement_loads_from_a_script_beside_its_modules(tmp_path):
+    (tmp_path / "grid_cells.py").write_text("CELLS = {(0, 0): 'A0', (0, 1): None, (1, 0): None, (1, 1): None}\n")
+    (tmp_path / "layout_script.py").write_text("from grid_cells import CELLS\n\n\ndef cells():\n    return CELLS\n\n\n"
+                                               "def listed():\n    return list(CELLS)\n")
+    script = tmp_path / "layout_script.py"
+    assert model.load_placement(f"{script}:cells")[(0, 0)] == "A0"
+    with pytest.raises(model.PlacementError, match="no function grid"):
+        model.load_placement(f"{script}:grid")
+    with pytest.raises(model.PlacementError, match="returned a list"):
+        model.load_placement(f"{script}:listed")
+    with pytest.raises(model.PlacementError, match="does not exist"):
+        model.load_placement(f"{tmp_path / 'absent.py'}:cells")
+    with pytest.raises(model.PlacementError, match="PATH:FUNCTION"):
+        model.load_placement(str(script))
+
+
+def test_worst_of_takes_lowest_yield_and_highest_figures():
+    runs = [{"seeds": 10, "dnl_yield": 0.9, "dnl_worst": 0.4}, {"seeds": 10, "dnl_yield": 0.8, "dnl_worst": 0.3}]
+    assert model.worst_of(runs) == {"dnl_yield": 0.8, "dnl_worst": 0.4}
+
+
+def test_yield_command_runs_generator_seeds_with_a_bowl():
+    print("running the 8-bit yield command on two generator seeds with a bowl", flush=True)
+    if not (ROOT / "build/gmid/pmos_tt_27C.txt").exists():
+        pytest.fail("build/gmid has no tables, run make tables first")
+    command = [sys.executable, "-m", "bectil.model", str(CASES / "model_parameters.txt"), "--version", "8",
+               "--seeds", "40", "--generator-seed", "1", "2", "--bowl", "0.01",
+               "--placement", f"{CASES / 'placement8.py'}:placement"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = [line.split(" = ") for line in result.stdout.splitlines()]
+    names = [name for name, _ in printed]
+    assert names.count("generator_seed") == 2 and names.count("dnl_yield") == 2
+    assert {"bowl_dnl_max_lsb", "bowl_inl_max_lsb", "worst_dnl_yield", "worst_inl_worst"} <= set(names)
+    values = dict(printed)
+    assert float(values["bowl_dnl_max_lsb"]) > 0
+    assert "W/L 1.5/7.5 um" in result.stderr and "1.000% bowl" in result.stderr
+
+    # a bowl needs its placement
+    result = subprocess.run(command[:-2], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2 and "together" in result.stderr
 
 
 # Bench helpers
