@@ -143,3 +143,59 @@ pair and drivers converged across the edge, and failed again once the dump
 strap carried the 3.1 uA of the other bits. This points at the switch pair
 and the dump node rather than at the sweep, but the cause inside the models
 was not found.
+
+The linearity rows on the model bench's staircase
+-------------------------------------------------
+
+The linearity rows (``dnl``, ``dnl_stretch``, ``inl`` and
+``full_scale_mismatch``) read the ``model`` bench's own transistor sweep, as
+``sweep_dnl_max_lsb``, ``sweep_inl_max_lsb`` and ``sweep_ifs_ua``. That sweep
+is a transient staircase on the whole macro extracted: six pulse sources count
+the 64 codes up, 1 us a code with 1 ns edges through 1 kOhm, the output drives
+the sensor's 100 kOhm without its 5 pF (``tran 10n 64u 0 50n``), and each code
+is sampled 10 ns before the next edge. The transient follows each code edge
+from the state before it, where the DC sweep falls back to gmin stepping at
+every code change. The linearity deck keeps its DC sweep and stays in
+``signoff/bectil.toml``, but no row reads it, so ``signoff run`` leaves it out
+and ``make linearity`` runs it on the same 30 seeds.
+
+The staircase was set beside the DC sweep on commit 6117b1c, from a clean
+export of that commit with the layouts of ``make all``, with::
+
+    signoff sim signoff/bectil.toml model --corner tt --samples 30 -j 3 --out build/signoff/sweep-model
+    signoff sim signoff/bectil.toml linearity --corner tt --samples 30 -j 3 --out build/signoff/linearity
+    python3 scripts/sweep_agreement.py build/signoff/sweep-model build/signoff/linearity
+    python3 scripts/runtimes.py build/signoff/sweep-model
+    python3 scripts/runtimes.py build/signoff/linearity
+
+``make sweep-agreement`` runs the same commands. The script pairs the runs by
+the seed in each run's deck, takes the endpoint DNL and INL of every code from
+each ``sweep.txt`` with ``bectil.linearity``, and fails if any code differs by
+more than 0.001 LSB. Both runs used seeds 1 to 30, and every code of every
+seed agreed within 0.00044 LSB.
+
+========================================= ============ ====
+Largest difference, staircase against DC  LSB          Seed
+========================================= ============ ====
+DNL of any code                           4.4e-4       13
+INL of any code                           4.4e-4       13
+code-63 current (in 50 nA)                1.6e-4       10
+``dnl_max_lsb``                           6.6e-5       12
+``inl_max_lsb``                           5.9e-5       13
+========================================= ============ ====
+
+Seed 13 stands apart, with four codes 10 to 17 pA apart. On every other
+seed each code agreed within 9.1e-5 LSB. Both differences lie far inside the
+simulator's relative tolerance of 1e-4 (about 6e-3 LSB at full scale). The
+worst seeds give the same rows either way: DNL 0.19508 against 0.19506 LSB
+(seed 29), INL 0.14097 against 0.14098 LSB (seed 17), and full scale 3.1363
+to 3.1747 uA in both runs.
+
+The staircase took 510.3 s of CPU for the 30 seeds (up to 17.5 s a seed),
+against 1100.5 s (up to 42.9 s) for the linearity deck's DC sweep. The
+``model`` bench of the parent commit 23b0357, whose DC sweep gave the same
+currents as the linearity deck's on all 30 seeds, took 1116.2 s (up to
+43.6 s), from the same commands on a clean export of that commit. CI ran
+both DC sweeps, 2216.7 s, and now runs the staircase alone, so it saves
+1706.4 s (28.4 min) of CPU. All three runs took 3 seeds at a time while
+other jobs shared the 8 cores.

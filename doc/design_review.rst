@@ -60,7 +60,7 @@ on the pending list (``signoff/pending``).
      - Ceilings are 90 % points (sigma_u 2.0 % for 0.5 LSB, 1.2 % for
        0.3 LSB), the target stays at 1.0 %, and the INL budget in
        ``doc/budgets.rst`` has a bow line of 0.07 LSB at 1.5 GOhm a unit.
-     - ``linearity`` bench (rows ``dnl``, ``inl``), and row ``unit_rout``
+     - ``model`` bench's transistor sweep (rows ``dnl``, ``inl``), and row ``unit_rout``
        of ``signoff/bectil.toml``, which takes the unit output resistance
        that the bow line uses from the ``compliance`` bench at every corner
        and holds it to 1.5 GOhm or more.
@@ -111,8 +111,8 @@ on the pending list (``signoff/pending``).
        3.5), so the pair's VT mismatch is 0.18 % of full scale and its whole
        sigma 0.23 % (``doc/budgets.rst``).
      - Row ``full_scale_mismatch`` of ``signoff/bectil.toml`` holds the
-       code-63 current of every seed of the linearity run to 3.024 to
-       3.276 uA.
+       code-63 current of every seed of the ``model`` bench's transistor
+       sweep to 3.024 to 3.276 uA.
    * - R8
      - The extracted core is flat with renumbered devices, so the compliance
        bench's device probes (``@n.xdut.xarray.xs5_0...``) void the run and
@@ -123,7 +123,7 @@ on the pending list (``signoff/pending``).
        ``bectil.headroom`` turns them into margins over VDSsat from the gm/ID
        tables. The linearity and power-up decks read bench currents and net
        voltages only. The ``model`` bench takes each seed's bit currents
-       from codes 0 and 2^k of its own DC sweep and the array's output
+       from codes 0 and 2^k of its own transistor sweep and the array's output
        resistance from forcing the output at code 63. Its unit-cell
        parameters come from ``model_fit``, on the schematic blocks.
      - ``signoff run signoff/bectil.toml``: compliance, unit_rout,
@@ -167,7 +167,11 @@ on the pending list (``signoff/pending``).
        assembled. They agree within 2.5e-5 LSB, but the sweep is not
        faster (38.6 to 41.8 s a seed against 37.1 to 39.5 s), because Newton
        fails at every code change and ngspice restarts the point with gmin
-       stepping (``doc/notes/linearity-sweep-not-faster.rst``).
+       stepping (``doc/notes/linearity-sweep-not-faster.rst``). The
+       ``model`` bench later moved to a transient staircase, which follows
+       each code edge and matches the DC sweep on 30 seeds, and the
+       linearity rows read it (CPU time, section The linearity rows on the
+       model bench's staircase).
    * - C2
      - No single slip in the cascode bias moves the compliance figure at
        ss_cold above 0.26 LSB, since the 10 um source holds the current with
