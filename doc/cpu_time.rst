@@ -184,7 +184,7 @@ code-63 current (in 50 nA)                1.6e-4       10
 ``inl_max_lsb``                           5.9e-5       13
 ========================================= ============ ====
 
-Seed 13 stands apart, with four codes 10 to 17 pA apart. On every other
+Seed 13 stands apart, with five codes 10 to 17 pA apart. On every other
 seed each code agreed within 9.1e-5 LSB. Both differences lie far inside the
 simulator's relative tolerance of 1e-4 (about 6e-3 LSB at full scale). The
 worst seeds give the same rows either way: DNL 0.19508 against 0.19506 LSB
