@@ -27,3 +27,12 @@ sweep points.
 The sweep is kept, because its figures are those of the earlier deck and it
 costs only 1 to 2 s more a seed. The linearity run remains the longest chain
 of CI, at about 40 s a seed.
+
+The fix came from a transient staircase that counts the codes up, 1 us a
+code, into the sensor's resistor without its 5 pF, sampled 10 ns before each
+edge. The transient follows every code edge from the state before it, so no
+point restarts from zero. In the ``model`` bench it took up to 17.5 s a seed
+against 43 s for the DC sweep, and its codes matched the DC sweep's within
+0.00044 LSB on all 30 seeds, so the linearity rows now read it and the DC
+deck runs outside CI (CPU time, section The linearity rows on the model
+bench's staircase).

@@ -52,7 +52,9 @@ output resistance (gm_c + gmb_c) rds_c rds_s + rds_c + rds_s, code currents
 from bit currents with the output-resistance bow and the off switches'
 leakage, the unit sigma from the kit's mismatch coefficients, and the output
 noise. The `model_fit` bench fits it to block benches at each corner, and the
-`model` bench checks it against the transistors on each mismatch seed.
+`model` bench checks it against the transistors on each mismatch seed. The
+`model` bench's transistor sweep, a transient staircase of the 64 codes, also
+holds the DNL, INL and full-scale rows of the mismatch run.
 
 ## Layout
 
@@ -329,7 +331,9 @@ in the test chip. Outside CI, `make crossings` runs the shortest
 benches at the range crossings that no CI corner holds (`doc/crossings.rst`),
 `make model-records` the 10,000-seed yield of the model and `make
 linearity8` the 8-bit transistor linearity on five seeds beside the model
-(`doc/model_records.rst`), `make reference-range` the macro at references of
+(`doc/model_records.rst`), `make linearity` the 6-bit DC sweep on the CI's
+30 seeds and `make sweep-agreement` that sweep beside the `model` bench's
+staircase, seed by seed (`doc/cpu_time.rst`), `make reference-range` the macro at references of
 0.5 and 2 uA, and `make datasheet-runs` and `make plots` the datasheet's
 sweeps and figures.
 
