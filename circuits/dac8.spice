@@ -1,46 +1,35 @@
-* Bectil 8-bit segmented DAC top level
+* Bectil 8-bit segmented DAC: the join of its leaves, with the code on D0 to D7
 
-.include dac8_analog.spice
+* A configuration that lists a block as a cell drops its include here and
+* supplies the block itself, schematic or extracted. The decoder has no
+* hand-written schematic: its netlist is the OpenROAD flow's gate netlist
+* (write_cdl) joined with the kit's standard-cell netlists, written by
+* make decoder8, and signoff/bectil.toml names it as the cell's schematic.
+.include input_mirror.spice
+.include cascode_bias8.spice
+.include core8.spice
+.include dump.spice
 
-.subckt dac8 VDD VSS IBIAS SCLK SDI CSN RSTN IOUT
+.subckt dac8 VDD VSS IBIAS D0 D1 D2 D3 D4 D5 D6 D7 IOUT
 
-* serial load register and thermometer decoder
-* Icarus runs the compiled wrapper circuits/dac8_cosim.sv. d_cosim opens
-* dac8_logic.vvp relative to ngspice's working folder, not to this file, so
-* the bench compiles it there. Both bridge thresholds sit at VDD/2, because
-* a band between them gives unknowns on which a posedge fires twice.
-.model logic8 d_cosim simulation="ivlng" sim_args=["dac8_logic.vvp"]
-.model pins_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model drive_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
-AIN [SCLK SDI CSN RSTN] [sclk_d sdi_d csn_d rstn_d] pins_in
-ALOGIC [sclk_d sdi_d csn_d rstn_d]
-+ [t6_d t5_d t4_d t3_d t2_d t1_d t0_d d4_d d3_d d2_d d1_d d0_d] logic8
-AOUT [t6_d t5_d t4_d t3_d t2_d t1_d t0_d d4_d d3_d d2_d d1_d d0_d]
-+ [t6_o t5_o t4_o t3_o t2_o t1_o t0_o d4_o d3_o d2_o d1_o d0_o] drive_out
+XMIRROR IBIAS VPB VPC VSS input_mirror
+XBIAS VDD VPB VPC cascode_bias8
+* D0 to D3 drive the four binary bits, D4 to D7 the decoder of the 15 segments
+XDEC VDD VSS D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 decoder8
+XCORE VDD VSS VPB VPC D0 D1 D2 D3 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 IOUT DUMP core8
+XDUMP DUMP VDD VSS dump
 
-* standard-cell output drive, about 1 kOhm
-RD0 d0_o D0 1k
-RD1 d1_o D1 1k
-RD2 d2_o D2 1k
-RD3 d3_o D3 1k
-RD4 d4_o D4 1k
-RT0 t0_o T0 1k
-RT1 t1_o T1 1k
-RT2 t2_o T2 1k
-RT3 t3_o T3 1k
-RT4 t4_o T4 1k
-RT5 t5_o T5 1k
-RT6 t6_o T6 1k
-
-* analog blocks
-XANALOG VDD VSS IBIAS D0 D1 D2 D3 D4 T0 T1 T2 T3 T4 T5 T6 IOUT dac8_analog
-
-* drive lines, about 50 um each from the logic to its driver
-CD0 D0 VSS 5f
-CD1 D1 VSS 5f
-CD2 D2 VSS 5f
-CD3 D3 VSS 5f
-CD4 D4 VSS 5f
+* wire loads between the blocks
+* The core, the cascode bias and the decoder are drawn and extracted, and the
+* wires that join the blocks are not. VPB and VPC are taken as 100 um straps
+* from the bias to the core, IOUT as 100 um from the switch row to the pin,
+* DUMP as 50 um to the dump strap and each segment line as 50 um from the
+* decoder's top edge to its driver pin on the core's bottom edge, Metal2 and
+* Metal3 at about 0.1 fF/um.
+CVPB VPB VSS 10f
+CVPC VPC VSS 10f
+CIOUT IOUT VSS 10f
+CDUMP DUMP VSS 5f
 CT0 T0 VSS 5f
 CT1 T1 VSS 5f
 CT2 T2 VSS 5f
@@ -48,5 +37,27 @@ CT3 T3 VSS 5f
 CT4 T4 VSS 5f
 CT5 T5 VSS 5f
 CT6 T6 VSS 5f
+CT7 T7 VSS 5f
+CT8 T8 VSS 5f
+CT9 T9 VSS 5f
+CT10 T10 VSS 5f
+CT11 T11 VSS 5f
+CT12 T12 VSS 5f
+CT13 T13 VSS 5f
+CT14 T14 VSS 5f
+
+* antenna diodes on the code inputs
+* D0 to D7 reach only gates (the binary drivers and the decoder's cells), so
+* each carries a kit antenna diode at its default size inside the macro,
+* whatever the chip's routing to it. The P+ diode to VDD, as in the 6-bit
+* macro, because the N+ one stalls the transient at a 1 ns code edge.
+XANT0 D0 VDD dpantenna w=0.78u l=0.78u
+XANT1 D1 VDD dpantenna w=0.78u l=0.78u
+XANT2 D2 VDD dpantenna w=0.78u l=0.78u
+XANT3 D3 VDD dpantenna w=0.78u l=0.78u
+XANT4 D4 VDD dpantenna w=0.78u l=0.78u
+XANT5 D5 VDD dpantenna w=0.78u l=0.78u
+XANT6 D6 VDD dpantenna w=0.78u l=0.78u
+XANT7 D7 VDD dpantenna w=0.78u l=0.78u
 
 .ends dac8
