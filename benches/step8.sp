@@ -50,32 +50,44 @@ wrdata step.txt i(vsense)
 * The final current is the mean over the last 2 us before the next edge, and
 * it is only trusted after 5 us inside the band, so a later crossing is
 * reported as unmeasured. The glitch is the charge from the edge to 60 ns.
+* The glitch helps when its charge has the sign of the step, and the load's
+* own settling of the step, tau ln(step / band), shows by how much. The
+* settling after the glitch runs from the end of its 60 ns window.
 let count = length(time)
 let count1 = count - 1
 let start = time[0,count - 2]
 let width = time[1,count - 1] - start
 let band = lsb / 2
+let tau = 100k * 5p
 let index = vector(count)
 let k = 0
 while k < 2
   if k = 0
     let edge = 5u
     let next = 15u
-    set settle = settle_127_128_us
-    set glitch = glitch_127_128_fc
+    set name = "127_128"
   end
   if k = 1
     let edge = 25u
     let next = 35u
-    set settle = settle_143_144_us
-    set glitch = glitch_143_144_fc
+    set name = "143_144"
   end
+  set settle = settle_{$name}_us
+  set glitch = glitch_{$name}_fc
   let inside = (start ge next - 2u) * (start lt next)
   let final = mean(i(vsense)[0,count - 2] * width * inside) / mean(width * inside)
   let whole = mean(i(vglitch)[0,count - 2] * width * inside) / mean(width * inside)
+  let before = (start ge edge - 2u) * (start lt edge)
+  let initial = mean(i(vsense)[0,count - 2] * width * before) / mean(width * before)
   let fast = (start ge edge) * (start lt edge + 60n)
   let charge = mean((i(vglitch)[0,count - 2] - whole) * width * fast) * count1 * 1e15
   echo "$glitch = $&charge"
+  let delta = (final - initial) / lsb
+  echo "step_{$name}_lsb = $&delta"
+  let helps = (charge * delta) gt 0
+  echo "glitch_helps_{$name} = $&helps"
+  let own = tau * ln(abs(delta) / 0.5) * 1e6
+  echo "load_settle_{$name}_us = $&own"
   let error = abs(i(vsense) - final)
   let window = (time ge edge) * (time lt next)
   let last = vecmax((error gt band) * window * index)
@@ -92,6 +104,11 @@ while k < 2
       let crossing = t1 + (e1 - band) * (t2 - t1) / (e1 - e2)
       let time_us = (crossing - edge) * 1e6
       echo "$settle = $&time_us"
+      let after = (crossing - edge - 60n) * 1e6
+      if after < 0
+        let after = 0
+      end
+      echo "settle_after_glitch_{$name}_us = $&after"
     end
   end
   let k = k + 1

@@ -198,7 +198,7 @@ def load8_plot(run, out):
 
 def step8_plot(run, out):
     figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.2), sharey=True)
-    for axis, edge, title in zip(axes, (5e-6, 25e-6), ("127 to 128", "159 to 160")):
+    for axis, edge, title in zip(axes, (5e-6, 25e-6), ("127 to 128", "143 to 144")):
         for corner in CORNERS:
             time, current = read_columns(run / f"spec/step8/{corner}/step.txt")
             window = [(t, i) for t, i in zip(time, current) if edge - 1e-6 <= t <= edge + 3e-6]
