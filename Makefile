@@ -8,7 +8,7 @@ CONFIG := signoff/bectil.toml
 BENCHES := fullscale model compliance leakage step power noise ramp powerup supply standby \
 	compliance8 leakage8 step8 power8 noise8 powerup8
 PACKAGES := gdstk matplotlib pytest numpy klayout
-CROSSING_BENCHES := fullscale compliance leakage step powerup model_fit load8 powerup8
+CROSSING_BENCHES := fullscale compliance leakage step powerup model_fit load8 powerup8 compliance8
 PLOT_RUN ?= build/signoff/bectil
 JOBS ?= 3
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
@@ -195,9 +195,13 @@ model-records-bowl: model-records-plain
 	cat build/model/yield8_bowl.txt
 
 # 6-bit DC sweep of the 64 codes on the CI's 30 seeds, run outside CI
+OUTSIDE := build/outside/bectil.toml
+$(OUTSIDE): signoff/bectil.toml benches/outside_ci.toml scripts/outside_config.py
+	$(PYTHON) scripts/outside_config.py $@
+
 LINEARITY_OUT := build/signoff/linearity
-linearity: all
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 30 --out $(LINEARITY_OUT) -j $(JOBS)
+linearity: all $(OUTSIDE)
+	$(SIGNOFF) sim $(OUTSIDE) linearity --corner tt --samples 30 --out $(LINEARITY_OUT) -j $(JOBS)
 
 # the model bench's staircase, which the linearity rows read, against the DC sweep seed by seed
 SWEEP_MODEL_OUT := build/signoff/sweep-model
@@ -226,10 +230,10 @@ RANGE_OUT := build/signoff/reference-range
 # The rows hold the figures of a 1 uA reference, so signoff reports full
 # scale as missed here and exits non-zero. Read the printed figures, where a
 # failed run shows as not measured.
-reference-range: all
+reference-range: all $(OUTSIDE)
 	-$(SIGNOFF) sim $(CONFIG) fullscale step --at $(REFERENCES) --out $(RANGE_OUT)/corners -j 3
 	-$(SIGNOFF) sim $(CONFIG) compliance --corner ss_cold --at $(REFERENCES) --out $(RANGE_OUT)/compliance -j 2
-	-$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 5 --at $(REFERENCES) --out $(RANGE_OUT)/linearity -j 3
+	-$(SIGNOFF) sim $(OUTSIDE) linearity --corner tt --samples 5 --at $(REFERENCES) --out $(RANGE_OUT)/linearity -j 3
 
 # datasheet plots from the signoff run of signoff/bectil.toml and the runs above
 plots:

@@ -155,9 +155,11 @@ the 64 codes up, 1 us a code with 1 ns edges through 1 kOhm, the output drives
 the sensor's 100 kOhm without its 5 pF (``tran 10n 64u 0 50n``), and each code
 is sampled 10 ns before the next edge. The transient follows each code edge
 from the state before it, where the DC sweep falls back to gmin stepping at
-every code change. The linearity deck keeps its DC sweep and stays in
-``signoff/bectil.toml``, but no row reads it, so ``signoff run`` leaves it out
-and ``make linearity`` runs it on the same 30 seeds.
+every code change. The linearity deck keeps its DC sweep and has left
+``signoff/bectil.toml``: ``make linearity`` runs it on the same 30 seeds from
+``build/outside/bectil.toml``, which ``scripts/outside_config.py`` writes from
+the cells of ``signoff/bectil.toml`` and the benches of
+``benches/outside_ci.toml``.
 
 The staircase was set beside the DC sweep on commit 6117b1c, from a clean
 export of that commit with the layouts of ``make all``, with::
