@@ -379,14 +379,17 @@ on the pending list (``signoff/pending``).
        sets the outer column pairs high and the inner ones low, and in
        column order its error adds up along the code.
      - minor
-     - Each segment takes a whole column pair, the binary bits take the pair
-       whose bowl error is nearest the grid's mean, and the segments turn on
-       in the order of the columns 6, 0, 4, 2, 7, 1, 5, which alternates the
-       sign of their bowl errors.
+     - Each of the 15 segments takes half a column pair, point-symmetric,
+       the binary bits and the inner dummy take the half pair nearest the
+       grid's mean bowl (column pair 3), and the segments turn on in the
+       column-pair order 4, 1, 6, 2, 6, 0, 5, 7, 0, 7, 2, 5, 1, 4, 3, which
+       alternates the sign of their bowl errors.
      - ``layout/core8.py`` prints the code error of a 1 % bowl and of a 1 %
-       gradient at each segment edge (at most 0.054 LSB and 0 LSB), and
+       gradient at each segment edge, for the turn-on order and for the
+       plain column order (at commit 5cd6c3a, 0.0259 LSB against 0.1839 LSB
+       for the bowl, 0.0006 LSB for the gradient in both), and
        ``tests/test_core8_layout.py`` checks the symmetry and unit counts
-       in the GDS. The planted fault ``bit4_unit_on_bit3`` of
+       in the GDS. The planted fault ``bit3_unit_on_bit2`` of
        ``signoff/core8.toml`` draws one unit onto the wrong run, and
        core8's LVS catches it.
    * - R30
@@ -402,3 +405,94 @@ on the pending list (``signoff/pending``).
        ``flow_gate_bench``, the last running the logic bench on the routed
        netlist with the kit's cell models (no delays, since Icarus does not
        read the SDF, ``doc/notes/gate-level-sdf-not-read.rst``).
+   * - R31
+     - With the 1.5 um by 7.5 um unit, a segment edge of the 5+3 core turns
+       off 31 binary units as 32 segment units turn on, so its sigma is
+       0.137 LSB and 0.5 LSB is 3.7 sigma. The model's DNL yield at 0.5 LSB
+       was 99.81 to 99.92 % over generator seeds 1 to 6, and the record
+       quoted the best. The unit cannot grow without losing power-up.
+     - major
+     - 4 binary bits and 15 segments of 16 units on the same unit, so an
+       edge's sigma is sqrt(31) sigma_u, 0.096 LSB.
+     - The model's yield record (``make model-records``,
+       ``doc/model_records.rst``) at generator seeds 1 to 5 with and
+       without the drawn bowl, and the rows ``dac8_dnl`` and ``dac8_inl``.
+   * - R32
+     - The 8-bit DNL and INL were held by no row, and five seeds run by
+       hand were the only evidence.
+     - major
+     - The ``model8`` bench builds the model of each of 10 seeds from its
+       transistor currents on the drawn 8-bit blocks extracted.
+     - Rows ``dac8_dnl`` (0.5 LSB) and ``dac8_inl`` (0.75 LSB), and
+       linearity8's per-code INL against model8's on five seeds
+       (``doc/model_records.rst``).
+   * - R33
+     - The Liberty 'tool:' row on the pending list is not a fault of the
+       tool, because a configuration of kind models can judge the macro's
+       Liberty.
+     - major
+     - ``signoff/views.toml`` judges both macros' Liberty, and the row leaves
+       the pending list.
+     - *Open*, built with the 8-bit macro. The row ``dac6_liberty`` stays on
+       ``signoff/pending`` until then.
+   * - R34
+     - The 8-bit headroom was looked up for a 2 um by 10 um source, while
+       core8 draws 1.5 um by 7.5 um.
+     - minor
+     - ``bectil/headroom.py`` reads each version's unit source, cascode and
+       switch finger from its netlists.
+     - ``tests/test_headroom.py`` with the 8-bit netlist's unit, and the
+       ``dac8_compliance`` and ``dac8_headroom`` rows.
+   * - R35
+     - ``cascode_bias8.spice`` listed none of the 40 dummy cells that its
+       layout draws, and LVS matched only because Netgen drops devices with
+       every terminal on VDD.
+     - minor
+     - The netlist lists the dummy cells, and the layout script checks them
+       before drawing.
+     - LVS of ``signoff/cascode_bias8.toml`` and ``make kit-lvs`` with the
+       dummies in the netlist.
+   * - R36
+     - The macro with D0 to D7 and the co-simulation top with the serial
+       pins would both be called ``dac8``.
+     - major
+     - ``circuits/dac8.spice`` is the join of the 8-bit leaves with the code
+       on D0 to D7, and the co-simulation top is ``dac8_serial`` in
+       ``circuits/dac8_serial.spice``.
+     - Every 8-bit row runs on ``circuits/dac8.spice``. *Open* for the LVS of
+       ``signoff/dac8.toml``, built with the 8-bit macro, whose absence
+       stands on ``signoff/pending``.
+   * - R37
+     - With the decoder inside the macro, code 16k turns on segments 1 to k
+       together, so no pin code gives one segment alone.
+     - major
+     - Segment k is I(16k) - I(16(k - 1)), from operating points at each
+       code 16k, and the unit output resistance comes from code 255 with
+       the output forced.
+     - linearity8's per-code INL against model8's on the same five seeds
+       (``doc/model_records.rst``).
+   * - R38
+     - Every code change of the DC sweep falls back to gmin stepping, so the
+       planned CPU of the linearity runs was about twice too low.
+     - major
+     - The 6-bit linearity rows read the model bench's own transient
+       staircase, the DC sweep runs as ``make linearity``, and model8 runs
+       10 seeds of 21 operating points.
+     - ``doc/cpu_time.rst`` from the CI run, within the 30-minute aim.
+   * - R39
+     - Code inputs at mid-rail draw the drivers' crowbar current, above a
+       100 uA row, and VPB recovers from a shorted IBIAS in about 13 us,
+       above a 10 us row.
+     - major
+     - Supply current and recovery under each abnormal condition are
+       datasheet records, and the row is that 50 us after a condition ends
+       the output is within 0.5 LSB of its value before.
+     - *Open*, built with the abnormal-condition benches.
+   * - R40
+     - The model bench's ``dnl_max_lsb`` came from its transistor sweep,
+       while model8's comes from the model.
+     - minor
+     - The model bench prints its sweep's figures as ``sweep_dnl_max_lsb``,
+       ``sweep_inl_max_lsb`` and ``sweep_ifs_ua``, which the locked rows
+       ``dnl``, ``dnl_stretch``, ``inl`` and ``full_scale_mismatch`` read.
+     - The lock check of ``signoff run`` in CI.
