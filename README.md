@@ -35,17 +35,30 @@ array and the steering switches with their drivers form the drawn core,
 `circuits/core.spice`. The top level is `circuits/dac6.spice`, the schematic
 of the drawn macro, which also carries the antenna diodes of the code inputs.
 
-The 8-bit version, `circuits/dac8.spice`, holds the logic and
-`circuits/dac8_analog.spice`, which joins the same input mirror and dump
-with its own cascode bias (an 80-unit replica) and its own drawn core,
-`circuits/core8.spice`. The core joins a 255-unit array typed out by
-`circuits/gen_source_array8.py` (4 binary bits and 15 thermometer segments of
-16 units) and its steering switches. Its serial load register and
-3-to-7 thermometer decoder are SystemVerilog in `rtl/`, which ngspice runs
-in Icarus through d_cosim. SDI is shifted MSB first on SCLK rising while CSN
-is low, the code is loaded on CSN rising, and RSTN low clears both registers.
-A frame of more than 8 clocks loads its last 8 bits, and one of fewer than 8
-is ignored.
+The 8-bit version, `circuits/dac8.spice`, joins the same input mirror and
+dump with its own cascode bias (an 80-unit replica), its own drawn core
+(`circuits/core8.spice`) and a hardened 4-to-15 thermometer decoder, and
+takes its code on eight static pins D0 to D7. The core joins a 255-unit
+array typed out by `circuits/gen_source_array8.py` (4 binary bits on D0 to
+D3 and 15 thermometer segments of 16 units) and its steering switches. The
+decoder (`rtl/thermometer.sv`) turns D4 to D7 into the segment lines T0 to
+T14, and `make decoder8` hardens it with the kit's standard cells through
+the kit's OpenROAD flow and writes its netlist from the routed gates. The
+serial load register (`rtl/serial_load.sv`) ends at the 8-bit code register,
+and `circuits/dac8_serial.spice` puts it in front of `dac8`, with ngspice
+running it in Icarus through d_cosim. SDI is shifted MSB first on SCLK
+rising while CSN is low, the code is loaded on CSN rising, and RSTN low
+clears both registers. A frame of more than 8 clocks loads its last 8 bits,
+and one of fewer than 8 is ignored.
+
+```
+ IBIAS --> input_mirror --VPB, VPC--> cascode_bias8
+                |
+                +--VPB, VPC--> core8: source_array8 --A0..A3, S0..S14--> steering8 --> IOUT
+                                                                            ^  ^   |
+ D0..D3 --------------------------------------------------------------------+  |   +--DUMP--> dump
+ D4..D7 --> decoder8 --T0..T14-------------------------------------------------+
+```
 
 `bectil/model.py` is the error and noise model: the mirror ratio, the unit
 output resistance (gm_c + gmb_c) rds_c rds_s + rds_c + rds_s, code currents
@@ -114,9 +127,9 @@ the macro.
 
 ### The 8-bit blocks
 
-The 8-bit core and cascode bias are drawn as well, each as one leaf with its
-own configuration. There is no 8-bit macro yet, so the wires between the
-8-bit blocks are still estimates in `circuits/dac8_analog.spice`.
+The 8-bit core, cascode bias and decoder are drawn as well, each as one leaf
+with its own configuration. There is no 8-bit macro yet, so the wires
+between the 8-bit blocks are still estimates in `circuits/dac8.spice`.
 
 | Block | Script | Size (um), as the script prints it at commit 26eb3a0 | Matching |
 |---|---|---|---|
