@@ -13,54 +13,146 @@ drawn placement, which it reads from ``layout/core8.py``. It ends with the
 worst of the five generator seeds for each. ``make model-records-plain``
 runs all but the bowl.
 
-The records below were made on a clean clone of commit 9560543, when the
-target ran generator seed 1 alone and the 8-bit core had 5 binary bits and 7
-segments of 32 units. The 6-bit figures are the same as those of the same
-command at commit ffb1794, before the 8-bit unit was resized.
+The records below were made with ``make model-records`` in a checkout of
+commit 5cd6c3a (run M1), with the 8-bit core of 4 binary bits and 15
+segments of 16 units. The 6-bit figures are the same as those of the same
+command at commits ffb1794 and 9560543.
 
 The 6-bit version takes gm/ID of the unit source from the fitted operating
 point (18.72 at 50 nA, sigma_u 0.95 %) and bows each code by the fitted unit
 output resistance (229 GOhm). The 8-bit version takes gm/ID from the kit's
 tables at 12.5 nA for its W/L 1.5 um/7.5 um unit (25.89, sigma_u 1.72 %)
 and leaves out the bow, because its unit output resistance is not fitted.
-At commit ffb1794 the 8-bit unit was 2 um/10 um (sigma_u 1.30 %), and all
-10,000 seeds met DNL 0.5 LSB. The smaller unit lets VPB settle in power-up
-(``doc/notes/powerup8-unit-gate-area.rst``) and costs 8 seeds in 10,000.
+A segment edge turns off the 15 binary units as a segment of 16 turns on,
+so its sigma is sqrt(31) sigma_u, 0.096 LSB.
 
-.. list-table::
+.. list-table:: 6-bit version, generator seed 1, 10,000 seeds (run M1)
    :header-rows: 1
 
    * - Figure
-     - 6-bit
-     - 8-bit
-   * - seeds
-     - 10,000
-     - 10,000
+     - Value
    * - DNL at most 0.5 LSB
      - 100 % (no seed fails)
-     - 99.92 % (8 seeds fail)
    * - DNL at most 0.3 LSB
      - 100 % (no seed fails)
-     - 84.97 % (1,503 seeds fail)
    * - INL at most 0.75 LSB
-     - 100 % (no seed fails)
      - 100 % (no seed fails)
    * - worst DNL, median / 99 % point / worst seed (LSB)
      - 0.070 / 0.190 / 0.290
-     - 0.210 / 0.428 / 0.564
    * - worst INL, median / 99 % point / worst seed (LSB)
      - 0.052 / 0.114 / 0.170
-     - 0.239 / 0.452 / 0.667
 
-The model draws unit mismatch, and for the 8-bit runs with the bowl a
-systematic error of each bit and segment: a bowl of 1 % from the grid's centre
-to its corners, summed over the cells that the placement gives each line. A
-linear gradient is left out, since the point-symmetric placement cancels it,
-and so are the ratio errors between bits, which the CI run's ``model`` bench
-bounds on each seed (its INL differs from the transistors' by 0.0016 LSB at
-most).
+The 8-bit records below run 10,000 seeds at each generator seed, once
+without a systematic error and once with the bowl of the drawn placement.
+The bowl is 1 % from the grid's centre to its corners, summed over the cells
+that ``layout/core8.py`` gives each bit and segment, and alone it gives a
+DNL of 0.050 LSB and an INL of 0.027 LSB. A linear gradient is left out,
+since the point-symmetric placement cancels it, and so are the ratio errors
+between bits, which the CI run's ``model`` and ``model8`` benches take from
+each seed's transistors.
 
-In run E, the ``.ci/run`` of the same commit, the 30 seeds of the 6-bit
+.. list-table:: 8-bit version, 10,000 seeds at each generator seed (run M1)
+   :header-rows: 1
+
+   * - Generator seed
+     - Bowl
+     - DNL at most 0.5 LSB
+     - DNL at most 0.3 LSB
+     - INL at most 0.75 LSB
+     - worst DNL, 99 % point / worst seed (LSB)
+     - worst INL, 99 % point / worst seed (LSB)
+     - worst DNL at a segment edge
+   * - 1
+     - none
+     - 100 %
+     - 97.89 %
+     - 100 %
+     - 0.321 / 0.451
+     - 0.448 / 0.581
+     - 97.0 % of seeds
+   * - 2
+     - none
+     - 100 %
+     - 97.93 %
+     - 100 %
+     - 0.325 / 0.409
+     - 0.456 / 0.612
+     - 97.2 % of seeds
+   * - 3
+     - none
+     - 100 %
+     - 97.77 %
+     - 100 %
+     - 0.325 / 0.487
+     - 0.460 / 0.686
+     - 96.8 % of seeds
+   * - 4
+     - none
+     - 100 %
+     - 97.98 %
+     - 100 %
+     - 0.323 / 0.402
+     - 0.459 / 0.577
+     - 96.9 % of seeds
+   * - 5
+     - none
+     - 100 %
+     - 97.89 %
+     - 100 %
+     - 0.325 / 0.452
+     - 0.446 / 0.653
+     - 96.9 % of seeds
+   * - 1
+     - 1 %
+     - 100 %
+     - 97.04 %
+     - 100 %
+     - 0.329 / 0.470
+     - 0.454 / 0.601
+     - 97.8 % of seeds
+   * - 2
+     - 1 %
+     - 100 %
+     - 97.18 %
+     - 100 %
+     - 0.334 / 0.444
+     - 0.459 / 0.608
+     - 97.8 % of seeds
+   * - 3
+     - 1 %
+     - 99.99 %
+     - 96.89 %
+     - 100 %
+     - 0.332 / 0.506
+     - 0.464 / 0.708
+     - 97.5 % of seeds
+   * - 4
+     - 1 %
+     - 100 %
+     - 97.16 %
+     - 100 %
+     - 0.336 / 0.430
+     - 0.464 / 0.585
+     - 97.7 % of seeds
+   * - 5
+     - 1 %
+     - 100 %
+     - 96.87 %
+     - 100 %
+     - 0.334 / 0.481
+     - 0.451 / 0.646
+     - 97.8 % of seeds
+
+The worst of the five generator seeds with the bowl is 99.99 % at DNL
+0.5 LSB (generator seed 3, where one seed of 10,000 reaches 0.506 LSB),
+96.87 % at the 0.3 LSB stretch and 100 % at INL 0.75 LSB. Without the bowl
+every seed of every generator seed meets DNL 0.5 LSB. In 97 to 98 % of the
+seeds the worst step still lies at a segment edge. With the core of 5
+binary bits and 7 segments of 32 units that this one replaced, the same
+command at commit 9560543 gave 99.92 % at DNL 0.5 LSB on generator seed 1
+without the bowl.
+
+In run E, the ``.ci/run`` of commit ffb1794, the 30 seeds of the 6-bit
 version gave a worst DNL of 0.195 LSB and a worst INL of 0.141 LSB with the
 whole macro extracted. The model puts a single seed's worst DNL at 0.190 LSB
 or more once in a hundred, so the worst of 30 seeds reaches it about one time
