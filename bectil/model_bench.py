@@ -12,6 +12,7 @@ from bectil import decks, linearity, model
 
 ROOT = Path(__file__).resolve().parents[1]
 PRINTED = re.compile(r"^(fit|mirror)_(\w+) = (\S+)$")
+DECODER = "decoder8"
 BenchError = decks.DeckError
 
 
@@ -108,13 +109,22 @@ def read_forced(path):
     return rows
 
 
+def require_decoder(netlist):
+    """The 8-bit decoder has no schematic under circuits/, so it must come from the cell netlist."""
+    defined = {match.group(1).lower() for line in Path(netlist).read_text().splitlines()
+               if (match := decks.SUBCKT.match(line))}
+    if DECODER not in defined:
+        raise BenchError(f"{netlist} defines no {DECODER}, list it in the bench's cells")
+
+
 def agreement(folder, header, netlist, version=model.DAC6):
     if version is model.DAC6:
         top, bits = ROOT / "circuits/dac6.spice", 6
         stimulus, sweep = ROOT / "benches/code_staircase.cir", ROOT / "benches/model_staircase.cir"
     else:
-        top, bits = ROOT / "circuits/dac8_analog.spice", 8
+        top, bits = ROOT / "circuits/dac8.spice", 8
         stimulus, sweep = ROOT / "benches/code_sweep8.cir", ROOT / "benches/model_sweep.cir"
+        require_decoder(netlist)
     decks.top_level(netlist, top, folder / f"{top.stem}_top.spice")
     run_ngspice(folder, "Bectil model sweep", [header, netlist, folder / f"{top.stem}_top.spice", stimulus, sweep])
     return compare(linearity.read_sweep(folder / "sweep.txt", bits), read_forced(folder / "forced.txt"), version)
