@@ -14,7 +14,7 @@ JOBS ?= 3
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all deps tables array sizing layout lef views testchip testchip-png layout-png kit-lvs kit-rules kit-antenna results check test \
-	signoff crossings runtimes model-records model-records-plain model-records-bowl linearity sweep-agreement linearity8 datasheet-runs reference-range plots clean
+	signoff crossings runtimes model-records model-records-plain model-records-bowl linearity sweep-agreement linearity8 inl-agreement8 datasheet-runs reference-range plots clean
 
 all: array tables sizing layout views
 
@@ -205,7 +205,8 @@ sweep-agreement: linearity
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 30 --out $(SWEEP_MODEL_OUT) -j $(JOBS)
 	$(PYTHON) scripts/sweep_agreement.py $(SWEEP_MODEL_OUT) $(LINEARITY_OUT)
 
-# 8-bit transistor linearity on five seeds beside the model of each seed, run outside CI
+# 8-bit transistor staircase of the 256 codes on five seeds beside the model of
+# each seed, run outside CI; each run folder's inl.txt holds both INLs by code
 LINEARITY8_OUT := build/signoff/linearity8
 linearity8: all
 	$(SIGNOFF) sim $(CONFIG) linearity8 --corner tt --samples 5 --out $(LINEARITY8_OUT) -j 3
@@ -214,6 +215,13 @@ linearity8: all
 		grep -E '^(sweep_dnl_max_lsb|sweep_inl_max_lsb|model_inl_max_lsb|inl_error_lsb|inl_error_code|sweep_monotonic) = ' \
 			$$run/command.log || { echo "linearity8: no figures in $$run/command.log"; exit 1; }; \
 	done
+
+# the per-code INL of model8, the bench that the dac8_dnl and dac8_inl rows
+# read, against the staircase on the same five seeds
+MODEL8_OUT := build/signoff/model8-agreement
+inl-agreement8: linearity8
+	$(SIGNOFF) sim $(CONFIG) model8 --corner tt --samples 5 --out $(MODEL8_OUT) -j 3
+	$(PYTHON) scripts/inl_agreement8.py $(MODEL8_OUT) $(LINEARITY8_OUT)
 
 # full scale and power against temperature and supply for the datasheet, run outside CI
 datasheet-runs: all
