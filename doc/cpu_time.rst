@@ -199,3 +199,75 @@ currents as the linearity deck's on all 30 seeds, took 1116.2 s (up to
 both DC sweeps, 2216.7 s, and now runs the staircase alone, so it saves
 1706.4 s (28.4 min) of CPU. All three runs took 3 seeds at a time while
 other jobs shared the 8 cores.
+
+The 8-bit model bench and the 8-bit staircase
+---------------------------------------------
+
+The ``dac8_dnl`` and ``dac8_inl`` rows read the ``model8`` bench. On each
+seed it runs one ngspice deck on ``circuits/dac8.spice`` with the code on D0
+to D7 through 1 kOhm: a transient staircase through codes 0, 1, 2, 4, 8 and
+16k (k from 1 to 15), 1 us a code with 1 ns edges into the sensor's
+100 kOhm without its 5 pF, each code sampled 10 ns before the next edge,
+and then code 255 as a DC sweep of the output forced to 0 and 0.3 V. Segment
+k - 1 is the step from code 16(k - 1) to code 16k. ``linearity8`` runs the
+same deck through all 256 codes.
+
+The runs below were made before the hardened decoder was part of the
+project. They used a configuration under ``build/`` that copies
+``signoff/bectil.toml`` and adds ``decoder8`` as a cell whose schematic is
+15 behavioural sources (output k at VDD when the code of D4 to D7 exceeds
+k, else at 0 V), listed in the cells of ``model8`` and ``linearity8``. The
+core and the cascode bias were extracted, and the input mirror and dump
+were schematics. The figures and times with the extracted decoder remain to
+be taken.
+
+You can set the 21 operating points of ``model8`` either as the staircase
+or as separate operating points (``alter`` of the code sources, then
+``op``). On seed 1 at tt, both were run with ``ngspice -b`` from a copy of
+the ``model8`` run folder of commit 1f62c70. The staircase, with the forced
+code 255, took 55.8 s, and the separate operating points took 68.5 s. Their
+currents differed by at most 6.1e-4 LSB (7.7 pA, at code 208), the model's
+code INL by at most 2.4e-4 LSB, and ``dnl_max_lsb`` and ``inl_max_lsb`` by
+1e-5 LSB. The bench therefore uses the staircase.
+
+The ``linearity8`` staircase was set beside the DC sweep of the 256 codes
+that it replaced (the bench of commit 87978e5), with the same
+configuration::
+
+    signoff sim CONFIG linearity8 --corner tt --samples 2 -j 2 --out build/signoff/model8-lin8-dc
+    signoff sim CONFIG linearity8 --corner tt --samples 2 -j 1 --out build/signoff/model8-lin8-stair
+
+``--samples`` takes 0 or 2 and more, so both ran seeds 1 and 2.
+
+Each figure is the largest difference of any code, staircase against DC
+sweep, in the 8-bit LSB of 12.5 nA. The largest current differences were
+13.4 pA at code 217 (seed 1) and 33.3 pA at code 255 (seed 2).
+
+==== ======= ======= ======= ================= ================= ============
+Seed Code    Code    Code    ``dnl_max_lsb``   ``inl_max_lsb``   CPU a seed
+     current DNL     INL     staircase / DC    staircase / DC    staircase /
+                                                                 DC
+==== ======= ======= ======= ================= ================= ============
+1    1.06e-3 9.3e-4  1.06e-3 0.12240 / 0.12224 0.15928 / 0.15985 429 / 851 s
+2    2.64e-3 1.10e-3 1.04e-3 0.12253 / 0.12256 0.26859 / 0.26881 401 / 1218 s
+==== ======= ======= ======= ================= ================= ============
+
+The DC sweep's own points scatter as widely. At code 255 of seed 2, the
+operating point from which each run forces the output gave 3.219437 uA in
+the staircase run and 3.219436 uA in the DC run, within 1.2 pA of the
+staircase's sample, while the DC sweep's point read 33 pA higher. On seed 1
+the separate operating points of the ``model8`` codes differed from the DC
+sweep by up to 1.5e-3 LSB. Every difference lies far inside the simulator's
+relative tolerance of 1e-4 (0.026 LSB at full scale), so ``linearity8`` now
+runs the staircase. The DC times come from two seeds run at once, and the
+staircase's from one seed at a time.
+
+``model8`` at tt on 10 seeds took 542 s of CPU, 51.5 to 58.0 s a seed,
+two seeds at a time::
+
+    signoff sim CONFIG model8 --corner tt --samples 10 -j 2 --out build/signoff/model8-tt10
+
+On seeds 1 and 2 its per-code INL differed from the ``linearity8``
+staircase's by at most 0.0054 LSB, both times at code 240
+(``scripts/inl_agreement8.py``). ``make inl-agreement8`` sets the two
+benches side by side on five seeds.
