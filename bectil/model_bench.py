@@ -309,9 +309,8 @@ def model8(folder, header, netlist):
     write_table(folder / "points.txt", "code current_a",
                 [list(MODEL8_CODES) + [255], currents + [forced[0][2]]])
     codes = range(model.DAC8.codes)
-    write_table(folder / "model_inl.txt", "code model_current_a model_dnl_lsb model_inl_lsb",
-                [list(codes), result.currents, [result.dnl.get(code, 0.0) for code in codes],
-                 [result.inl[code] for code in codes]])
+    write_table(folder / "model_inl.txt", "code model_current_a model_inl_lsb",
+                [list(codes), result.currents, [result.inl[code] for code in codes]])
     print(f"wrote {folder / 'model_inl.txt'}", file=sys.stderr)
     return figures
 

@@ -56,7 +56,7 @@ def runs(run, bench, table, columns):
 
 def compare(model8, sweep):
     """Worst INL and DNL of both, and the model's largest per-code INL error, of one seed."""
-    model_inl = {code: row[2] for code, row in model8.items()}
+    model_inl = {code: row[1] for code, row in model8.items()}
     sweep_inl = {code: row[2] for code, row in sweep.items()}
     model_dnl = {code: model_inl[code] - model_inl[code - 1] for code in range(1, CODES)}
     sweep_dnl = {code: sweep_inl[code] - sweep_inl[code - 1] for code in range(1, CODES)}
@@ -79,7 +79,7 @@ def main(argv):
 
     # Pair the seeds of both runs
     print(f"reading {model_run} and {sweep_run}", flush=True)
-    models = runs(model_run, "model8", "model_inl.txt", 4)
+    models = runs(model_run, "model8", "model_inl.txt", 3)
     sweeps = runs(sweep_run, "linearity8", "inl.txt", 5)
     if set(models) != set(sweeps):
         only = sorted(set(models) ^ set(sweeps))

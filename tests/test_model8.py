@@ -217,8 +217,8 @@ def test_bench_writes_its_codes_and_the_model(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "run_ngspice", fake_ngspice(currents, forced))
     figures = model_bench.model8(tmp_path, tmp_path / "header.spice", netlist)
     assert figures["code255_error_lsb"] == pytest.approx(0.0, abs=1e-6)
-    table = inl_agreement8.read_table(tmp_path / "model_inl.txt", 4)
-    assert max(abs(row[2]) for row in table.values()) == pytest.approx(figures["inl_max_lsb"], abs=1e-9)
+    table = inl_agreement8.read_table(tmp_path / "model_inl.txt", 3)
+    assert max(abs(row[1]) for row in table.values()) == pytest.approx(figures["inl_max_lsb"], abs=1e-9)
     written = dict(line.split() for line in (tmp_path / "points.txt").read_text().splitlines()[1:])
     assert len(written) == 21 and float(written["48"]) == pytest.approx(points[48], rel=1e-9)
 
@@ -251,8 +251,8 @@ def write_agreement_runs(root, seeds, shift=None):
         model_folder = root / "model8" / "spec" / "model8" / f"tt_sample_{sample}"
         model_folder.mkdir(parents=True)
         (model_folder / "header.spice").write_text(header)
-        lines = ["# code model_current_a model_dnl_lsb model_inl_lsb"]
-        lines += [f"{code} {code * UNIT:.10e} 0 {inl[code]:.10e}" for code in range(256)]
+        lines = ["# code model_current_a model_inl_lsb"]
+        lines += [f"{code} {code * UNIT:.10e} {inl[code]:.10e}" for code in range(256)]
         (model_folder / "model_inl.txt").write_text("\n".join(lines) + "\n")
         sweep_folder = root / "linearity8" / "spec" / "linearity8" / f"tt_sample_{sample}"
         sweep_folder.mkdir(parents=True)
