@@ -212,8 +212,8 @@ sweep-agreement: linearity
 # 8-bit transistor staircase of the 256 codes on five seeds beside the model of
 # each seed, run outside CI; each run folder's inl.txt holds both INLs by code
 LINEARITY8_OUT := build/signoff/linearity8
-linearity8: all
-	$(SIGNOFF) sim $(CONFIG) linearity8 --corner tt --samples 5 --out $(LINEARITY8_OUT) -j 3
+linearity8: all $(OUTSIDE)
+	$(SIGNOFF) sim $(OUTSIDE) linearity8 --corner tt --samples 5 --out $(LINEARITY8_OUT) -j 3
 	@for run in $(LINEARITY8_OUT)/spec/linearity8/tt_sample_*; do \
 		echo "== $$run, $$(grep -o 'seed=[0-9]*' $$run/header.spice)"; \
 		grep -E '^(sweep_dnl_max_lsb|sweep_inl_max_lsb|model_inl_max_lsb|inl_error_lsb|inl_error_code|sweep_monotonic) = ' \
