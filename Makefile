@@ -13,10 +13,10 @@ PLOT_RUN ?= build/signoff/bectil
 JOBS ?= 3
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all deps tables array sizing layout lef views testchip testchip-png layout-png kit-lvs kit-rules kit-antenna results check test \
+.PHONY: all deps tables array sizing layout decoder8 lef views testchip testchip-png layout-png kit-lvs kit-rules kit-antenna results check test \
 	signoff crossings runtimes model-records model-records-plain model-records-bowl linearity sweep-agreement linearity8 datasheet-runs reference-range plots clean
 
-all: array tables sizing layout views
+all: array tables sizing layout decoder8 views
 
 # Python packages that the scripts import
 deps: build/.deps
@@ -59,6 +59,14 @@ build/layout/input_mirror.gds: layout/input_mirror.py layout/draw.py layout/cdl.
 	$(PYTHON) layout/input_mirror.py
 build/layout/dump.gds: layout/dump.py layout/draw.py layout/cdl.py circuits/dump.spice | build/.deps
 	$(PYTHON) layout/dump.py
+
+# the segment decoder hardened through the kit's flow, and its gate netlist
+decoder8: build/decoder8/.done
+build/decoder8/.done: rtl/thermometer.sv circuits/dac8.spice $(wildcard flow/decoder8/*) \
+		flow/make_tracks.tcl flow/fastroute.tcl | build/.deps
+	rm -f $@
+	bash flow/decoder8/run.sh
+	touch $@
 
 # the macro from its four blocks, and its LEF abstract from Magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

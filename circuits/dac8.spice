@@ -14,8 +14,9 @@
 
 XMIRROR IBIAS VPB VPC VSS input_mirror
 XBIAS VDD VPB VPC cascode_bias8
-* D0 to D3 drive the four binary bits, D4 to D7 the decoder of the 15 segments
-XDEC VDD VSS D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 decoder8
+* D0 to D3 drive the four binary bits, D4 to D7 the decoder of the 15 segments.
+* The decoder's ports are in write_cdl's order, names sorted with the supplies last.
+XDEC D4 D5 D6 D7 T0 T1 T10 T11 T12 T13 T14 T2 T3 T4 T5 T6 T7 T8 T9 VSS VDD decoder8
 XCORE VDD VSS VPB VPC D0 D1 D2 D3 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 IOUT DUMP core8
 XDUMP DUMP VDD VSS dump
 
