@@ -1,12 +1,12 @@
-# dac8_logic on ihp-sg13g2
+# serial_load on ihp-sg13g2
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
 
-export DESIGN_NAME = dac8_logic
-export DESIGN_NICKNAME = dac8_logic
+export DESIGN_NAME = serial_load
+export DESIGN_NICKNAME = serial_load
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(RTL_DIR)/serial_load.sv $(RTL_DIR)/thermometer.sv $(RTL_DIR)/dac8_logic.sv
+export VERILOG_FILES = $(RTL_DIR)/serial_load.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 

@@ -1,5 +1,5 @@
-# dac8_logic timing constraints
-current_design dac8_logic
+# serial_load timing constraints
+current_design serial_load
 
 # Serial port timing, as the datasheet states it (ns)
 set sclk_period 50.0
@@ -43,12 +43,12 @@ set_false_path -from [get_clocks csn] -through [get_ports rstn] -to [get_clocks 
 set_input_transition -min 0.1 [all_inputs]
 set_input_transition -max 2.0 [all_inputs]
 
-# Each enable drives one switch driver inverter (about 1.3 fF of gate) and up
-# to 100 um of Metal2 at 0.17 fF/um, rounded up to 20 fF
+# Each code bit drives one code input of the macro (a few fF of gate and
+# antenna diode) and up to 100 um of Metal2 at 0.17 fF/um, rounded up to 20 fF
 set_load 0.02 [all_outputs]
 
-# The enables feed the current switches with no register. The output delay
-# only keeps CSN rising to settled enables inside one CSN period.
+# The code reaches the current switches with no further register. The output
+# delay only keeps CSN rising to a settled code inside one CSN period.
 set_output_delay 10.0 -clock csn [all_outputs]
 
 set_timing_derate -early 0.95

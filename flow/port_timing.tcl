@@ -30,7 +30,7 @@ set checks [list \
   "RSTN removal from SCLK" fast min [get_ports rstn] [get_clocks sclk] \
   "RSTN recovery to CSN" slow max [get_ports rstn] [get_clocks csn] \
   "RSTN removal from CSN" fast min [get_ports rstn] [get_clocks csn] \
-  "CSN to enables" slow max $csn_registers [all_outputs]]
+  "CSN to code" slow max $csn_registers [all_outputs]]
 
 sta::redirect_file_begin port.rpt
 report_check_types -min_pulse_width -verbose

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# dac8_logic OpenROAD flow
+# serial_load OpenROAD flow
 set -euo pipefail
 
 root=$(pwd)
@@ -7,7 +7,7 @@ work=${SIGNOFF_DIR:-build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 cd "$work"
-base=ihp-sg13g2/dac8_logic/base
+base=ihp-sg13g2/serial_load/base
 libs=$FLOW_HOME/platforms/ihp-sg13g2/lib
 rm -rf objects logs reports results
 

@@ -16,16 +16,14 @@ module logic_reset_tb;
     logic       sdi;
     logic       csn;
     logic       rstn;
-    logic [4:0] binary;
-    logic [6:0] segment;
+    logic [7:0] code;
 
-    dac8_logic dut (
-        .sclk    (sclk),
-        .sdi     (sdi),
-        .csn     (csn),
-        .rstn    (rstn),
-        .binary  (binary),
-        .segment (segment)
+    serial_load dut (
+        .sclk (sclk),
+        .sdi  (sdi),
+        .csn  (csn),
+        .rstn (rstn),
+        .code (code)
     );
 
     int seed = SEED;
@@ -41,21 +39,20 @@ module logic_reset_tb;
     endfunction
 
     task automatic sample(string label);
-        logic [11:0] outputs = {binary, segment};
         int count = 0;
         samples++;
-        for (int i = 0; i < 12; i++)
-            if (outputs[i] === 1'bx || outputs[i] === 1'bz)
+        for (int i = 0; i < 8; i++)
+            if (code[i] === 1'bx || code[i] === 1'bz)
                 count++;
         if (count > 0)
-            $display("UNKNOWN %s: binary %b segment %b", label, binary, segment);
+            $display("UNKNOWN %s: code %b", label, code);
         unknown_outputs += count;
     endtask
 
     initial begin
         // Leave every input unknown
         #(2 * PERIOD);
-        $display("before reset: binary %b segment %b", binary, segment);
+        $display("before reset: code %b", code);
 
         // Assert reset with the bus toggling
         rstn = 1'b0;
@@ -98,9 +95,9 @@ module logic_reset_tb;
         csn = 1'b1;
         #(PERIOD);
         sample("after frame");
-        $display("frame loaded: binary %b segment %b", binary, segment);
+        $display("frame loaded: code %b", code);
 
-        $display("%0d samples of 12 outputs", samples);
+        $display("%0d samples of 8 outputs", samples);
         $display("testbench complete");
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

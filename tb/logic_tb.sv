@@ -7,7 +7,7 @@
 // frame in progress, so only clocks after its release count.
 //
 // The reference model keeps the bits of the current frame in a queue, fed by
-// the stimulus tasks, and is checked against binary and segment after every
+// the stimulus tasks, and is checked against the code register after every
 // frame and every reset.
 `timescale 1ns/1ps
 
@@ -21,16 +21,14 @@ module logic_tb;
     logic       sdi;
     logic       csn;
     logic       rstn;
-    logic [4:0] binary;
-    logic [6:0] segment;
+    logic [7:0] code;
 
-    dac8_logic dut (
-        .sclk    (sclk),
-        .sdi     (sdi),
-        .csn     (csn),
-        .rstn    (rstn),
-        .binary  (binary),
-        .segment (segment)
+    serial_load dut (
+        .sclk (sclk),
+        .sdi  (sdi),
+        .csn  (csn),
+        .rstn (rstn),
+        .code (code)
     );
 
     // Reference model
@@ -39,13 +37,6 @@ module logic_tb;
     int       failures = 0;
     int       checks = 0;
     int       seed = SEED;
-
-    function automatic bit [6:0] model_segment(bit [2:0] msb);
-        bit [6:0] result = '0;
-        for (int j = 0; j < msb; j++)
-            result[j] = 1'b1;
-        return result;
-    endfunction
 
     function automatic void model_load();
         int size = frame_bits.size();
@@ -62,11 +53,9 @@ module logic_tb;
 
     task automatic check(string label);
         checks++;
-        if (binary !== model_code[4:0] || segment !== model_segment(model_code[7:5])) begin
+        if (code !== model_code) begin
             failures++;
-            $display("MISMATCH %s: binary %b segment %b, expected code %0d (binary %b segment %b)",
-                     label, binary, segment, model_code, model_code[4:0],
-                     model_segment(model_code[7:5]));
+            $display("MISMATCH %s: code %b, expected %b (%0d)", label, code, model_code, model_code);
         end
     endtask
 
@@ -138,8 +127,8 @@ module logic_tb;
         send_code(8'd0, "code 0");
         for (int i = 0; i < 8; i++)
             send_code(8'd1 << i, $sformatf("code %0d", 1 << i));
-        send_code(8'd31, "code 31");
-        send_code(8'd32, "code 32");
+        send_code(8'd15, "code 15");
+        send_code(8'd16, "code 16");
         send_code(8'd127, "code 127");
         send_code(8'd128, "code 128");
         for (int value = 0; value < 256; value += 37)

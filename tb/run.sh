@@ -9,15 +9,15 @@ fi
 bench=$1
 name=$2
 root=$(pwd)
-sources=("$root/rtl/serial_load.sv" "$root/rtl/thermometer.sv" "$root/rtl/dac8_logic.sv")
+sources=("$root/rtl/serial_load.sv")
 flags=(-Wall)
 
 # Take a gate-level netlist with the kit's cell models in place of the RTL.
 # The models draw warnings on every cell, so -Wall is left out for them.
 if [ $# -eq 3 ]; then
     netlist=$(realpath -e "$3" 2>/dev/null) || { echo "error: no netlist $3" >&2; exit 1; }
-    if ! grep -q '^module dac8_logic' "$netlist"; then
-        echo "error: $netlist holds no module dac8_logic" >&2
+    if ! grep -q '^module serial_load' "$netlist"; then
+        echo "error: $netlist holds no module serial_load" >&2
         exit 1
     fi
     models=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
