@@ -16,8 +16,10 @@ export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.2
 
 # Size the core from the synthesised cells. The platform's core margin of
-# 17.5 um holds the TopMetal ring of the stock power grid.
-export CORE_UTILIZATION = 50
+# 17.5 um holds the TopMetal ring of the stock power grid, whose TopMetal2
+# straps need a core at least 53.6 um wide (13.6 um offset and 40 um of
+# straps). The register alone fills 53 um at 50 %, so it is placed at 45 %.
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.7
 

@@ -19,3 +19,19 @@ utilization of 50 % and the platform's own core margin of 17.5 um, which
 holds the TopMetal ring. In the flow bench at dc2d638 the die is 93.7 um
 square, the cells take 1,981 um2 or 60 % of the core, and the flow routes
 with no violation at both Liberty corners.
+
+The register without the decoder
+--------------------------------
+
+Once the decoder moved into the macro, the flow took ``rtl/serial_load.sv``
+alone, and PDN-0185 came back (``Insufficient width (52.92 um) to add straps
+on layer TopMetal2``). The register synthesises to 1,640 um2 of cells, so a
+utilization of 50 % gave a core 52.92 um wide, while the stock grid's
+TopMetal2 straps need 53.6 um (a 13.6 um offset and 40 um of straps).
+
+The utilization is now 45 %. In ``signoff sim signoff/bectil.toml flow
+--out build/signoff/dec-logic-flow`` the die is 95.4 um square, the final
+design takes 1,901 um2 or 56 % of the core, the flow routes with no
+violation, the worst setup slack at the slow corner is 7.85 ns, the worst
+hold slack at the fast corner 0.186 ns, and the logic bench on the routed
+netlist finds no mismatch.
