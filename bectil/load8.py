@@ -1,24 +1,23 @@
 """Bectil 8-bit serial load bench"""
 
-import math
 import os
 import resource
 import subprocess
 import sys
-from bisect import bisect_left
 from pathlib import Path
 
 from bectil import decks
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/load8.sp"
-TOP = ROOT / "circuits/dac8.spice"
-SOURCES = ["rtl/serial_load.sv", "rtl/thermometer.sv", "rtl/dac8_logic.sv", "circuits/dac8_cosim.sv"]
+TOP = ROOT / "circuits/dac8_serial.spice"
+SOURCES = ["rtl/serial_load.sv", "circuits/dac8_cosim.sv"]
+DECODER = ROOT / "build/decoder8/decoder8.spice"
 
-# Codes in load order, so that the 31 to 32 and 127 to 128 steps are seen
-CODES = (0, 1, 2, 4, 8, 16, 31, 32, 64, 127, 128, 255)
-BINARY_BITS = 5
-SEGMENTS = 7
+# Codes in load order, so that the 15 to 16 and 127 to 128 steps are seen
+CODES = (0, 1, 2, 4, 8, 15, 16, 32, 64, 127, 128, 255)
+BINARY_BITS = 4
+SEGMENTS = 15
 
 # Frame timing in ns
 RESET_END = 100
@@ -28,7 +27,6 @@ CLOCK_PERIOD = 50
 EDGE = 1
 SAMPLE_BEFORE = 10
 DRIFT_WINDOW = 1000
-
 
 
 BenchError = decks.DeckError
@@ -48,8 +46,19 @@ def write_deck(folder, header, netlist):
     (folder / "load8.sp").write_text(text)
 
 
+def add_decoder(folder, netlist):
+    """Include the decoder's gate netlist where the cell netlist does not define the decoder."""
+    if "decoder8" in decks.defined(netlist):
+        return
+    if not DECODER.exists():
+        raise BenchError(f"{DECODER} is missing, run make decoder8")
+    progress(f"note: decoder8 is not a listed cell, taken from {DECODER}")
+    top = folder / TOP.name
+    top.write_text(f".include {DECODER}\n" + top.read_text())
+
+
 def compile_logic(folder):
-    target = folder / "dac8_logic.vvp"
+    target = folder / "dac8_serial.vvp"
     command = ["iverilog", "-g2012", "-s", "dac8_cosim", "-o", str(target)] + [str(ROOT / name) for name in SOURCES]
     progress("compiling dac8_cosim")
     result = subprocess.run(command, capture_output=True, text=True)
@@ -113,8 +122,8 @@ def stimulus():
 
     lines += ["", "* transient and probes", f".tran 10n {stop_time()}n 0 100n"]
     probes = ["i(vsense)"]
-    probes += [f"v(xdut.d{bit})" for bit in range(BINARY_BITS)]
-    probes += [f"v(xdut.t{segment})" for segment in range(SEGMENTS)]
+    probes += [f"v(xdut.d{bit})" for bit in range(8)]
+    probes += [f"v(xdut.xdac.t{segment})" for segment in range(SEGMENTS)]
     lines += [f".save {probe}" for probe in probes]
     return "\n".join(lines) + "\n"
 
@@ -136,61 +145,17 @@ def run_ngspice(folder):
     return cpu
 
 
-def read_raw(path):
-    """Read an ASCII raw file into a dict of lists by lower-case vector name."""
-    if not path.exists():
-        raise BenchError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        names = [lines[first + index].split()[1].lower() for index in range(count)]
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"{path} has no readable header") from None
-
-    words = " ".join(lines[values_at:]).split()
-    if not words or len(words) % (count + 1):
-        raise BenchError(f"{path} holds {len(words)} numbers, not a whole number of points")
-    columns = {name: [] for name in names}
-    for start in range(0, len(words), count + 1):
-        for index, name in enumerate(names):
-            try:
-                value = float(words[start + 1 + index])
-            except ValueError:
-                raise BenchError(f"{path}: {name} holds {words[start + 1 + index]!r}, not a number") from None
-            if not math.isfinite(value):
-                raise BenchError(f"{path}: {name} is not finite")
-            columns[name].append(value)
-    return columns
-
-
-def value_at(columns, name, time):
-    # ngspice writes a saved device parameter as a current, i(@...)
-    times = columns["time"]
-    values = columns.get(name, columns.get(f"i({name})"))
-    if values is None:
-        raise BenchError(f"the raw file has no vector {name}")
-    if not times[0] <= time <= times[-1]:
-        raise BenchError(f"{name} not sampled at {time:g} s, the run covers {times[0]:g} to {times[-1]:g} s")
-    index = bisect_left(times, time)
-    if times[index] == time:
-        return values[index]
-    share = (time - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + share * (values[index] - values[index - 1])
-
-
 # Figures
 
 def check_logic(columns, vdd):
-    """Compare the drive lines at each sample with the code that was loaded."""
+    """Compare the code lines and the decoder's segment lines at each sample with the code that was loaded."""
     for slot, code in enumerate(CODES):
         time = sample_time(slot) * 1e-9
-        expected = {f"v(xdut.d{bit})": (code >> bit) & 1 for bit in range(BINARY_BITS)}
-        expected.update({f"v(xdut.t{segment})": int((code >> BINARY_BITS) > segment)
+        expected = {f"v(xdut.d{bit})": (code >> bit) & 1 for bit in range(8)}
+        expected.update({f"v(xdut.xdac.t{segment})": int((code >> BINARY_BITS) > segment)
                          for segment in range(SEGMENTS)})
         for name, high in expected.items():
-            level = value_at(columns, name, time) / vdd
+            level = decks.value_at(columns, name, time) / vdd
             if not (level > 0.9 if high else level < 0.1):
                 raise BenchError(f"code {code}: {name} is at {level:.2f} VDD, expected {'high' if high else 'low'}")
 
@@ -200,8 +165,8 @@ def figures(columns):
     drift = {}
     for slot, code in enumerate(CODES):
         time = sample_time(slot) * 1e-9
-        currents[code] = value_at(columns, "i(vsense)", time)
-        drift[code] = currents[code] - value_at(columns, "i(vsense)", time - DRIFT_WINDOW * 1e-9)
+        currents[code] = decks.value_at(columns, "i(vsense)", time)
+        drift[code] = currents[code] - decks.value_at(columns, "i(vsense)", time - DRIFT_WINDOW * 1e-9)
 
     lsb = (currents[255] - currents[0]) / 255
     if not lsb > 0:
@@ -228,12 +193,13 @@ def main():
             raise BenchError("SIGNOFF_VDD not set")
         folder.mkdir(parents=True, exist_ok=True)
         decks.write_spiceinit(folder)
-        decks.top_level(netlist, TOP, folder / "dac8.spice")
+        decks.top_level(netlist, TOP, folder / TOP.name)
+        add_decoder(folder, netlist)
         write_deck(folder, header, netlist)
         (folder / "stimulus.sp").write_text(stimulus())
         compile_logic(folder)
         cpu = run_ngspice(folder)
-        columns = read_raw(folder / "load8.raw")
+        columns = decks.read_raw(folder / "load8.raw")
         check_logic(columns, vdd)
         results, currents = figures(columns)
         lines = ["# code current_a"] + [f"{code} {currents[code]:.10e}" for code in sorted(currents)]

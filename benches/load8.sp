@@ -1,10 +1,10 @@
 Bectil 8-bit serial load
-* bectil/load8.py fills in the two signoff paths, writes dac8.spice without
-* the blocks that the cell netlist holds, and writes the serial frames, the
-* transient and the probes into stimulus.sp.
+* bectil/load8.py fills in the two signoff paths, writes dac8_serial.spice
+* and dac8.spice without the blocks that the cell netlist holds, and writes
+* the serial frames, the transient and the probes into stimulus.sp.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include dac8.spice
+.include dac8_serial.spice
 .include stimulus.sp
 
 * supply and reference
@@ -18,7 +18,7 @@ Rsdi sdi_source sdi 1k
 Rcsn csn_source csn 1k
 Rrstn rstn_source rstn 1k
 
-XDUT vdd 0 ibias sclk sdi csn rstn iout dac8
+XDUT vdd 0 ibias sclk sdi csn rstn iout dac8_serial
 
 * sensor load
 * The current is sensed in the sensor's resistive part, so each sample

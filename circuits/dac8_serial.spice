@@ -1,52 +1,42 @@
-* Bectil 8-bit segmented DAC top level
+* Bectil 8-bit segmented DAC with its serial port, for co-simulation
 
-.include dac8_analog.spice
+.include dac8.spice
 
-.subckt dac8 VDD VSS IBIAS SCLK SDI CSN RSTN IOUT
+.subckt dac8_serial VDD VSS IBIAS SCLK SDI CSN RSTN IOUT
 
-* serial load register and thermometer decoder
+* serial load register
 * Icarus runs the compiled wrapper circuits/dac8_cosim.sv. d_cosim opens
-* dac8_logic.vvp relative to ngspice's working folder, not to this file, so
+* dac8_serial.vvp relative to ngspice's working folder, not to this file, so
 * the bench compiles it there. Both bridge thresholds sit at VDD/2, because
 * a band between them gives unknowns on which a posedge fires twice.
-.model logic8 d_cosim simulation="ivlng" sim_args=["dac8_logic.vvp"]
+.model serial8 d_cosim simulation="ivlng" sim_args=["dac8_serial.vvp"]
 .model pins_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model drive_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 AIN [SCLK SDI CSN RSTN] [sclk_d sdi_d csn_d rstn_d] pins_in
-ALOGIC [sclk_d sdi_d csn_d rstn_d]
-+ [t6_d t5_d t4_d t3_d t2_d t1_d t0_d d4_d d3_d d2_d d1_d d0_d] logic8
-AOUT [t6_d t5_d t4_d t3_d t2_d t1_d t0_d d4_d d3_d d2_d d1_d d0_d]
-+ [t6_o t5_o t4_o t3_o t2_o t1_o t0_o d4_o d3_o d2_o d1_o d0_o] drive_out
+ALOGIC [sclk_d sdi_d csn_d rstn_d] [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] serial8
+AOUT [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] [c7_o c6_o c5_o c4_o c3_o c2_o c1_o c0_o] drive_out
 
 * standard-cell output drive, about 1 kOhm
-RD0 d0_o D0 1k
-RD1 d1_o D1 1k
-RD2 d2_o D2 1k
-RD3 d3_o D3 1k
-RD4 d4_o D4 1k
-RT0 t0_o T0 1k
-RT1 t1_o T1 1k
-RT2 t2_o T2 1k
-RT3 t3_o T3 1k
-RT4 t4_o T4 1k
-RT5 t5_o T5 1k
-RT6 t6_o T6 1k
+RD0 c0_o D0 1k
+RD1 c1_o D1 1k
+RD2 c2_o D2 1k
+RD3 c3_o D3 1k
+RD4 c4_o D4 1k
+RD5 c5_o D5 1k
+RD6 c6_o D6 1k
+RD7 c7_o D7 1k
 
-* analog blocks
-XANALOG VDD VSS IBIAS D0 D1 D2 D3 D4 T0 T1 T2 T3 T4 T5 T6 IOUT dac8_analog
+* the macro
+XDAC VDD VSS IBIAS D0 D1 D2 D3 D4 D5 D6 D7 IOUT dac8
 
-* drive lines, about 50 um each from the logic to its driver
+* code lines, about 50 um each from the register to the macro's pins
 CD0 D0 VSS 5f
 CD1 D1 VSS 5f
 CD2 D2 VSS 5f
 CD3 D3 VSS 5f
 CD4 D4 VSS 5f
-CT0 T0 VSS 5f
-CT1 T1 VSS 5f
-CT2 T2 VSS 5f
-CT3 T3 VSS 5f
-CT4 T4 VSS 5f
-CT5 T5 VSS 5f
-CT6 T6 VSS 5f
+CD5 D5 VSS 5f
+CD6 D6 VSS 5f
+CD7 D7 VSS 5f
 
-.ends dac8
+.ends dac8_serial

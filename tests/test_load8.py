@@ -28,7 +28,7 @@ def test_error_against_the_end_point_line():
     assert measured[128] == pytest.approx(currents[128], rel=1e-12)
 
 
-@pytest.mark.parametrize("low, high", [(31, 127), (127, 31)])
+@pytest.mark.parametrize("low, high", [(15, 127), (127, 15)])
 def test_worst_error_in_either_order(low, high):
     currents = {code: code * 12.5e-9 for code in load8.CODES}
     currents[low] -= 0.2 * 12.5e-9
@@ -53,42 +53,51 @@ def test_frames_shift_msb_first():
 
 def test_drive_line_check_catches_a_wrong_bit():
     columns = columns_for({code: code * 12.5e-9 for code in load8.CODES})
-    for bit in range(load8.BINARY_BITS):
+    for bit in range(8):
         columns[f"v(xdut.d{bit})"] = [0.0] * len(columns["time"])
     for segment in range(load8.SEGMENTS):
-        columns[f"v(xdut.t{segment})"] = [0.0] * len(columns["time"])
+        columns[f"v(xdut.xdac.t{segment})"] = [0.0] * len(columns["time"])
     with pytest.raises(load8.BenchError, match="expected high"):
         load8.check_logic(columns, 1.2)
 
 
-def write_raw(path, names, rows):
-    lines = ["Title: test", f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tnone" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for index, row in enumerate(rows):
-        lines.append(f" {index}\t{row[0]}")
-        lines += [f"\t{value}" for value in row[1:]]
-    path.write_text("\n".join(lines) + "\n")
+def test_drive_line_check_passes_the_loaded_codes():
+    columns = columns_for({code: code * 12.5e-9 for code in load8.CODES})
+    times = columns["time"]
+    slots = [max(0, min(len(load8.CODES) - 1, int((time * 1e9 - load8.FIRST_FRAME) // load8.SLOT)))
+             for time in times]
+    for bit in range(8):
+        columns[f"v(xdut.d{bit})"] = [1.2 * ((load8.CODES[slot] >> bit) & 1) for slot in slots]
+    for segment in range(load8.SEGMENTS):
+        columns[f"v(xdut.xdac.t{segment})"] = [1.2 * ((load8.CODES[slot] >> 4) > segment) for slot in slots]
+    load8.check_logic(columns, 1.2)
 
 
-def test_raw_file_read_and_refused(tmp_path):
-    write_raw(tmp_path / "good.raw", ["time", "i(vsense)"], [[0.0, 1e-9], [1e-6, 2e-9]])
-    columns = load8.read_raw(tmp_path / "good.raw")
-    assert columns["i(vsense)"] == [1e-9, 2e-9]
-    assert load8.value_at(columns, "i(vsense)", 0.5e-6) == pytest.approx(1.5e-9, rel=1e-12)
-    with pytest.raises(load8.BenchError, match="not sampled"):
-        load8.value_at(columns, "i(vsense)", 2e-6)
+def test_codes_cross_the_segment_edge_and_the_major_transition():
+    assert (15, 16) == load8.CODES[load8.CODES.index(15):load8.CODES.index(15) + 2]
+    assert (127, 128) == load8.CODES[load8.CODES.index(127):load8.CODES.index(127) + 2]
+    assert {0, 255} <= set(load8.CODES)
 
-    # cut short and garbled
-    text = (tmp_path / "good.raw").read_text().splitlines()
-    (tmp_path / "cut.raw").write_text("\n".join(text[:-1]) + "\n")
-    with pytest.raises(load8.BenchError, match="whole number"):
-        load8.read_raw(tmp_path / "cut.raw")
-    (tmp_path / "header.raw").write_text("Title: test\nValues:\n")
-    with pytest.raises(load8.BenchError, match="header"):
-        load8.read_raw(tmp_path / "header.raw")
-    (tmp_path / "garbled.raw").write_text((tmp_path / "good.raw").read_text().replace("2e-09", "2e-0x"))
-    with pytest.raises(load8.BenchError, match="not a number"):
-        load8.read_raw(tmp_path / "garbled.raw")
-    with pytest.raises(load8.BenchError, match="was not written"):
-        load8.read_raw(tmp_path / "missing.raw")
+
+def test_decoder_taken_from_its_gate_netlist_when_not_listed(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core8 VDD VSS\n.ends core8\n")
+    top = tmp_path / load8.TOP.name
+    top.write_text("* top\n")
+    gates = tmp_path / "decoder8.spice"
+    gates.write_text(".subckt decoder8 D4\n.ends decoder8\n")
+    monkeypatch.setattr(load8, "DECODER", gates)
+    load8.add_decoder(tmp_path, netlist)
+    assert top.read_text().splitlines()[0] == f".include {gates}"
+
+    # listed: left alone
+    top.write_text("* top\n")
+    netlist.write_text(".subckt decoder8 D4\n.ends decoder8\n")
+    load8.add_decoder(tmp_path, netlist)
+    assert top.read_text() == "* top\n"
+
+    # not listed and not built
+    netlist.write_text(".subckt core8 VDD VSS\n.ends core8\n")
+    monkeypatch.setattr(load8, "DECODER", tmp_path / "missing.spice")
+    with pytest.raises(load8.BenchError, match="make decoder8"):
+        load8.add_decoder(tmp_path, netlist)
