@@ -4,9 +4,9 @@ set -euo pipefail
 
 root=$(pwd)
 here=$root/flow/decoder8
-work=${DECODER8_DIR:-build/decoder8}
+work=build/decoder8
 layout=build/layout/decoder8.gds
-cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
+cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 fail() {
     echo "error: $*" >&2
