@@ -1,12 +1,12 @@
-# dac8_logic on ihp-sg13g2
+# serial_load on ihp-sg13g2
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
 
-export DESIGN_NAME = dac8_logic
-export DESIGN_NICKNAME = dac8_logic
+export DESIGN_NAME = serial_load
+export DESIGN_NICKNAME = serial_load
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(RTL_DIR)/serial_load.sv $(RTL_DIR)/thermometer.sv $(RTL_DIR)/dac8_logic.sv
+export VERILOG_FILES = $(RTL_DIR)/serial_load.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
@@ -16,8 +16,10 @@ export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.2
 
 # Size the core from the synthesised cells. The platform's core margin of
-# 17.5 um holds the TopMetal ring of the stock power grid.
-export CORE_UTILIZATION = 50
+# 17.5 um holds the TopMetal ring of the stock power grid, whose TopMetal2
+# straps need a core at least 53.6 um wide (13.6 um offset and 40 um of
+# straps). The register alone fills 53 um at 50 %, so it is placed at 45 %.
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.7
 
