@@ -42,6 +42,8 @@ load8        8-bit version with its serial load register: loaded codes
              against their line and full scale
 powerup8     8-bit analog blocks from a supply and reference ramp: bias and
              output settling
+compliance8  headroom of the 8-bit array and bias: full-scale shift, unit
+             output resistance, headroom margins
 ============ ===============================================================
 
 Running the crossings
@@ -49,10 +51,10 @@ Running the crossings
 
 Run ``make crossings``, or each crossing on its own::
 
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 --corner ss_cold --at temp=70 --out build/signoff/crossing-ss-70c-1v08 -j 3
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 --corner ff_hot --at vdd=1.08 --out build/signoff/crossing-ff-70c-1v08 -j 3
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 --corner ff_hot --at temp=0 --out build/signoff/crossing-ff-0c-1v32 -j 3
-    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 --corner ss_cold --at vdd=1.32 --out build/signoff/crossing-ss-0c-1v32 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 compliance8 --corner ss_cold --at temp=70 --out build/signoff/crossing-ss-70c-1v08 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 compliance8 --corner ff_hot --at vdd=1.08 --out build/signoff/crossing-ff-70c-1v08 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 compliance8 --corner ff_hot --at temp=0 --out build/signoff/crossing-ff-0c-1v32 -j 3
+    signoff sim signoff/bectil.toml fullscale compliance leakage step powerup model_fit load8 powerup8 compliance8 --corner ss_cold --at vdd=1.32 --out build/signoff/crossing-ss-0c-1v32 -j 3
 
 ``signoff sim`` exits with 1 when a row is missed, and ``make crossings``
 runs every crossing before it fails. Check that each run is at the crossing
@@ -106,21 +108,34 @@ crossing are those of ff, low: 0.0170 LSB, and full scale within 0.1 LSB of
 its value at 0 V up to 0.83 V. ``make crossings`` took 5 min 3 s of wall
 time.
 
-8-bit power-up
---------------
+8-bit benches
+-------------
 
-``powerup8`` joined ``make crossings`` after the record above, when the 8-bit
-unit source became 1.5 um x 7.5 um (``doc/notes/powerup8-unit-gate-area.rst``),
-since its row has the least margin of the 8-bit rows. Its figures come from
-one ``signoff sim signoff/bectil.toml powerup8`` run at each crossing, with
-the options of the table above, at commit b2c4938, with the 8-bit core and
-cascode bias extracted from their layouts. The row is met at every crossing.
+``powerup8`` and ``compliance8`` joined ``make crossings`` after the record
+above, and the 8-bit core has since become 4 binary bits and 15 segments of
+16 units behind a hardened decoder. The figures below come from ``make
+crossings`` in a checkout of commit 25fa3a3 (run X2), with the 8-bit core,
+cascode bias and decoder extracted from their layouts and the input mirror
+and dump as schematics. Its 6-bit figures are the same as in the table
+above, to the digits shown. Every 8-bit row is met at every crossing.
 
-============================ ============ ======== ======== ======== ========
-Figure                       Limit        ss, hot  ff, low  ff, cold ss, high
-============================ ============ ======== ======== ======== ========
-powerup8.settle_us           at most 5 us 4.755    4.653    3.957    4.224
-powerup8.vpb_settle_us       no row       3.995    3.864    2.997    3.207
-powerup8.vpc_settle_us       no row       3.018    3.184    2.278    2.301
-powerup8.ibias_settle_us     no row       3.385    3.371    2.510    2.468
-============================ ============ ======== ======== ======== ========
+============================= ================ ======== ======== ======== ========
+Figure                        Limit            ss, hot  ff, low  ff, cold ss, high
+============================= ================ ======== ======== ======== ========
+load8.code_error_lsb          at most 0.5 LSB  0.0001   0.0007   0.0033   0.0004
+load8.ifs_ua                  3.06 to 3.315 uA 3.1853   3.1467   3.1970   3.2075
+compliance8.ifs_shift_lsb     at most 0.5 LSB  0.031    0.185    0.094    0.009
+compliance8.reach_v           no row           0.79     0.51     0.61     0.95
+compliance8.rout_unit_gohm    no row           399.6    66.4     133.9    1313.3
+compliance8.margin_source_mv  at least 50 mV   73.3     85.2     78.4     65.2
+compliance8.margin_cascode_mv at least 30 mV   161.6    150.6    444.0    455.9
+powerup8.settle_us            at most 5 us     4.755    4.654    3.957    4.226
+powerup8.vpb_settle_us        no row           3.994    3.858    2.996    3.208
+powerup8.vpc_settle_us        no row           3.018    3.184    2.278    2.300
+powerup8.ibias_settle_us      no row           3.385    3.371    2.510    2.468
+============================= ================ ======== ======== ======== ========
+
+The 8-bit full-scale shift is widest at ff, low: 0.185 LSB over 0 to 0.6 V,
+where the unit output resistance falls to 66 GOhm and full scale leaves its
+0.1 LSB band at 0.51 V. Power-up keeps the least margin, 0.245 us at ss,
+hot.

@@ -597,49 +597,65 @@ version meets DNL 0.5 LSB, the DNL stretch of 0.3 LSB and INL 0.75 LSB. The
 -----------------------
 
 The 8-bit version uses a 12.5 nA unit (W/L 1.5 um/7.5 um source under a
-0.5 um/1 um cascode). The 5 LSBs are binary and the 3 MSBs drive 7
-thermometer segments of 32 units, so full scale is 3.1875 uA into the same
-sensor. The replica keeps 1 uA with 80 units, and the input mirror and dump
-are those of the 6-bit version. The unit's gate area is 11.25 um2, about
-half the 6-bit unit's, because VPB carries 335 source gates and must settle
-within the 8-bit LSB after power-up.
+0.5 um/1 um cascode). The 4 LSBs (D0 to D3) are binary, and the 4 MSBs (D4
+to D7) drive 15 thermometer segments of 16 units through a 4-to-15 decoder,
+so full scale is 3.1875 uA into the same sensor. A segment edge turns off
+the 15 binary units as 16 segment units turn on, so its step has a sigma of
+sqrt(31) times the unit's. The replica keeps 1 uA with 80 units, and the
+input mirror and dump are those of the 6-bit version. The unit's gate area
+is 11.25 um2, about half the 6-bit unit's, because VPB carries 335 source
+gates and must settle within the 8-bit LSB after power-up.
 
-The 8-bit core (the array with its switches and drivers) and the 8-bit
-cascode bias are drawn, and every 8-bit figure below simulates both
-extracted from their layouts (capacitance only). The input mirror and dump
-are simulated as schematics, and the wires between the 8-bit blocks are
-estimates, since there is no 8-bit macro. The codes reach the switch
-drivers through 1 kOhm with 1 ns edges, as the logic drives them, and only
-the ``load8`` bench runs the logic itself.
+The 8-bit core (the array with its switches and drivers), the 8-bit cascode
+bias and the decoder are drawn, and every 8-bit figure below simulates all
+three extracted from their layouts (capacitance only). The input mirror and
+dump are simulated as schematics, and the wires between the 8-bit blocks
+are estimates, since there is no 8-bit macro yet. The codes reach the
+binary drivers and the decoder through 1 kOhm with 1 ns edges, as the logic
+drives them, and only the ``load8`` bench runs the serial register itself.
 
-.. list-table:: 8-bit drawn blocks, as the scripts print them at commit 9560543
+.. list-table:: 8-bit drawn blocks
    :header-rows: 1
 
    * - Block
      - Size
-     - Matching
+     - Matching or build
    * - core8
-     - 62.80 x 248.10 um (15,581 um2)
+     - 62.80 x 247.00 um (15,512 um2), as ``layout/core8.py`` prints it
      - 16 by 16 units inside a ring of 68 dummy cells, each segment on a
-       point-symmetric column pair, switch strips in nine tiers below
+       point-symmetric half column pair, 19 switch strips in eight tiers
+       and their drivers in one row below
    * - cascode_bias8
-     - 46.00 x 105.60 um (4,858 um2)
+     - 46.00 x 105.60 um (4,858 um2), as ``layout/cascode_bias8.py`` prints it
      - 80 replica units as the array's unit cell in a 10 by 8 grid inside
        40 dummy cells, beside the VPC stack
+   * - decoder8
+     - 36.00 x 18.01 um (648 um2), as signoff measures it in run G
+     - 38 standard cells through the kit's OpenROAD flow, D4 to D7 on the
+       bottom edge and T0 to T14 on the top edge in the order of the
+       core's driver inputs
 
-Each segment takes a whole column pair (c, 15 - c), so a linear gradient in
-either direction moves every segment alike. A bowl-shaped error still sets
-the outer pairs high and the inner ones low, so the segments turn on in the
-order of the columns 6, 0, 4, 2, 7, 1, 5, which alternates the sign of
-their errors. For a bowl of 1 % from the centre to the corner,
-``layout/core8.py`` gives a code error of at most 0.054 LSB at the segment
-edges, against 0.184 LSB for the columns in plain order. The binary bits
-take the column pair 3 and 12, with bit 0 opposite the inner dummy.
+Each segment takes half a column pair: 8 units in column c on one half of
+the rows and their point mirrors in column 15 - c on the other half, so a
+linear gradient in either direction moves every segment alike. A
+bowl-shaped error still sets the outer pairs high and the inner ones low,
+so the segments turn on in the column-pair order 4, 1, 6, 2, 6, 0, 5, 7, 0,
+7, 2, 5, 1, 4, 3, which alternates the sign of their errors. For a bowl of
+1 % from the centre to the corner, ``layout/core8.py`` prints a code error
+of at most 0.026 LSB at the segment edges, against 0.184 LSB for the column
+pairs in plain order. The binary bits take the lower half of column pair 3
+and 12, the half pair whose bowl error is nearest the grid's mean, with bit
+0 opposite the inner dummy.
 
 .. figure:: core8_layout.png
 
    The 8-bit core from ``layout/core8.py``, array above and switch strips
    and drivers below.
+
+The 8-bit DAC itself, ``dac8`` in ``circuits/dac8.spice``, takes its code
+on eight static pins, D0 to D7 (D7 the MSB), as the 6-bit macro takes its
+six. ``dac8_serial`` in ``circuits/dac8_serial.spice`` puts the serial load
+register in front of it, and the ports below are that version's.
 
 .. list-table::
    :header-rows: 1
