@@ -161,45 +161,47 @@ in four.
 8-bit transistor linearity
 --------------------------
 
-The 8-bit version's transistor linearity is too slow for CI, so five fixed
-seeds run outside it, each beside the model built from its own major codes.
-The figures below were made on a clean clone of commit 9560543 with::
+The CI rows ``dac8_dnl`` and ``dac8_inl`` read the ``model8`` bench, which
+builds each seed's 256 codes with the model from 21 transistor points: codes
+0, 1, 2, 4 and 8, each code 16k (segment k - 1 is the step from code
+16(k - 1) to 16k, since no pin code turns one segment on alone), and code
+255 with the output forced for the unit output resistance. The transistor
+sweep of all 256 codes is too slow for CI, so five fixed seeds run outside
+it, and their per-code INL is set beside model8's on the same seeds. The
+figures below were made in a checkout of commit 25fa3a3 (run L2) with::
 
-    make linearity8
+    make inl-agreement8
 
-which runs ``signoff sim signoff/bectil.toml linearity8 --corner tt
---samples 5 -j 3`` and prints each seed's figures from its run folder
-(``build/signoff/linearity8/spec/linearity8/tt_sample_N/command.log``). The
-bench (``python3 -m bectil.model_bench agreement8``) sweeps the 256 codes as
-one DC sweep of a code voltage, from which the binary and thermometer lines
-are derived and fed through 1 kOhm, with the 8-bit core and cascode bias
-extracted from their layouts and the input mirror and dump as schematics.
-The model takes each seed's leakage from code 0, its binary bits from the
-codes 2^k, its segments from the steps between the codes 32 s and
-32 (s + 1) of that core (16 s and 16 (s + 1) since the core has 15
-segments of 16 units), and the unit output resistance from forcing the
-output at code 255, and rebuilds all 256 codes from its equations. No row reads the bench,
-so ``signoff run`` leaves it out. The seeds took up to 24 min each and
-99.6 min in all (``python3 scripts/runtimes.py build/signoff/linearity8``),
-because Newton fails at most code changes and ngspice restarts the point
-with gmin stepping, as in the 6-bit sweep. Run F shared the machine for the
-first half of the run.
+which runs ``make linearity8`` (``signoff sim build/outside/bectil.toml
+linearity8 --corner tt --samples 5 -j 3``), then ``signoff sim
+signoff/bectil.toml model8 --corner tt --samples 5 -j 3`` and
+``scripts/inl_agreement8.py`` on both runs. ``linearity8`` steps the 256
+codes as a transient staircase on ``circuits/dac8.spice``, with the 8-bit
+core, cascode bias and decoder extracted from their layouts and the input
+mirror and dump as schematics. Each run folder's ``inl.txt`` holds the
+transistors' and its own model's current and INL of every code. The five
+seeds took 2743.8 s of CPU, up to 580.9 s a seed, and model8's five
+446.8 s (``python3 scripts/runtimes.py``).
 
-==== =========== =========== ================= ============= ===== =========
-Seed DNL, worst  INL, worst  model INL, worst  model INL      at    monotonic
-     (LSB)       (LSB)       (LSB)             error (LSB)   code
-==== =========== =========== ================= ============= ===== =========
-1    0.407       0.275       0.275             0.0101        224   yes
-2    0.136       0.180       0.184             0.0121        224   yes
-3    0.226       0.295       0.301             0.0103        224   yes
-4    0.241       0.167       0.166             0.0102        224   yes
-5    0.187       0.261       0.261             0.0095        224   yes
-==== =========== =========== ================= ============= ===== =========
+==== =========== =========== =========== =========== ============== =====
+Seed DNL, worst  at code     INL, worst  model8 INL  model8 INL     at
+     (LSB)                   (LSB)       (LSB)       error (LSB)    code
+==== =========== =========== =========== =========== ============== =====
+1    0.188       160         0.294       0.297       0.0055         240
+2    0.176       160         0.294       0.293       0.0050         240
+3    0.201       240         0.301       0.305       0.0053         240
+4    0.137       96          0.189       0.191       0.0055         240
+5    0.167       112         0.258       0.258       0.0051         240
+==== =========== =========== =========== =========== ============== =====
 
-Every seed meets DNL 0.5 LSB and INL 0.75 LSB. The worst DNL of each seed
-lies at a segment edge (code 96 in seeds 1 and 2, 64, 192 and 192 in the
-others). The model's INL error is largest at code 224, the last segment
-edge, in every seed, and stays near 0.01 LSB, so the model's segment and
-bit currents rebuild the transistors' codes closely. Seed 1's DNL of
-0.407 LSB is near the 99 % point of the model's 10,000 seeds above
-(0.428 LSB).
+Every seed is monotonic and meets DNL 0.5 LSB and INL 0.75 LSB, and every
+worst step lies at a segment edge. model8's INL differs from the
+transistors' by at most 0.0055 LSB on any code of the five seeds, always at
+code 240, the last segment edge, so its DNL and INL hold the rows within a
+few thousandths of an LSB. The model places a seed's worst DNL above
+0.32 LSB about once in a hundred (the records above), and these five lie
+between 0.137 and 0.201 LSB.
+
+With the core of 5 binary bits and 7 segments of 32 units, ``make
+linearity8`` at commit 9560543 gave a worst DNL of 0.407 LSB on seed 1, at
+code 96, a segment edge of that core.
