@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 CONFIG := signoff/bectil.toml
 BENCHES := fullscale model compliance leakage step power noise ramp powerup supply standby \
-	compliance8 leakage8 step8 power8 noise8 powerup8
+	model8 compliance8 leakage8 step8 power8 noise8 powerup8
 PACKAGES := gdstk matplotlib pytest numpy klayout
 CROSSING_BENCHES := fullscale compliance leakage step powerup model_fit load8 powerup8 compliance8
 PLOT_RUN ?= build/signoff/bectil

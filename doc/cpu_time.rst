@@ -214,14 +214,14 @@ and then code 255 as a DC sweep of the output forced to 0 and 0.3 V. Segment
 k - 1 is the step from code 16(k - 1) to code 16k. ``linearity8`` runs the
 same deck through all 256 codes.
 
-The runs below were made before the hardened decoder was part of the
-project. They used a configuration under ``build/`` that copies
+The comparisons below were made before the hardened decoder was part of
+the project. They used a configuration under ``build/`` that copies
 ``signoff/bectil.toml`` and adds ``decoder8`` as a cell whose schematic is
 15 behavioural sources (output k at VDD when the code of D4 to D7 exceeds
 k, else at 0 V), listed in the cells of ``model8`` and ``linearity8``. The
 core and the cascode bias were extracted, and the input mirror and dump
-were schematics. The figures and times with the extracted decoder remain to
-be taken.
+were schematics. The figures and times with the extracted decoder are
+those of run G below.
 
 You can set the 21 operating points of ``model8`` either as the staircase
 or as separate operating points (``alter`` of the code sources, then
@@ -273,3 +273,42 @@ On seeds 1 and 2 its per-code INL differed from the ``linearity8``
 staircase's by at most 0.0054 LSB, both times at code 240
 (``scripts/inl_agreement8.py``). ``make inl-agreement8`` sets the two
 benches side by side on five seeds.
+
+Run G
+-----
+
+Run G, the ``.ci/run`` of commit b2e3e84 on a clean clone with an empty
+HOME, on an 8-core machine that two short ``compliance8`` runs (source C
+of the datasheet) shared for about a minute, took 1192 s (19 min 52 s) against the
+30-minute aim, and 88 min 33 s of user CPU in all. The 6-bit linearity rows
+read the ``model`` bench's staircase, the DC sweep has left CI, and
+``model8`` runs 10 seeds with the 8-bit core, cascode bias and decoder
+extracted. The times come from ``python3 scripts/runtimes.py``, which
+``.ci/run`` calls, and from signoff's report.
+
+========================================== ==================================
+Run in run G                               Measured
+========================================== ==================================
+model, 30 seeds, whole macro extracted     903.8 s (up to 36.0 s a seed)
+model8, 10 seeds, 8-bit blocks extracted   956.4 s (up to 101.9 s a seed)
+load8, 3 corners                           204.2 s, 193.1 s, 200.9 s
+                                           (tt, ss_cold, ff_hot)
+step8, 3 corners                           115.7 s, 113.1 s, 112.5 s
+powerup8, 3 corners                        58.6 s, 61.2 s, 59.9 s
+noise8, 3 corners                          9.9 s, 10.3 s, 7.5 s
+compliance8 at ss_cold, leakage8 at        28.0 s, 6.3 s and 16.9 s
+ff_hot, power8 at tt
+OpenROAD flow of the serial load register  159.4 s (2 cores)
+with the gate-level bench
+decoder8: decoder bench, 3 corners         35.8 s, 34.3 s, 36.1 s, and 80 s
+extracted, and its planted fault           for the fault, with the flow run
+                                           again
+core8 and cascode_bias8 drawn alone:       load8 150.6 to 154.7 s (core8)
+load8, 3 corners each                      and 109.7 to 112.6 s
+                                           (cascode_bias8) a run
+========================================== ==================================
+
+The bench runs of ``signoff/bectil.toml`` added up to 3691.0 s (61 min
+31 s), against 124 min 18 s in run F, and its specification rows took 477 s
+of wall time.
+

@@ -17,6 +17,8 @@ Features
 - 0 to 3.15 uA in 63 steps of 50 nA, or 0 to 3.19 uA in 255 steps of 12.5 nA
   (8-bit version)
 - DNL 0.20 LSB and INL 0.14 LSB, worst of 30 mismatch seeds, untrimmed
+- 8-bit version: DNL 0.23 LSB and INL 0.34 LSB, worst of 10 mismatch seeds,
+  untrimmed, with 4 binary bits and 15 segments
 - Output compliance 0 to 0.6 V at 1.08 V, full-scale shift 0.017 LSB at most,
   and within 0.1 LSB up to 0.83 V, over the corners and their crossings
 - Full scale within 2 % of nominal over process, supply and temperature
@@ -106,16 +108,18 @@ The Source column names the run and the netlist that gave each figure:
 - **S**: run E, all blocks as schematics.
 - **M**: the model (``bectil/model.py``), fitted in run E (``model_fit``)
   or by ``make model-records`` on a clean clone of commit ffb1794 (6-bit)
-  or 9560543 (8-bit).
-- **F**: ``.ci/run`` on a clean clone of commit 9560543 with an empty HOME.
+  or in a checkout of commit 5cd6c3a (8-bit, run M1 of
+  ``doc/model_records.rst``).
+- **G**: ``.ci/run`` on a clean clone of commit b2e3e84 with an empty HOME.
   Its 6-bit figures equal those of run E in every configuration. Its 8-bit
-  decks simulate the drawn 8-bit core and cascode bias extracted from their
-  layouts, and the input mirror and dump as schematics.
-- **L**: ``make linearity8`` on a clean clone of commit 9560543, five
-  mismatch seeds at tt on the same netlists as F.
-- **C**: ``signoff sim signoff/bectil.toml compliance8`` with ``--corner tt``
-  and ``--corner ff_hot`` on the sources of commit 9560543, the same
-  netlists as F. F runs the compliance bench of the 8-bit version at ss,
+  decks simulate the drawn 8-bit core, cascode bias and decoder extracted
+  from their layouts, and the input mirror and dump as schematics.
+- **L**: ``make inl-agreement8`` in a checkout of commit 25fa3a3, whose
+  8-bit netlists are those of G: ``make linearity8`` and ``model8`` on
+  five mismatch seeds at tt.
+- **C**: ``signoff sim signoff/bectil.toml compliance8`` with ``--corner
+  tt`` and ``--corner ff_hot`` in a checkout of commit fe43460, the same
+  netlists as G. G runs the compliance bench of the 8-bit version at ss,
   1.08 V, 0 C only, where its rows are set.
 
 .. list-table:: 6-bit version
@@ -512,7 +516,7 @@ Typical performance curves
 .. figure:: figures/linearity.png
 
    DNL and INL against code for the 30 mismatch seeds at tt, whole macro
-   extracted (E, ``linearity`` bench).
+   extracted (G, the ``model`` bench's staircase of the 64 codes).
 
 .. figure:: figures/compliance.png
 
@@ -689,11 +693,11 @@ CSN rises and settles with the sensor's time constant.
 The serial port must meet the timing below. Each minimum is a window that
 ``flow/constraint.sdc`` asks of the routed logic, and the slack is what the
 routed layout leaves over it, so the pins themselves need only the minimum
-less the slack. The figures come from the flow bench of ``signoff sim
-signoff/bectil.toml flow`` at commit dc2d638 (``slack.log`` and ``port.rpt``
-in its run folder), on the routed netlist with its parasitics. They hold for
-input edges from 0.1 to 2 ns and 20 fF on each enable output (one switch
-driver inverter and up to 100 um of wire), with the 5 % derate applied.
+less the slack. The figures come from the flow bench of run G
+(``slack.log`` and ``port.rpt`` in ``build/signoff/bectil/spec/flow/tt``),
+on the routed netlist with its parasitics. They hold for input edges from
+0.1 to 2 ns and 20 fF on each code output (one code input of the DAC and up
+to 100 um of wire), with the 5 % derate applied.
 Minimum windows and setup-like checks are taken at the slow Liberty corner
 (1.08 V, 125 C) and hold-like checks at the fast one (1.32 V, -40 C), which
 cover the DAC's 0 to 70 C.
@@ -717,13 +721,13 @@ cover the DAC's 0 to 70 C.
    * - SCLK high and low time
      - 25
      -
-     - 24.68
+     - 24.67
      - slow
      - pulse width at the registers' clock pins (worst of all)
    * - SDI setup to SCLK rising
      - 10
      -
-     - 9.52
+     - 9.53
      - slow
      - sdi to shift[0]
    * - SDI hold after SCLK rising
@@ -735,19 +739,19 @@ cover the DAC's 0 to 70 C.
    * - CSN lead, CSN falling to the first SCLK rising
      - 15
      -
-     - 13.89
+     - 13.79
      - slow
      - csn to count[2]
    * - CSN lag, the last SCLK rising to CSN rising
      - 10
      -
-     - 7.88
+     - 7.85
      - slow
-     - open to code[6], and 9.92 ns at the fast corner from csn to shift[4]
+     - open to code[0], and 9.89 ns at the fast corner from csn to open
    * - CSN high time between frames
      - 25
      -
-     - 38.15
+     - 37.94
      - slow
      - closed to count[0], timed over the high time and CSN lead (40 ns)
    * - RSTN low time
@@ -759,33 +763,33 @@ cover the DAC's 0 to 70 C.
    * - RSTN rising to SCLK rising (recovery)
      - 10
      -
-     - 8.73
+     - 8.91
      - slow
-     - rstn to shift[6]
+     - rstn to count[3]
    * - SCLK rising to RSTN rising (removal)
      - 10
      -
-     - 9.85
+     - 9.88
      - fast
-     - rstn to count[0]
+     - rstn to shift[0]
    * - RSTN rising to CSN rising (recovery)
      - 10
      -
-     - 8.81
+     - 9.00
      - slow
-     - rstn to code[2]
+     - rstn to code[6]
    * - CSN rising to RSTN rising (removal)
      - 10
      -
-     - 9.81
+     - 9.98
      - fast
-     - rstn to code[0]
-   * - CSN rising to settled enables
+     - rstn to code[5]
+   * - CSN rising to settled code
      -
-     - 1.75
+     - 1.36
      -
      - slow
-     - code[7] to segment[0], 20 fF
+     - code[7] register to the code[7] output, 20 fF
 
 All times are in ns. CSN lead, lag and high time are written into the
 SDC as one CSN waveform, so they must add up to one SCLK period, and the
@@ -793,9 +797,10 @@ margin over the high time is counted together with CSN lead. The RSTN pulse
 is the one window that the flow does not time, because no register checks
 the falling edge of RESET_B. The registers' Liberty minimum for a low pulse
 on RESET_B is 0.85 ns at the slow corner for a 0.52 ns edge, the edge at the
-registers is at most 0.31 ns, and the reset buffers deliver the falling and
-rising edges to every register within 1.18 and 1.28 ns. A 10 ns pulse
-therefore keeps at least 7.9 ns over that minimum at every register.
+registers is at most 0.27 ns, and on the worst paths that the flow reports
+the reset buffers deliver the falling edge within 1.00 ns and the rising
+edge within 1.09 ns. A 10 ns pulse therefore keeps about 8 ns over that
+minimum.
 
 A CSN pulse with fewer than 8 SCLK rising edges is not an error. The code
 register keeps its code, the next frame starts afresh, and the pulse needs
@@ -819,41 +824,57 @@ and 7 clocks, between loaded codes and after longer frames.
      - 3.195
      - 3.195
      - uA
-     - F
+     - G
    * - Error of the loaded codes
-     - 0, 1, powers of 2, 31, 127, 255, against the line through codes 0
-       and 255, three corners
+     - 0, 1, 2, 4, 8, 15, 16, 32, 64, 127, 128 and 255, against the line
+       through codes 0 and 255, three corners
      - 0.0004
      - 0.0014
-     - 0.0088
+     - 0.0086
      - LSB
-     - F
+     - G
+   * - DNL, model8, 10 seeds
+     - worst code of each seed, tt
+     - 0.109
+     - 0.161
+     - 0.232
+     - LSB
+     - G
+   * - Endpoint INL, model8, 10 seeds
+     - worst code of each seed, tt
+     - 0.150
+     - 0.270
+     - 0.338
+     - LSB
+     - G
    * - DNL, transistors, 5 seeds
      - worst code of each seed, tt
-     - 0.136
-     - 0.226
-     - 0.407
+     - 0.137
+     - 0.176
+     - 0.201
      - LSB
      - L
    * - Endpoint INL, transistors, 5 seeds
      - worst code of each seed, tt
-     - 0.167
-     - 0.261
-     - 0.295
+     - 0.189
+     - 0.294
+     - 0.301
      - LSB
      - L
    * - DNL, 10,000 model seeds
-     - 99 % point / worst seed
+     - 99 % point / worst seed, worst of five generator seeds with the
+       drawn bowl
      -
-     - 0.428
-     - 0.564
+     - 0.336
+     - 0.506
      - LSB
      - M
    * - INL, 10,000 model seeds
-     - 99 % point / worst seed
+     - 99 % point / worst seed, worst of five generator seeds with the
+       drawn bowl
      -
-     - 0.452
-     - 0.667
+     - 0.464
+     - 0.708
      - LSB
      - M
    * - Code-0 current
@@ -862,143 +883,174 @@ and 7 clocks, between loaded codes and after longer frames.
      -
      - 0.069
      - LSB
-     - F
+     - G
    * - Full-scale shift
      - IOUT forced 0 to 0.6 V, three corners
      - 0.013
-     - 0.039
+     - 0.037
      - 0.171
      - LSB
-     - F (ss), C
+     - G (ss), C
    * - Output voltage range
      - full scale within 0.1 LSB of its value at 0 V, three corners
-     - 0.53
-     - 0.725
+     - 0.52
+     - 0.73
      - 0.85
      - V
-     - F (ss), C
+     - G (ss), C
    * - Unit output resistance
      - from the 0 to 0.6 V sweep, three corners
-     - 72
-     - 313
-     - 953
+     - 73
+     - 328
+     - 959
      - GOhm
-     - F (ss), C
+     - G (ss), C
    * - Source VSD above VDSsat
      - code 255, IOUT at 0.6 V, ss, 1.08 V, 0 C
-     - 64.6
+     - 64.4
      -
      -
      - mV
-     - F
+     - G
    * - Cascode VSD above VDSsat
      - code 255, IOUT at 0.6 V, ss, 1.08 V, 0 C
      - 217.5
      -
      -
      - mV
-     - F
+     - G
    * - Settling time
      - code 127 to 128, to 0.5 LSB, three corners
-     - 0.374
-     - 0.380
-     - 0.383
+     - 0.460
+     - 0.468
+     - 0.473
      - us
-     - F
+     - G
    * - Settling time
-     - code 159 to 160, to 0.5 LSB, three corners
-     - 0.020
-     - 0.064
-     - 0.124
+     - code 143 to 144, to 0.5 LSB, three corners
+     - 0.482
+     - 0.490
+     - 0.496
      - us
-     - F
+     - G
+   * - Settling after the glitch
+     - code 143 to 144, from 60 ns after the edge, three corners
+     - 0.422
+     - 0.430
+     - 0.436
+     - us
+     - G
    * - Glitch charge
-     - code 127 to 128 / 159 to 160, edge to 60 ns, three corners
-     - -1.14
-     - -0.97 / +2.10
-     - +2.42
+     - code 127 to 128 / 143 to 144, edge to 60 ns, three corners
+     - -2.67
+     - -1.91 / -2.51
+     - -1.84
      - fC
-     - F
+     - G
    * - Power-up time
      - supply and reference ramped in 10 us, to 0.5 LSB, three corners
      - 4.24
      - 4.27
      - 4.60
      - us
-     - F
+     - G
    * - Supply power
      - code 255, reference included, tt
      -
      - 6.86
      -
      - uW
-     - F
+     - G
    * - Output noise
      - 1 kHz, code 255, from .noise, three corners
      - 3.68
      - 3.81
      - 3.89
      - pA/rtHz
-     - F
+     - G
+   * - Decoder levels
+     - all 16 codes of D4 to D7, 1 ns edges, outputs 20 ns after each
+       edge, three corners
+     -
+     -
+     - 0
+     - wrong
+     - G
    * - Setup slack
-     - 50 ns SCLK, slow Liberty corner, 5 % derate, open to code[6]
-     - 7.88
+     - 50 ns SCLK, slow Liberty corner, 5 % derate, open to code[0]
+     - 7.85
      -
      -
      - ns
-     - F
+     - G
    * - Hold slack
-     - fast Liberty corner, 5 % derate, shift[1] to shift[2]
-     - 0.189
+     - fast Liberty corner, 5 % derate, shift[3] to shift[4]
+     - 0.186
      -
      -
      - ns
-     - F
+     - G
 
 The 8-bit rows are the project's own, with the specification's limits taken
-over in the 8-bit LSB of 12.5 nA, and every one is met at its corners in F.
-The 159 to 160 step settles sooner than the 127 to 128 one because the
-switching glitch of that edge is positive: its 2 fC lift the load by about
-0.4 LSB at the edge, so the output is within 0.5 LSB of its final current
-almost at once and then follows the load's own pole, as the figure below
-shows. The full-scale shift grows at the fast, hot corner, where the unit's
-output resistance falls to 72 GOhm. Over 0 to 0.6 V it stays within 0.2 LSB,
-but full scale leaves its 0.1 LSB band at 0.53 V there, against 0.85 V at
-the slow, cold corner that the compliance row names. Power-up has the least
-margin of the 8-bit rows. It was also run at
-the four crossings of the ranges, where it took at most 4.76 us (ss, 1.08 V,
-70 C, ``doc/crossings.rst``).
+over in the 8-bit LSB of 12.5 nA, and every one is met at its corners in G.
+Both measured steps are segment edges, and the switching glitch does not
+help either of them settle: its net charge is negative on both, against an
+upward step, so the output dips by about a quarter of an LSB after the edge
+before the load's own 0.5 us pole brings it in. Without the glitch the
+load's pole alone would settle a 1 LSB step to 0.5 LSB in 0.35 us
+(tau ln 2), and the glitch adds 0.11 to 0.15 us to that. After the glitch
+has passed, 60 ns from the edge, the 143 to 144 step needs 0.422 to
+0.436 us more. The full-scale shift grows at the fast, hot corner, where
+the unit's output resistance falls to 73 GOhm. Over 0 to 0.6 V it stays
+within 0.2 LSB, but full scale leaves its 0.1 LSB band at 0.52 V there,
+against 0.85 V at the slow, cold corner that the compliance row names. At
+ff, 70 C and 1.08 V, a crossing that no sign-off corner holds, the shift is
+0.185 LSB and the band ends at 0.51 V (``make crossings`` of run X2,
+``doc/crossings.rst``). Power-up has the least margin of the 8-bit rows,
+and it took at most 4.76 us at the crossings of the ranges (ss, 1.08 V,
+70 C, run X2).
 
-The transistor linearity (L) sweeps all 256 codes on the extracted 8-bit
-blocks, one seed at a time, and the typical column gives the median of the
-five seeds. Every seed is monotonic and within 0.5 LSB DNL, and the worst
-steps lie at segment edges (code 96 in seeds 1 and 2). The model rebuilds
-each seed's 256 codes from its codes 0, 2^k and the segment edges, and its
-INL differs from the transistors' by at most 0.012 LSB in every seed. Over
-10,000 model seeds (M), 99.92 % meet DNL 0.5 LSB, 84.97 % the 0.3 LSB
-stretch and all INL 0.75 LSB. Seed 1's 0.407 LSB lies near the model's 99 %
-point, and the model puts about one seed in 1,250 above 0.5 LSB.
-The records and their commands are in ``doc/model_records.rst``.
+The DNL and INL rows read ``model8``, which builds every seed's 256 codes
+with the model from 21 transistor points on the extracted blocks: codes 0,
+1, 2, 4 and 8, each code 16k, whose steps give the 15 segments since no pin
+code turns one segment on alone, and code 255 with the output forced. The
+transistor linearity (L) steps all 256 codes on the same blocks, one seed at
+a time, and model8's INL came within 0.0055 LSB of it on every code of five
+seeds. Every seed is monotonic, and the worst steps lie at segment edges.
+Over 10,000 model seeds (M) at each of five generator seeds, with the bowl
+of the drawn placement, at least 99.99 % meet DNL 0.5 LSB and all meet INL
+0.75 LSB. The records and their commands are in ``doc/model_records.rst``.
 
-In run F the serial load register passes its register-transfer bench (673
+The decoder passes all 16 codes of D4 to D7 extracted at every corner. It
+takes 648 um2 of the kit's standard cells (38 cells, 36.00 um by 18.01 um),
+and signoff's DRC, LVS and extraction pass on it in G.
+
+In run G the serial load register passes its register-transfer bench (673
 checks over directed and 600 random frames, no failure) and its reset test
-(no unknown output), and the flow bench routes it with no violation. The
-logic takes 1,981 um2 of cells (22 registers) in a 93.7 um square die, 60 %
-of its core. The flow bench also runs the logic bench on the routed netlist
-with the kit's standard-cell Verilog models and finds no failure in its 673
-checks. Those models carry no delays, so that run checks the function of
-the netlist, and the timing comes from the flow's own analysis above.
+(no unknown output), and the flow bench routes it with no violation in a
+95.4 um square die, placed at 45 % so that the core holds the stock power
+grid's TopMetal2 straps. The flow bench also runs the logic bench on the
+routed netlist with the kit's standard-cell Verilog models and finds no
+failure in its 673 checks. Those models carry no delays, so that run checks
+the function of the netlist, and the timing comes from the flow's own
+analysis above.
+
+.. figure:: figures/linearity8.png
+
+   8-bit DNL and INL against code, model8 on 10 mismatch seeds at tt, from
+   the transistor currents of the extracted 8-bit blocks (G, ``model8``
+   bench).
 
 .. figure:: figures/step8.png
 
    8-bit code steps into 100 kOhm and 5 pF, as the error from the final
-   current with the 0.5 LSB band shaded (F, ``step8`` bench).
+   current with the 0.5 LSB band shaded (G, ``step8`` bench).
 
 .. figure:: figures/load8.png
 
    8-bit codes loaded through SCLK, SDI and CSN, with the logic in Icarus
-   through d_cosim, the 8-bit core and bias extracted, and their error from
-   the line through codes 0 and 255 (F, ``load8`` bench).
+   through d_cosim, the 8-bit core, bias and decoder extracted, and their
+   error from the line through codes 0 and 255 (G, ``load8`` bench).
 
 Macro
 -----
@@ -1196,8 +1248,9 @@ Limitations
 The error figures are untrimmed. The noise figures come from .noise at code
 63. ngspice has no periodic noise analysis, and no switching noise is
 included. Wake-up from standby takes up to 6.23 us, more than a code step's
-5 us. The 8-bit version has no macro yet. Its core and cascode bias are
-drawn and extracted, while its input mirror and dump are simulated as
-schematics and the wires between its blocks are estimates. Its linearity
-over mismatch comes from five transistor seeds and the model, not from a CI
-row.
+5 us. The 8-bit version has no macro yet. Its core, cascode bias and
+decoder are drawn and extracted, while its input mirror and dump are
+simulated as schematics and the wires between its blocks are estimates.
+Its DNL and INL rows judge the model built from each seed's transistor
+currents at 21 codes, which came within 0.0055 LSB of a transistor sweep of
+all codes on five seeds.

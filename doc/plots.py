@@ -85,6 +85,31 @@ def linearity_plot(run, out):
     save(figure, out, "linearity.png")
 
 
+def linearity8_plot(run, out):
+    # Read model8's codes, which the dac8_dnl and dac8_inl rows judge
+    samples = sorted((run / "spec/model8").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    if len(samples) < 2:
+        raise PlotError(f"{run}/spec/model8 holds {len(samples)} mismatch samples")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    for sample in samples:
+        code, current, _ = read_columns(sample / "model_inl.txt", columns=3)
+        if [int(value) for value in code] != list(range(256)):
+            raise PlotError(f"{sample}/model_inl.txt does not hold codes 0 to 255 in order")
+        result = linearity.extract(current)
+        codes = sorted(result.dnl)
+        top.plot(codes, [result.dnl[value] for value in codes], color="tab:blue", alpha=0.3, linewidth=0.8)
+        codes = sorted(result.inl)
+        bottom.plot(codes, [result.inl[value] for value in codes], color="tab:blue", alpha=0.3, linewidth=0.8)
+    for axis, label, limit in ((top, "DNL (LSB)", 0.5), (bottom, "INL (LSB)", 0.75)):
+        axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+        axis.axhline(-limit, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    top.set_title(f"8-bit DNL and INL, model8, tt, {len(samples)} mismatch seeds")
+    bottom.set_xlabel("code")
+    save(figure, out, "linearity8.png")
+
+
 def compliance_plot(run, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -216,7 +241,7 @@ def step8_plot(run, out):
     save(figure, out, "step8.png")
 
 
-PLOTS = ("linearity", "compliance", "step", "noise", "load8", "step8", "temperature", "supply")
+PLOTS = ("linearity", "compliance", "step", "noise", "load8", "step8", "linearity8", "temperature", "supply")
 
 
 def main(argv=None):
@@ -241,6 +266,7 @@ def main(argv=None):
             "noise": lambda: noise_plot(run, out),
             "load8": lambda: load8_plot(run, out),
             "step8": lambda: step8_plot(run, out),
+            "linearity8": lambda: linearity8_plot(run, out),
             "temperature": lambda: sweep_plot(Path(args.temperature), "temp", "C", out, "temperature.png"),
             "supply": lambda: sweep_plot(Path(args.supply), "vdd", "V", out, "supply.png"),
         }

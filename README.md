@@ -135,6 +135,7 @@ between the 8-bit blocks are still estimates in `circuits/dac8.spice`.
 |---|---|---|---|
 | core8 | `layout/core8.py` | 62.8 x 247.0 | 255 units and one dummy in a 16 by 16 grid inside 68 dummy cells, each segment on a point-symmetric half column pair, 19 switch strips in eight tiers and their drivers in one row below |
 | cascode_bias8 | `layout/cascode_bias8.py` | 46.0 x 105.6 | the 80 replica units as the 8-bit unit cell in a 10 by 8 grid inside 40 dummy cells, beside the 40-finger VPC stack |
+| decoder8 | `flow/decoder8/run.sh` (`make decoder8`) | 36.0 x 18.0 (648 um2 in run G) | 38 of the kit's standard cells on Metal1 rails with no ring, D4 to D7 on the bottom edge and T0 to T14 on the top edge in the order of core8's driver inputs |
 
 The 8-bit unit is 1.5 um x 7.5 um under a 0.5 um x 1 um cascode, so its
 rows are 10.5 um apart. Each thermometer segment takes half of a column
@@ -213,21 +214,20 @@ and pair each Liberty with its standard-cell corner.
 
 ## Results
 
-All figures are from run F, the `.ci/run` of commit 9560543 on a clean clone
+All figures are from run G, the `.ci/run` of commit b2e3e84 on a clean clone
 with an empty HOME, which ran `signoff run` on every configuration in
-`signoff/` (signoff 1.6c) and took 1381 s while a `make linearity8` run
-shared the machine. Its 6-bit figures equal those of run E, the `.ci/run` of
-commit ffb1794 that the datasheet's 6-bit tables name, in every
-configuration. Every 6-bit row of `signoff/bectil.toml` simulates the whole
-macro extracted flat from its layout (capacitance only), the straps between
-the blocks included. Every 8-bit row simulates the drawn 8-bit core and
-cascode bias extracted, with the input mirror and dump as schematics. The
-model_fit rows are on schematics. The worst value over the row's corners or
-seeds is shown.
+`signoff/` (signoff 1.6c) and took 1192 s. Its 6-bit figures equal those of
+run E, the `.ci/run` of commit ffb1794 that the datasheet's 6-bit tables
+name, in every configuration. Every 6-bit row of `signoff/bectil.toml`
+simulates the whole macro extracted flat from its layout (capacitance
+only), the straps between the blocks included. Every 8-bit row simulates
+the drawn 8-bit core, cascode bias and decoder extracted, with the input
+mirror and dump as schematics. The model_fit rows are on schematics. The
+worst value over the row's corners or seeds is shown.
 
-| Configuration | Drawn and extracted | Verdict in run F |
+| Configuration | Drawn and extracted | Verdict in run G |
 |---|---|---|
-| `signoff/bectil.toml` | the whole macro, and the 8-bit core and cascode bias | SIGNOFF OPEN, only the wake-up row fails, and it is on the pending list as out of reach |
+| `signoff/bectil.toml` | the whole macro, and the 8-bit core, cascode bias and decoder | SIGNOFF OPEN, only the wake-up row fails, and it is on the pending list as out of reach |
 | `signoff/dac6.toml` | the whole macro, and the test chip | SIGNOFF PASS |
 | `signoff/core.toml` | core | SIGNOFF PASS |
 | `signoff/cascode_bias.toml` | cascode bias | SIGNOFF PASS |
@@ -235,15 +235,16 @@ seeds is shown.
 | `signoff/dump.toml` | dump | SIGNOFF PASS |
 | `signoff/core8.toml` | 8-bit core | SIGNOFF PASS |
 | `signoff/cascode_bias8.toml` | 8-bit cascode bias | SIGNOFF PASS |
+| `signoff/decoder8.toml` | 8-bit segment decoder | SIGNOFF PASS |
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| DNL, 30 mismatch seeds | at most 0.5 LSB | 0.195 LSB | tt, seed 29 | linearity |
-| DNL stretch, same run | at most 0.3 LSB | 0.195 LSB | tt, seed 29 | linearity |
-| endpoint INL, same run | at most 0.75 LSB | 0.141 LSB | tt, seed 17 | linearity |
+| DNL, 30 mismatch seeds | at most 0.5 LSB | 0.195 LSB | tt, seed 29 | model |
+| DNL stretch, same run | at most 0.3 LSB | 0.195 LSB | tt, seed 29 | model |
+| endpoint INL, same run | at most 0.75 LSB | 0.141 LSB | tt, seed 17 | model |
 | full-scale current | 3.024 to 3.276 uA | 3.118 to 3.153 uA | ff_hot, tt | fullscale |
 | full-scale current, centred | 3.134 to 3.166 uA | 3.153 uA | tt | fullscale |
-| full-scale current, 30 mismatch seeds | 3.024 to 3.276 uA | 3.136 to 3.175 uA | tt, seeds 29 and 25 | linearity |
+| full-scale current, 30 mismatch seeds | 3.024 to 3.276 uA | 3.136 to 3.175 uA | tt, seeds 29 and 25 | model |
 | full-scale current, each block drawn alone | 3.024 to 3.276 uA | 3.118 to 3.153 uA | ff_hot, tt | fullscale |
 | full-scale supply sensitivity, 1.08 to 1.32 V | at most 2.5 %/V | 2.43 %/V | ss_cold | supply |
 | PSRR at 1 kHz | at least 30.5 dB | 30.9 dB | ss_cold | supply |
@@ -266,20 +267,23 @@ seeds is shown.
 | model full scale (schematic blocks) | 3.024 to 3.276 uA | 3.117 to 3.153 uA | ff_hot, tt | model_fit |
 | unit output resistance, formula over sweep | 0.9 to 1.1 | 0.97 to 1.00 | tt, ss_cold | model_fit |
 | model noise at 1 kHz (stretch) | at most 20 pA/rtHz | 3.79 pA/rtHz | ss_cold | model_fit |
-| 8-bit loaded codes, error from the line | at most 0.5 LSB | 0.0088 LSB | ff_hot (tt 0.0014) | load8 |
+| 8-bit DNL, 10 mismatch seeds, model from each seed's transistors | at most 0.5 LSB | 0.232 LSB | tt, seed 6 | model8 |
+| 8-bit endpoint INL, same run | at most 0.75 LSB | 0.338 LSB | tt, seed 8 | model8 |
+| 8-bit loaded codes, error from the line | at most 0.5 LSB | 0.0086 LSB | ff_hot (tt 0.0014) | load8 |
 | 8-bit full scale | 3.06 to 3.315 uA | 3.161 to 3.195 uA | ff_hot, tt | load8 |
-| 8-bit full scale, core8 or cascode_bias8 drawn alone | 3.06 to 3.315 uA | 3.159 to 3.194 uA | ff_hot, tt | load8 |
+| 8-bit full scale, core8 or cascode_bias8 drawn alone | 3.06 to 3.315 uA | 3.161 to 3.195 uA | ff_hot, tt | load8 of `signoff/core8.toml` and `signoff/cascode_bias8.toml` |
 | 8-bit full-scale shift, output 0 to 0.6 V | at most 0.5 LSB | 0.013 LSB | ss_cold | compliance8 |
-| 8-bit source and cascode headroom above VDSsat | at least 50 and 30 mV | 64.6 and 217.5 mV | ss_cold | compliance8 |
+| 8-bit source and cascode headroom above VDSsat | at least 50 and 30 mV | 64.4 and 217.5 mV | ss_cold | compliance8 |
 | 8-bit code-0 leakage | at most 0.25 LSB | 0.069 LSB | ff_hot | leakage8 |
-| 8-bit 127 to 128 and 159 to 160 settling | at most 5 us | 0.383 and 0.124 us | ss_cold | step8 |
+| 8-bit 127 to 128 and 143 to 144 settling | at most 5 us | 0.473 and 0.496 us | ff_hot | step8 |
 | 8-bit full-scale power | at most 14 uW | 6.86 uW | tt | power8 |
 | 8-bit noise at 1 kHz (stretch) | at most 20 pA/rtHz | 3.89 pA/rtHz | ss_cold | noise8 |
 | 8-bit power-up settling after a 10 us ramp | at most 5 us | 4.60 us | ff_hot | powerup8 |
+| 8-bit decoder outputs at the wrong level, all 16 codes, extracted | 0 | 0 | every corner | decoder of `signoff/decoder8.toml` |
 | logic bench failures | 0 | 0 | | logic |
 | unknown outputs after reset | 0 | 0 | | logic_reset |
-| setup slack, slow corner, 50 ns, 5 % derate | at least 0 ns | 7.88 ns, CSN lag (open to code[6]) | | flow |
-| hold slack, fast corner, 5 % derate | at least 0 ns | 0.189 ns, shift[1] to shift[2] | | flow |
+| setup slack, slow corner, 50 ns, 5 % derate | at least 0 ns | 7.85 ns, CSN lag (open to code[0]) | | flow |
+| hold slack, fast corner, 5 % derate | at least 0 ns | 0.186 ns, shift[3] to shift[4] | | flow |
 | route violations | 0 | 0 | | flow |
 | logic bench on the routed netlist, kit cell models | 0 failures | 0 | | flow |
 | test chip: route violations, antenna violations, unconnected macro supply pins, unmet macro pins, merged metal overlap, cells on IBIAS and IOUT, view warnings | 0 each | 0 each | | testchip |
@@ -291,24 +295,32 @@ caught: a starved cascode bias by the `headroom_cascode` row, an input
 mirror leg one segment short by the `model_full_scale` row (and by the drawn
 mirror's full-scale row), a serial clock count off by one by the logic
 bench, a unit of bit 4 wired to the bit line of bit 5 by the core's LVS, a
-unit of bit 4 drawn onto the run of bit 3 by the 8-bit core's LVS, the
-VPB and VPC straps swapped at the core by the macro's LVS, and the macro
-left off the origin by the test chip's pin row. Both circuit faults reach the
-drawn layout, since each fault's build step redraws its block and the macro.
+unit of bit 3 drawn onto the run of bit 2 by the 8-bit core's LVS, one
+segment comparison of the decoder off by one by the decoder's extracted
+bench, the VPB and VPC straps swapped at the core by the macro's LVS, and
+the macro left off the origin by the test chip's pin row. The circuit and
+decoder faults reach the drawn layout, since each fault's build step redraws
+its block (and the macro) or hardens the decoder again.
 
-The shortest benches were also run outside CI at the four range crossings
-that no CI corner holds (`doc/crossings.rst`). DNL and INL yield over
-10,000 model seeds, for the 6-bit and 8-bit versions, and the 8-bit
-transistor linearity of five seeds beside the model are in
-`doc/model_records.rst`. Those five seeds met DNL 0.5 LSB with a worst of
-0.407 LSB, at a segment edge, and the model's INL came within 0.012 LSB of
-the transistors' on each seed.
+The 8-bit DNL and INL rows read `model8`, which builds each seed's 256 codes
+with the model from 21 transistor points (codes 0, 1, 2, 4, 8, each code
+16k, and code 255 with the output forced). A transistor staircase of all
+256 codes on five seeds, run outside CI, came within 0.0055 LSB of model8's
+INL on every code, and every seed's worst step lay at a segment edge. Over
+10,000 model seeds at each of five generator seeds, with the bowl of the
+drawn placement, at least 99.99 % meet DNL 0.5 LSB and all meet INL
+0.75 LSB. Both records are in `doc/model_records.rst`. The shortest
+benches, compliance8 among them, were also run outside CI at the four range
+crossings that no CI corner holds (`doc/crossings.rst`). At ff, 70 C and
+1.08 V the 8-bit full-scale shift is 0.185 LSB, and full scale stays within
+0.1 LSB up to 0.51 V.
 
 `signoff/pending` lists what is not built or not met. The wake-up row misses
 its 5 us by 0.45 to 1.23 us and is out of reach after three recorded
 attempts (`doc/notes/wake-up-attempt-1.rst` to `-3.rst`), because the IBIAS
-node's pole and VPB's slew act in series. signoff's liberty check cannot run
-on the macro's Liberty (a `tool:` row).
+node's pole and VPB's slew act in series. The 8-bit macro's configuration
+(`signoff/dac8.toml`) and the configuration that will judge the macros'
+Liberty files are not built yet.
 
 ## Running it
 
@@ -348,13 +360,16 @@ continuous integration does. `make views` writes the macro's views for a
 chip's flow, and `make testchip` places, powers, routes and merges the macro
 in the test chip. Outside CI, `make crossings` runs the shortest
 benches at the range crossings that no CI corner holds (`doc/crossings.rst`),
-`make model-records` the 10,000-seed yield of the model and `make
-linearity8` the 8-bit transistor linearity on five seeds beside the model
+`make model-records` the 10,000-seed yield of the model, `make linearity8`
+the 8-bit transistor staircase of all codes on five seeds and `make
+inl-agreement8` that staircase beside `model8`, code by code
 (`doc/model_records.rst`), `make linearity` the 6-bit DC sweep on the CI's
 30 seeds and `make sweep-agreement` that sweep beside the `model` bench's
-staircase, seed by seed (`doc/cpu_time.rst`), `make reference-range` the macro at references of
-0.5 and 2 uA, and `make datasheet-runs` and `make plots` the datasheet's
-sweeps and figures.
+staircase, seed by seed (`doc/cpu_time.rst`), `make reference-range` the
+macro at references of 0.5 and 2 uA, and `make datasheet-runs` and `make
+plots` the datasheet's sweeps and figures. The benches run outside CI take
+their cells from `signoff/bectil.toml` through `build/outside/bectil.toml`,
+which `scripts/outside_config.py` writes.
 
 | Path | Contents |
 |---|---|
