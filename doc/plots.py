@@ -63,14 +63,16 @@ def save(figure, out, name):
 
 
 # Plot each figure
-def linearity_plot(run, out):
-    # Read the model bench's sweep, which the linearity rows judge in a signoff run
-    samples = sorted((run / "spec/model").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+def sorted_samples(run, bench):
+    samples = sorted((run / "spec" / bench).glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
     if len(samples) < 2:
-        raise PlotError(f"{run}/spec/model holds {len(samples)} mismatch samples")
+        raise PlotError(f"{run}/spec/{bench} holds {len(samples)} mismatch samples")
+    return samples
+
+
+def dnl_inl_plot(results, title, out, name):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
-    for sample in samples:
-        result = linearity.extract(linearity.read_sweep(sample / "sweep.txt"))
+    for result in results:
         codes = sorted(result.dnl)
         top.plot(codes, [result.dnl[code] for code in codes], color="tab:blue", alpha=0.3, linewidth=0.8)
         codes = sorted(result.inl)
@@ -80,34 +82,28 @@ def linearity_plot(run, out):
         axis.axhline(-limit, color="grey", linestyle="--", linewidth=0.8)
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
-    top.set_title(f"DNL and INL, tt, {len(samples)} mismatch seeds, extracted core")
+    top.set_title(title)
     bottom.set_xlabel("code")
-    save(figure, out, "linearity.png")
+    save(figure, out, name)
+
+
+def linearity_plot(run, out):
+    # Read the model bench's sweep, which the linearity rows judge in a signoff run
+    samples = sorted_samples(run, "model")
+    results = [linearity.extract(linearity.read_sweep(sample / "sweep.txt")) for sample in samples]
+    dnl_inl_plot(results, f"DNL and INL, tt, {len(samples)} mismatch seeds, extracted core", out, "linearity.png")
 
 
 def linearity8_plot(run, out):
     # Read model8's codes, which the dac8_dnl and dac8_inl rows judge
-    samples = sorted((run / "spec/model8").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
-    if len(samples) < 2:
-        raise PlotError(f"{run}/spec/model8 holds {len(samples)} mismatch samples")
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    samples = sorted_samples(run, "model8")
+    results = []
     for sample in samples:
         code, current, _ = read_columns(sample / "model_inl.txt", columns=3)
         if [int(value) for value in code] != list(range(256)):
             raise PlotError(f"{sample}/model_inl.txt does not hold codes 0 to 255 in order")
-        result = linearity.extract(current)
-        codes = sorted(result.dnl)
-        top.plot(codes, [result.dnl[value] for value in codes], color="tab:blue", alpha=0.3, linewidth=0.8)
-        codes = sorted(result.inl)
-        bottom.plot(codes, [result.inl[value] for value in codes], color="tab:blue", alpha=0.3, linewidth=0.8)
-    for axis, label, limit in ((top, "DNL (LSB)", 0.5), (bottom, "INL (LSB)", 0.75)):
-        axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
-        axis.axhline(-limit, color="grey", linestyle="--", linewidth=0.8)
-        axis.set_ylabel(label)
-        axis.grid(alpha=0.3)
-    top.set_title(f"8-bit DNL and INL, model8, tt, {len(samples)} mismatch seeds")
-    bottom.set_xlabel("code")
-    save(figure, out, "linearity8.png")
+        results.append(linearity.extract(current))
+    dnl_inl_plot(results, f"8-bit DNL and INL, model8, tt, {len(samples)} mismatch seeds", out, "linearity8.png")
 
 
 def compliance_plot(run, out):

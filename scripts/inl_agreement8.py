@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sweep_agreement import seed_of  # noqa: E402
+from sweep_agreement import samples  # noqa: E402
 
 CODES = 256
 
@@ -42,16 +42,7 @@ def read_table(path, columns):
 
 def runs(run, bench, table, columns):
     """Return {seed: {code: [values]}} of every sample folder of one bench's run."""
-    folders = sorted((Path(run) / "spec" / bench).glob("tt_sample_*"))
-    if not folders:
-        raise SystemExit(f"error: {run}/spec/{bench} holds no tt_sample_* folder")
-    results = {}
-    for folder in folders:
-        seed = seed_of(folder)
-        if seed in results:
-            raise SystemExit(f"error: seed {seed} appears twice in {run}/spec/{bench}")
-        results[seed] = read_table(folder / table, columns)
-    return results
+    return {seed: read_table(folder / table, columns) for seed, folder in samples(run, bench).items()}
 
 
 def compare(model8, sweep):

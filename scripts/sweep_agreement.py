@@ -28,16 +28,24 @@ def seed_of(folder):
     raise SystemExit(f"error: no '.option seed=' line in {folder} ({' or '.join(SEED_FILES)})")
 
 
-def sweeps(run, bench):
-    """Return {seed: Linearity} of every sample folder of one bench's run."""
+def samples(run, bench):
+    """Return {seed: folder} of every sample folder of one bench's run."""
     folders = sorted((Path(run) / "spec" / bench).glob("tt_sample_*"))
     if not folders:
         raise SystemExit(f"error: {run}/spec/{bench} holds no tt_sample_* folder")
-    results = {}
+    seeds = {}
     for folder in folders:
         seed = seed_of(folder)
-        if seed in results:
+        if seed in seeds:
             raise SystemExit(f"error: seed {seed} appears twice in {run}/spec/{bench}")
+        seeds[seed] = folder
+    return seeds
+
+
+def sweeps(run, bench):
+    """Return {seed: Linearity} of every sample folder of one bench's run."""
+    results = {}
+    for seed, folder in samples(run, bench).items():
         try:
             results[seed] = linearity.extract(linearity.read_sweep(folder / "sweep.txt"))
         except linearity.SweepError as error:
