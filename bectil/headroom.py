@@ -3,28 +3,27 @@
 import argparse
 import math
 import os
-import re
 import sys
-from decimal import Decimal
 from pathlib import Path
 
 from bectil import gmid
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
 
-# Bit 0's unit devices of each version, by netlist and instance
+from cdl import NetlistError, kit_devices  # noqa: E402
+
+# Bit 0's unit devices of each version, by netlist, subcircuit and instance
 # The switch is one finger of bit 0's output switch, which carries one unit.
 DEVICES = {
-    6: {"source": ("circuits/source_array.spice", "XS0_0"),
-        "cascode": ("circuits/source_array.spice", "XC0_0"),
-        "switch": ("circuits/steering.spice", "XSO0")},
-    8: {"source": ("circuits/source_array8.spice", "XSB0_0"),
-        "cascode": ("circuits/source_array8.spice", "XCB0_0"),
-        "switch": ("circuits/steering8.spice", "XSO0")},
+    6: {"source": ("circuits/source_array.spice", "source_array", "XS0_0"),
+        "cascode": ("circuits/source_array.spice", "source_array", "XC0_0"),
+        "switch": ("circuits/steering.spice", "steering", "XSO0")},
+    8: {"source": ("circuits/source_array8.spice", "source_array8", "XSB0_0"),
+        "cascode": ("circuits/source_array8.spice", "source_array8", "XCB0_0"),
+        "switch": ("circuits/steering8.spice", "steering8", "XSO0")},
 }
 DEVICE_MODEL = "sg13_lv_pmos"
-LENGTH = re.compile(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)")
-SCALE = {"": "1", "f": "1e-15", "p": "1e-12", "n": "1e-9", "u": "1e-6", "m": "1e-3"}
 FIELDS = ("vdd_v", "source_vsd_v", "cascode_vsd_v", "switch_vsd_v", "unit_current_a")
 
 
@@ -32,51 +31,28 @@ class HeadroomError(ValueError):
     pass
 
 
-def device_size(path, name):
-    """W of one finger and L, in m, of one kit PMOS instance of a netlist."""
-    path = Path(path)
+def device_size(path, subcircuit, name):
+    """W of one finger and L, in m, of one kit PMOS instance of a subcircuit."""
     try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise HeadroomError(f"{path}: cannot read ({error})") from None
-
-    # Find the instance, continuation lines joined
-    found = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if fields and fields[0].startswith("+") and found and found[-1][0] == number - 1:
-            found[-1] = (number, found[-1][1] + [field.lstrip("+") for field in fields if field != "+"])
-        elif fields and fields[0].lower() == name.lower():
-            found.append((number, fields))
-    if not found:
-        raise HeadroomError(f"{path}: no device {name}")
-    if len(found) > 1:
-        raise HeadroomError(f"{path}: device {name} appears {len(found)} times")
-    number, fields = found[0]
-    where = f"{path}:{number}"
-
-    # Read its model, width, length and fingers
-    terminals = [field for field in fields[1:] if "=" not in field]
-    parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
-    if len(terminals) != 5 or terminals[-1].lower() != DEVICE_MODEL:
-        raise HeadroomError(f"{where}: {name} is not a four-terminal {DEVICE_MODEL}")
-    size = []
-    for key in ("w", "l"):
-        match = LENGTH.fullmatch(parameters.get(key, ""))
-        if not match or not float(match.group(1)) > 0:
-            raise HeadroomError(f"{where}: {name} has no readable {key} ({parameters.get(key, 'missing')})")
-        size.append(float(Decimal(match.group(1)) * Decimal(SCALE[match.group(2)])))
-    fingers = parameters.get("ng", "1")
-    if not fingers.isdigit() or int(fingers) < 1:
-        raise HeadroomError(f"{where}: {name} has ng={fingers}")
-    return size[0] / int(fingers), size[1]
+        devices = [device for device in kit_devices(path, subcircuit)[1] if device.name.lower() == name.lower()]
+    except NetlistError as error:
+        raise HeadroomError(str(error)) from None
+    if not devices:
+        raise HeadroomError(f"{path}: no device {name} in {subcircuit}")
+    if len(devices) > 1:
+        raise HeadroomError(f"{path}: device {name} appears {len(devices)} times")
+    device = devices[0]
+    if device.model != DEVICE_MODEL:
+        raise HeadroomError(f"{device.where}: {name} is a {device.model}, not a {DEVICE_MODEL}")
+    return device.w / device.ng / 1e6, device.l / 1e6
 
 
 def unit_devices(version, root=ROOT):
     """Return {device: (W, L)} of a version's unit source, cascode and switch finger."""
     if version not in DEVICES:
         raise HeadroomError(f"no {version}-bit version")
-    return {device: device_size(Path(root) / path, name) for device, (path, name) in DEVICES[version].items()}
+    return {device: device_size(Path(root) / path, subcircuit, name)
+            for device, (path, subcircuit, name) in DEVICES[version].items()}
 
 
 def read_voltages(path):

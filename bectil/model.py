@@ -392,7 +392,7 @@ def main(argv=None):
     # Find the unit's sigma and output resistance
     if args.version == "6":
         gm_id = parameters["gm_s"] / parameters["unit_current"]
-        w, l = 2e-6, 10e-6
+        w, l = headroom.unit_devices(6)["source"]
     else:
         try:
             w, l = headroom.unit_devices(8)["source"]

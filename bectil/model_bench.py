@@ -113,15 +113,13 @@ def read_forced(path):
 
 def require_decoder(netlist):
     """The 8-bit decoder has no schematic under circuits/, so it must come from the cell netlist."""
-    defined = {match.group(1).lower() for line in Path(netlist).read_text().splitlines()
-               if (match := decks.SUBCKT.match(line))}
-    if DECODER not in defined:
+    if DECODER not in decks.defined(netlist):
         raise BenchError(f"{netlist} defines no {DECODER}, list it in the bench's cells")
 
 
 def code_stimulus(codes, bits=8):
     """Supply, reference and code sources around dac8 that hold each code for 1 us in turn,
-    with 1 ns edges through 1 kOhm, as the staircase of benches/model_staircase8.cir samples them."""
+    with 1 ns edges through 1 kOhm, as the staircase of benches/model_staircase.cir samples them."""
     codes = list(codes)
     if not codes:
         raise BenchError("the staircase needs at least one code")
@@ -136,6 +134,7 @@ def code_stimulus(codes, bits=8):
         "Vdd vdd 0 {vdd}",
         ".param iref=1u",
         f".csparam steps = {len(codes)}",
+        f".csparam bits = {bits}",
         ".csparam supply = {vdd}",
         "Iref vdd ibias {iref}",
         "Rref vdd ibias 1G",
@@ -200,8 +199,8 @@ def staircase(folder, header, netlist, codes):
     decks.top_level(netlist, top, folder / "dac8_top.spice")
     (folder / "codes.cir").write_text(code_stimulus(codes))
     run_ngspice(folder, "Bectil 8-bit model staircase", [header, netlist, folder / "dac8_top.spice",
-                                                         folder / "codes.cir", ROOT / "benches/model_staircase8.cir"])
-    return read_steps(folder / "staircase.txt", len(codes)), read_forced(folder / "forced.txt")
+                                                         folder / "codes.cir", ROOT / "benches/model_staircase.cir"])
+    return read_steps(folder / "sweep.txt", len(codes)), read_forced(folder / "forced.txt")
 
 
 def write_table(path, header, columns):

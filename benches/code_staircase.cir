@@ -5,7 +5,8 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 .param iref=1u
-.csparam codes = 64
+.csparam steps = 64
+.csparam bits = 6
 .csparam supply = {vdd}
 Iref vdd ibias {iref}
 Rref vdd ibias 1G

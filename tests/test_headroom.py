@@ -62,23 +62,29 @@ def test_six_bit_unit_is_read_from_its_netlists():
 
 
 def test_switch_width_is_one_finger(tmp_path):
-    path = write(tmp_path, "* steering\nXSO0 IOUT DB0 A0 VDD sg13_lv_pmos w=2u\n+ l=500n ng=4\n", "steering.spice")
-    assert headroom.device_size(path, "XSO0") == (0.5e-6, 0.5e-6)
+    text = ".subckt steering IOUT DB0 A0 VDD\nXSO0 IOUT DB0 A0 VDD sg13_lv_pmos w=2u\n+ l=500n ng=4\n.ends\n"
+    path = write(tmp_path, text, "steering.spice")
+    assert headroom.device_size(path, "steering", "XSO0") == (0.5e-6, 0.5e-6)
+
+
+def array(devices):
+    return ".subckt array m VPB VDD\n" + devices + ".ends\n"
 
 
 @pytest.mark.parametrize("text, message", [
-    ("XSB0_1 m VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u\n", "no device XSB0_0"),
-    ("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u\n" * 2, "appears 2 times"),
-    ("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=1.5x l=7.5u\n", "no readable w"),
-    ("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=1.5u\n", "no readable l"),
-    ("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=0u l=7.5u\n", "no readable w"),
-    ("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=0\n", "ng=0"),
-    ("XSB0_0 m VPB VDD sg13_lv_pmos w=1.5u l=7.5u\n", "not a four-terminal"),
-    ("XSB0_0 m VPB VDD VDD sg13_lv_nmos w=1.5u l=7.5u\n", "not a four-terminal sg13_lv_pmos"),
+    (array("XSB0_1 m VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u\n"), "no device XSB0_0"),
+    (array("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u\n" * 2), "appears 2 times"),
+    (array("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=1.5x l=7.5u\n"), "cannot read the length 1.5x"),
+    (array("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=1.5u\n"), "needs w and l"),
+    (array("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=0u l=7.5u\n"), "not on the 5 nm grid"),
+    (array("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u ng=0\n"), "ng=0"),
+    (array("XSB0_0 m VPB VDD sg13_lv_pmos w=1.5u l=7.5u\n"), "not a four-terminal"),
+    (array("XSB0_0 m VPB VDD VDD sg13_lv_nmos w=1.5u l=7.5u\n"), "is a sg13_lv_nmos, not a sg13_lv_pmos"),
+    ("XSB0_0 m VPB VDD VDD sg13_lv_pmos w=1.5u l=7.5u\n", "no subcircuit array"),
 ])
 def test_missing_or_garbled_devices_fail(tmp_path, text, message):
     with pytest.raises(headroom.HeadroomError, match=message):
-        headroom.device_size(write(tmp_path, text, "array.spice"), "XSB0_0")
+        headroom.device_size(write(tmp_path, text, "array.spice"), "array", "XSB0_0")
 
 
 def test_missing_netlist_fails(tmp_path):

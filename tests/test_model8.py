@@ -197,10 +197,10 @@ def test_bench_names_the_missing_decoder(tmp_path):
 def fake_ngspice(currents, forced):
     """Stand in for ngspice: write the staircase and forced files that the decks write."""
     def run(folder, title, includes):
-        assert Path(includes[-1]).name == "model_staircase8.cir"
+        assert Path(includes[-1]).name == "model_staircase.cir"
         assert (folder / "codes.cir").is_file() and (folder / "dac8_top.spice").is_file()
         lines = ["# step current_a"] + [f" {step} {current:.12e}" for step, current in enumerate(currents)]
-        (folder / "staircase.txt").write_text("\n".join(lines) + "\n")
+        (folder / "sweep.txt").write_text("\n".join(lines) + "\n")
         (folder / "forced.txt").write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in forced))
         return ""
     return run
