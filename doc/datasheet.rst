@@ -625,12 +625,13 @@ drives them, and only the ``load8`` bench runs the serial register itself.
      - Size
      - Matching or build
    * - core8
-     - 62.80 x 247.00 um (15,512 um2), as ``layout/core8.py`` prints it
+     - 62.80 x 247.00 um (15,512 um2), as ``layout/core8.py`` prints it in G
      - 16 by 16 units inside a ring of 68 dummy cells, each segment on a
        point-symmetric half column pair, 19 switch strips in eight tiers
        and their drivers in one row below
    * - cascode_bias8
      - 46.00 x 105.60 um (4,858 um2), as ``layout/cascode_bias8.py`` prints it
+       in G
      - 80 replica units as the array's unit cell in a 10 by 8 grid inside
        40 dummy cells, beside the VPC stack
    * - decoder8
@@ -645,7 +646,7 @@ linear gradient in either direction moves every segment alike. A
 bowl-shaped error still sets the outer pairs high and the inner ones low,
 so the segments turn on in the column-pair order 4, 1, 6, 2, 6, 0, 5, 7, 0,
 7, 2, 5, 1, 4, 3, which alternates the sign of their errors. For a bowl of
-1 % from the centre to the corner, ``layout/core8.py`` prints a code error
+1 % from the centre to the corner, ``layout/core8.py`` prints in G a code error
 of at most 0.026 LSB at the segment edges, against 0.184 LSB for the column
 pairs in plain order. The binary bits take the lower half of column pair 3
 and 12, the half pair whose bowl error is nearest the grid's mean, with bit
@@ -1016,7 +1017,7 @@ with the model from 21 transistor points on the extracted blocks: codes 0,
 code turns one segment on alone, and code 255 with the output forced. The
 transistor linearity (L) steps all 256 codes on the same blocks, one seed at
 a time, and model8's INL came within 0.0055 LSB of it on every code of five
-seeds. Every seed is monotonic, and the worst steps lie at segment edges.
+seeds (L). Every seed is monotonic, and the worst steps lie at segment edges.
 Over 10,000 model seeds (M) at each of five generator seeds, with the bowl
 of the drawn placement, at least 99.99 % meet DNL 0.5 LSB and all meet INL
 0.75 LSB. The records and their commands are in ``doc/model_records.rst``.
@@ -1253,4 +1254,4 @@ decoder are drawn and extracted, while its input mirror and dump are
 simulated as schematics and the wires between its blocks are estimates.
 Its DNL and INL rows judge the model built from each seed's transistor
 currents at 21 codes, which came within 0.0055 LSB of a transistor sweep of
-all codes on five seeds.
+all codes on five seeds (L).

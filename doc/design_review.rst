@@ -386,7 +386,8 @@ on the pending list (``signoff/pending``).
        alternates the sign of their bowl errors.
      - ``layout/core8.py`` prints the code error of a 1 % bowl and of a 1 %
        gradient at each segment edge, for the turn-on order and for the
-       plain column order (at commit 5cd6c3a, 0.0259 LSB against 0.1839 LSB
+       plain column order (in run G, the ``.ci/run`` of commit b2e3e84, 0.0259
+       LSB against 0.1839 LSB
        for the bowl, 0.0006 LSB for the gradient in both), and
        ``tests/test_core8_layout.py`` checks the symmetry and unit counts
        in the GDS. The planted fault ``bit3_unit_on_bit2`` of

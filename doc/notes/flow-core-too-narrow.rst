@@ -29,9 +29,8 @@ on layer TopMetal2``). The register synthesises to 1,640 um2 of cells, so a
 utilization of 50 % gave a core 52.92 um wide, while the stock grid's
 TopMetal2 straps need 53.6 um (a 13.6 um offset and 40 um of straps).
 
-The utilization is now 45 %. In ``signoff sim signoff/bectil.toml flow
---out build/signoff/dec-logic-flow`` the die is 95.4 um square, the final
-design takes 1,901 um2 or 56 % of the core, the flow routes with no
+The utilization is now 45 %. In the flow bench of run G, the ``.ci/run`` of
+commit b2e3e84, the die is 95.4 um square, the flow routes with no
 violation, the worst setup slack at the slow corner is 7.85 ns, the worst
 hold slack at the fast corner 0.186 ns, and the logic bench on the routed
 netlist finds no mismatch.

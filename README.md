@@ -305,15 +305,16 @@ its block (and the macro) or hardens the decoder again.
 The 8-bit DNL and INL rows read `model8`, which builds each seed's 256 codes
 with the model from 21 transistor points (codes 0, 1, 2, 4, 8, each code
 16k, and code 255 with the output forced). A transistor staircase of all
-256 codes on five seeds, run outside CI, came within 0.0055 LSB of model8's
-INL on every code, and every seed's worst step lay at a segment edge. Over
+256 codes on five seeds, run outside CI (run L2 in
+`doc/model_records.rst`), came within 0.0055 LSB of
+model8's INL on every code, and every seed's worst step lay at a segment edge. Over
 10,000 model seeds at each of five generator seeds, with the bowl of the
-drawn placement, at least 99.99 % meet DNL 0.5 LSB and all meet INL
+drawn placement, at least 99.99 % (run M1 there) meet DNL 0.5 LSB and all meet INL
 0.75 LSB. Both records are in `doc/model_records.rst`. The shortest
 benches, compliance8 among them, were also run outside CI at the four range
 crossings that no CI corner holds (`doc/crossings.rst`). At ff, 70 C and
 1.08 V the 8-bit full-scale shift is 0.185 LSB, and full scale stays within
-0.1 LSB up to 0.51 V.
+0.1 LSB up to 0.51 V (run X2, `make crossings` at commit 25fa3a3).
 
 `signoff/pending` lists what is not built or not met. The wake-up row misses
 its 5 us by 0.45 to 1.23 us and is out of reach after three recorded
