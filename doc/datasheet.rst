@@ -74,8 +74,9 @@ Ports
    * - IBIAS
      - input
      - 1 uA reference current into the pin, which sits at 0.76 V at tt,
-       27 C and 0.77 V at ss, 0 C (``standby`` bench of run E, once awake),
-       so the reference source keeps at least 0.31 V at 1.08 V
+       27 C and 0.77 V at ss, 0 C (``standby`` bench of run E, once awake).
+       The pin rises with temperature, so the reference source keeps 0.31 V
+       at 1.08 V and 0 C and less when hot
    * - D0 to D5
      - input
      - code, static CMOS levels, D5 is the MSB
@@ -461,8 +462,11 @@ Reference range
 ---------------
 
 The step scales with the reference, so 0.5 to 2 uA gives steps of 25 to
-100 nA. The figures below are run R (``make reference-range``), in LSB of
-the step that each reference gives.
+100 nA. The table's figures come from an ideal current source. At 2 uA the
+pin sits close to the supply at 1.08 V, and at 70 C above it, so a source fed
+from VDD cannot deliver 2 uA there and full scale falls short. The figures
+below are run R (``make reference-range``), in LSB of the step that each
+reference gives.
 
 .. list-table:: Reference range
    :header-rows: 1
@@ -682,7 +686,10 @@ register in front of it, and the ports below are that version's.
      - frame select, low during a frame. The code is loaded on its rising edge
    * - RSTN
      - input
-     - asynchronous reset, low clears the shift and code registers to code 0
+     - asynchronous reset, low clears the shift and code registers to code 0.
+       The registers have no power-on reset, so hold RSTN low until VDD is
+       up, or pulse it low before the first frame. Otherwise the code is
+       unknown and the first frame can be ignored.
 
 A frame is CSN low, 8 SCLK rising edges with the code MSB first on SDI, and
 CSN high. A frame of more than 8 clocks loads the last 8 bits. A frame of

@@ -497,3 +497,9 @@ on the pending list (``signoff/pending``).
        ``sweep_inl_max_lsb`` and ``sweep_ifs_ua``, which the locked rows
        ``dnl``, ``dnl_stretch``, ``inl`` and ``full_scale_mismatch`` read.
      - The lock check of ``signoff run`` in CI.
+   * - R41
+     - The datasheet gave the reference's headroom for every temperature,
+       2 uA for every corner, and no RSTN rule after power-up.
+     - minor
+     - The Ports tables and Reference range state each.
+     - None, text only.

@@ -1,12 +1,12 @@
 // Serial code register
 //
 // SDI is shifted MSB first on SCLK rising while CSN is low, and the code
-// register is loaded on CSN rising. A frame of exactly 8 clocks loads the
-// code it carries. A frame of more than 8 clocks loads the last 8 bits that
-// were shifted in. A frame of fewer than 8 clocks (0 included) is ignored
-// and the code register keeps its value. RSTN low clears the shift and code
-// registers to 0 at any time, and a frame that RSTN interrupts counts only
-// the clocks after its release.
+// register is loaded on CSN rising. Once RSTN has been low, a frame of
+// exactly 8 clocks loads the code it carries, one of more than 8 clocks the
+// last 8 bits shifted in, and one of fewer than 8 clocks (0 included) is
+// ignored, the code register keeping its value. RSTN low clears the shift
+// and code registers to 0 at any time, and a frame that RSTN interrupts
+// counts only the clocks after its release.
 //
 // The clock count is never cleared by CSN, because a counter cleared
 // asynchronously by CSN and sampled on the same CSN edge is a race. Instead
