@@ -25,7 +25,7 @@ its code through a serial load register. The datasheet is
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground and substrate |
-| IBIAS | input | 1 uA into the pin, which sits at about 0.76 V |
+| IBIAS | input | 1 uA into the pin, which sits at about 0.76 V at tt and 27 C (standby bench of run E, below) |
 | D0 to D5 | input | code, static CMOS levels, D5 is the MSB |
 | IOUT | output | code times 50 nA, into 0 to 0.6 V |
 
